@@ -1,0 +1,28 @@
+# Klostrip build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/klostrip.toml
+
+.PHONY: test signoff pending pytest demo clean
+
+test: signoff pending pytest
+
+# Run every check of the sign-off configuration; SIGNOFF OPEN passes, so read the pending list too
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending: rows not met yet and parts not built yet"
+	@cat signoff/pending
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+# Run the channel bench at typical and plot shp and out
+demo:
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --out build/demo
+	$(PYTHON) -m scripts.plot_channel build/demo doc/channel_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+Klostrip enc: equivalent noise charge, 150 pF, high range
+
+.include ../circuits/channel.spice
+.include setup.inc
+
+* Gain per electron from a 10 fC pulse
+.param qtest = 10f
+.csparam qtest = {qtest}
+
+vdd      vdd 0 {vdd}
+ib       vdd ibias 10u
+vrange   range_hi 0 {vdd}
+vtailpin vtail 0 {vtail_frac*vdd}
+vstrobe  strobe_src 0 0
+rstrobe  strobe_src strobe 50
+vinj     inj_src 0 dc 0 ac 1 pwl(0 0 200n 0 201n {qtest/1p})
+rinj     inj_src inj 50
+cinj     inj in 1p
+cdet     in 0 150p
+cout     out 0 50p
+xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
+
+.control
+tran 0.5n 1.2u
+meas tran base avg v(shp) from=100n to=195n
+meas tran top max v(shp) from=200n to=1.2u
+let volts_per_e = (top - base) / (qtest / 1.602177e-19)
+
+* Integrate the output noise over the band that the shaper passes
+noise v(shp) vinj dec 40 1k 1g 1
+let noise_uv = onoise_total * 1e6
+let enc_e = onoise_total / volts_per_e
+print volts_per_e
+print noise_uv
+print enc_e
+.endc
+.end

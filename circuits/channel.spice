@@ -1,0 +1,31 @@
+* Klostrip channel
+
+.include bias.spice
+.include preamp.spice
+.include tailcancel.spice
+.include integrator.spice
+.include integrator_se.spice
+.include trackhold.spice
+
+.subckt channel in shp out range_hi vtail strobe ibias vdd vss
+
+xbias     ibias vbn vbp vcas vdd vss bias
+xpreamp   in pout pref range_hi vbn vbp vcas vdd vss preamp
+xtail     pout pref vtail tail_p tail_n vbn vbp vdd vss tailcancel
+xint1     tail_p tail_n int_p int_n vbn vbp vdd vss integrator
+xint2     int_p int_n shp vbn vbp vdd vss integrator_se
+xhold     shp out strobe vbn vbp vdd vss trackhold
+
+* Wire loads, 10 fF a net until the layout gives real ones
+cw_vbn    vbn vss 10f
+cw_vbp    vbp vss 10f
+cw_vcas   vcas vss 10f
+cw_pout   pout vss 10f
+cw_pref   pref vss 10f
+cw_tail_p tail_p vss 10f
+cw_tail_n tail_n vss 10f
+cw_int_p  int_p vss 10f
+cw_int_n  int_n vss 10f
+cw_shp    shp vss 10f
+
+.ends channel

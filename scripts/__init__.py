@@ -1,0 +1,1 @@
+"""Klostrip figures computed from ngspice output."""
