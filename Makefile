@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/klostrip.toml
 
-.PHONY: test signoff pending pytest demo clean
+.PHONY: test signoff pending pytest demo probes clean
 
 test: signoff pending pytest
 
@@ -18,6 +18,10 @@ pending:
 
 pytest:
 	$(PYTHON) -m pytest -v tests
+
+# Regenerate the vce bench's probes after a circuit changes
+probes:
+	$(PYTHON) -m scripts.vce_probes circuits benches/vce_probes.inc
 
 # Run the channel bench at typical and plot shp and out
 demo:

@@ -2,45 +2,51 @@ Klostrip channel: power-up to a held sample
 
 .include ../circuits/channel.spice
 .include setup.inc
+.include fixture.inc
 
-* 75 fC in the high range, strobe 99 ns after the charge
+* 75 fC in the high range 12 us after the pedestal, strobe 99 ns after the charge
 .param qsig = 75f
+.param t0 = {tsettle}
 .param tstrobe = 99n
+.csparam tsettle = {tsettle}
+.csparam tstrobe = {tstrobe}
 
-vdd      vdd 0 pwl(0 0 1u {vdd})
-ib       vdd ibias 10u
-vrange   range_hi 0 pwl(0 0 1u {vdd})
-vtailpin vtail 0 pwl(0 0 1u {vtail_frac*vdd})
-
-* Early strobe, settling, first strobe, pedestal strobe, signal strobe
+* Early strobe, settling, first strobe, pedestal strobe, signal strobe. The early
+* strobe comes once the chain is up but long before the replica filter has settled.
 vstrobe  strobe_src 0 pwl(0 0
-+  5u 0 5.002u {vdd} 6u {vdd} 6.002u 0
-+  62u 0 62.002u {vdd} 63u {vdd} 63.002u 0
-+  66u 0 66.002u {vdd} 76.5u {vdd} 76.502u 0
-+  {80u+tstrobe} 0 {80.002u+tstrobe} {vdd} 92u {vdd} 92.002u 0)
++  30u 0 30.002u {vdd} 33u {vdd} 33.002u 0
++  {t0-4u} 0 {t0-3.998u} {vdd} {t0-3u} {vdd} {t0-2.998u} 0
++  {t0} 0 {t0+2n} {vdd} {t0+10.5u} {vdd} {t0+10.502u} 0
++  {t0+12u+tstrobe} 0 {t0+12.002u+tstrobe} {vdd} {t0+22.5u} {vdd} {t0+22.502u} 0)
 rstrobe  strobe_src strobe 50
-vinj     inj_src 0 pwl(0 0 80u 0 80.001u {qsig/1p})
+vinj     inj_src 0 pwl(0 0 {t0+12u} 0 {t0+12.001u} {qsig/1p})
 rinj     inj_src inj 50
 cinj     inj in 1p
-cdet     in 0 150p
-cout     out 0 50p
-xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
 
-.tran 5n 92u uic
+.tran 5n {tsettle+22.3u} uic
 .control
 run
-meas tran early find v(out) at=5.9u
-meas tran early_shp find v(shp) at=4.9u
-meas tran base_settle find v(shp) at=60u
-meas tran base_before find v(shp) at=79.9u
-meas tran ped find v(out) at=76u
-meas tran held find v(out) at=90.1u
-meas tran top max v(shp) from=80u to=81u
-let early_mv = (early - early_shp) * 1e3
+let at_settle = tsettle - 10u
+let at_ped = tsettle + 10u
+let start = tsettle + 12u
+let before = start - 10n
+let until = start + 1u
+let at_held = start + tstrobe + 10u
+meas tran early_shp find v(shp) at=29.99u
+meas tran early_held find v(xdut.xhold.held) at=32.9u
+meas tran early_out find v(out) at=32.9u
+meas tran base_settle find v(shp) at=$&at_settle
+meas tran base_before find v(shp) at=$&before
+meas tran ped find v(out) at=$&at_ped
+meas tran held find v(out) at=$&at_held
+meas tran top max v(shp) from=$&start to=$&until
+let early_held_mv = (early_held - early_shp) * 1e3
+let early_out_v = early_out
 let drift_mv = (base_before - base_settle) * 1e3
 let peak_mv = (top - base_before) * 1e3
 let held_mv = (held - ped) * 1e3
-print early_mv
+print early_held_mv
+print early_out_v
 print drift_mv
 print peak_mv
 print held_mv

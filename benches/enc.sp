@@ -3,7 +3,7 @@ Klostrip enc: equivalent noise charge, 150 pF, high range
 .include ../circuits/channel.spice
 .include setup.inc
 
-* Gain per electron from a 10 fC pulse
+* Gain per electron from a 10 fC pulse, from the same operating point as the noise
 .param qtest = 10f
 .csparam qtest = {qtest}
 
@@ -20,18 +20,32 @@ cdet     in 0 150p
 cout     out 0 50p
 xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
 
+* Start the operating point with the sampling switch on, as in track after power-up.
+* Without these hints ngspice settles on a state with the boost capacitor empty,
+* which leaves the hold capacitor off shp and reads the gain high.
+.nodeset v(xdut.xhold.gate)={vdd+0.5} v(xdut.xhold.boost_top)={vdd+0.5} v(xdut.xhold.gate_x)={vdd-0.6}
+.nodeset v(xdut.xhold.boost_bot)=0.8 v(xdut.xhold.pass_g)=0.8 v(xdut.xhold.held)=0.8
+
 .control
+op
+let switch_vgs = v(xdut.xhold.gate) - v(shp)
+print v(in) v(xdut.pout) v(xdut.pref) v(shp)
+print switch_vgs
 tran 0.5n 1.2u
 meas tran base avg v(shp) from=100n to=195n
 meas tran top max v(shp) from=200n to=1.2u
 let volts_per_e = (top - base) / (qtest / 1.602177e-19)
+let uv_per_ke = volts_per_e * 1e9
+print uv_per_ke
 
 * Integrate the output noise over the band that the shaper passes
 noise v(shp) vinj dec 40 1k 1g 1
 let noise_uv = onoise_total * 1e6
-let enc_e = onoise_total / volts_per_e
-print volts_per_e
+let enc_e = onoise_total / tran1.volts_per_e
 print noise_uv
 print enc_e
+
+* Hand each device's share to the post script
+print all > noise_shares.txt
 .endc
 .end

@@ -2,66 +2,70 @@ Klostrip hold: held step against the shaper peak after 10 us
 
 .include ../circuits/channel.spice
 .include setup.inc
+.include fixture.inc
 
-* A full-scale pulse for the first pass, then 10, 50 and 100 percent of full scale
+* A full-scale pulse in track for the first pass, then 10, 50 and 100 percent of full scale
 .param qfull = {range_hi*150f + (1-range_hi)*400f}
 .param vunit = {qfull/1p}
 .param fs = {range_hi*0.75 + (1-range_hi)*0.8}
+.param t0 = {tsettle}
 .csparam fs = {fs}
+.csparam tsettle = {tsettle}
 
 * Strobe delay after each injection, found by the first pass
 .param tpk = 100n
 
-vdd      vdd 0 {vdd}
-ib       vdd ibias 10u
-vrange   range_hi 0 {range_hi*vdd}
-vtailpin vtail 0 {vtail_frac*vdd}
-
 * Strobes: first, pedestal, repeated pedestal, then one at the peak of each pulse
 vstrobe  strobe_src 0 pwl(0 0
-+  2u 0 2.002u {vdd} 12.5u {vdd} 12.502u 0
-+  14u 0 14.002u {vdd} 24.5u {vdd} 24.502u 0
-+  26u 0 26.002u {vdd} 36.5u {vdd} 36.502u 0
-+  {40u+tpk} 0 {40.002u+tpk} {vdd} 50.5u {vdd} 50.502u 0
-+  {53u+tpk} 0 {53.002u+tpk} {vdd} 63.5u {vdd} 63.502u 0
-+  {66u+tpk} 0 {66.002u+tpk} {vdd} 76.5u {vdd} 76.502u 0)
++  {t0-12u} 0 {t0-11.998u} {vdd} {t0-1.5u} {vdd} {t0-1.498u} 0
++  {t0} 0 {t0+2n} {vdd} {t0+10.5u} {vdd} {t0+10.502u} 0
++  {t0+12u} 0 {t0+12.002u} {vdd} {t0+22.5u} {vdd} {t0+22.502u} 0
++  {t0+24u+tpk} 0 {t0+24.002u+tpk} {vdd} {t0+35.5u} {vdd} {t0+35.502u} 0
++  {t0+37u+tpk} 0 {t0+37.002u+tpk} {vdd} {t0+48.5u} {vdd} {t0+48.502u} 0
++  {t0+50u+tpk} 0 {t0+50.002u+tpk} {vdd} {t0+61.5u} {vdd} {t0+61.502u} 0)
 rstrobe  strobe_src strobe 50
-vinj     inj_src 0 pwl(0 0 1u 0 1.001u {vunit} 40u {vunit} 40.001u {1.1*vunit}
-+                      53u {1.1*vunit} 53.001u {1.6*vunit} 66u {1.6*vunit} 66.001u {2.6*vunit})
+vinj     inj_src 0 pwl(0 0 {t0-16u} 0 {t0-15.999u} {vunit} {t0+24u} {vunit} {t0+24.001u} {1.1*vunit}
++                      {t0+37u} {1.1*vunit} {t0+37.001u} {1.6*vunit} {t0+50u} {1.6*vunit} {t0+50.001u} {2.6*vunit})
 rinj     inj_src inj 50
 cinj     inj in 1p
-cdet     in 0 150p
-cout     out 0 50p
-xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
 
 .control
-* First pass finds the peak of a full-scale pulse
-tran 1n 1.6u
-meas tran first_top_at max_at v(shp) from=1u to=1.6u
-let delay = first_top_at - 1.0005u
-alterparam tpk = $&delay
+* First pass: the peak of a full-scale pulse, in track before the first strobe
+let first_from = tsettle - 16u
+let first_to = tsettle - 15u
+tran 2n $&first_to 0 uic
+meas tran first_top_at max_at v(shp) from=$&first_from to=$&first_to
+let delay = first_top_at - first_from - 0.5n
+set delay = "$&delay"
+alterparam tpk = $delay
 reset
 
-tran 2n 77u
-meas tran ped_first find v(out) at=12u
-meas tran ped find v(out) at=24u
-meas tran ped_again find v(out) at=36u
+let stop = tsettle + 61.6u
+tran 2n $&stop 0 uic
+let at_first = tsettle - 2u
+let at_ped = tsettle + 10u
+let at_again = tsettle + 22u
+meas tran ped_first find v(out) at=$&at_first
+meas tran ped find v(out) at=$&at_ped
+meas tran ped_again find v(out) at=$&at_again
 let ped_first_mv = (ped_first - ped) * 1e3
 let ped_repeat_mv = (ped_again - ped) * 1e3
-let tpk_ns = delay * 1e9
+let tpk_ns = $delay * 1e9
 print tpk_ns
 print ped_first_mv
 print ped_repeat_mv
 
-let worst = 0
+* Start below zero, so that a figure never found cannot pass
+let worst = -1
 let pulse = 0
 while pulse < 3
-  let start = 40u + pulse*13u
-  let from = start - 100n
-  let upto = start + 1u
-  let read = start + delay + 10u
-  meas tran base avg v(shp) from=$&from to=$&start
-  meas tran top max v(shp) from=$&start to=$&upto
+  let start = tsettle + 24u + pulse*13u
+  let from = start - 200n
+  let upto = start - 10n
+  let until = start + 1u
+  let read = start + $delay + 10u
+  meas tran base avg v(shp) from=$&from to=$&upto
+  meas tran top max v(shp) from=$&start to=$&until
   meas tran held find v(out) at=$&read
   let pulse = pulse + 1
   let error_pct = abs((held - ped) - (top - base)) / fs * 100

@@ -2,24 +2,23 @@ Klostrip power: quiescent supply power after a supply ramp
 
 .include ../circuits/channel.spice
 .include setup.inc
+.include fixture.inc
 
-vdd      vdd 0 pwl(0 0 1u {vdd})
-ib       vdd ibias 10u
-vrange   range_hi 0 pwl(0 0 1u {range_hi*vdd})
-vtailpin vtail 0 pwl(0 0 1u {vtail_frac*vdd})
+.csparam tsettle = {tsettle}
 vstrobe  strobe_src 0 0
 rstrobe  strobe_src strobe 50
-cdet     in 0 150p
-cout     out 0 50p
-xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
 
-.tran 10n 50u uic
+.tran 10n {tsettle+10u} uic
 .control
 run
-meas tran supply_a avg i(vdd) from=40u to=50u
+let from = tsettle
+let upto = tsettle + 10u
+meas tran supply_a avg i(vdd) from=$&from to=$&upto
 let supply_v = v(vdd)[length(v(vdd)) - 1]
+let supply_ma = -supply_a * 1e3
 let power_mw = -supply_a * supply_v * 1e3
 print supply_v
+print supply_ma
 print power_mw
 .endc
 .end

@@ -5,4 +5,7 @@
 .param range_hi = 1
 
 * Tail setting, chosen once at typical and held at every corner
-.param vtail_frac = 0.5
+.param vtail_frac = 0.45
+
+* First signal after the supply ramp, once the replica filter has settled
+.param tsettle = 50u

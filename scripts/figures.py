@@ -68,23 +68,23 @@ def nonlinearity(charges, amplitudes, full_scale):
     return float(numpy.max(numpy.abs(deviation)) / full_scale * 100), float(slope)
 
 
-def tail_figures(time, value, start, settle=600e-9):
+def tail_figures(time, value, start, settle=600e-9, quiet=200e-9):
     """Residual and undershoot of a positive pulse that begins after start, in percent of its height.
 
-    The baseline is the mean before start. The residual is the largest distance from the baseline
-    from settle after the peak to the end of the record; the undershoot is the deepest dip below it
-    after the peak.
+    The baseline is the mean over the quiet time just before start, so that a power-up earlier in
+    the record does not count. The residual is the largest distance from the baseline from settle
+    after the peak to the end of the record; the undershoot is the deepest dip below it after the peak.
     """
     time, value = numpy.asarray(time, float), numpy.asarray(value, float)
-    before = time < start
+    before = (time < start) & (time >= start - quiet)
     if before.sum() < 3:
         raise BadInput("the record holds too little before the pulse to give a baseline")
     baseline = float(numpy.mean(value[before]))
-    after = ~before
+    after = time >= start
     peak_index = numpy.flatnonzero(after)[numpy.argmax(value[after])]
     height = value[peak_index] - baseline
-    if not height > 0:
-        raise BadInput("the pulse does not rise above its baseline")
+    if not height > 1e-4:
+        raise BadInput("the pulse does not rise 0.1 mV above its baseline")
     late = time >= time[peak_index] + settle
     if late.sum() < 3 or time[-1] < time[peak_index] + settle + 1e-6:
         raise BadInput("the record ends less than 1 us after the residual window opens")

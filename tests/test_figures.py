@@ -93,6 +93,12 @@ def test_tail_picks_the_largest_residual_in_either_order():
     assert tail_figures(time, late, 1e-6)["resid_pct"] == pytest.approx(5, rel=0.02)
 
 
+def test_tail_baseline_ignores_what_came_before_the_quiet_time():
+    time = numpy.linspace(0, 4e-6, 8001)
+    power_up = 0.8 + pulse(time, 1e-6, 0.4) + 0.7 * (time < 0.5e-6)
+    assert tail_figures(time, power_up, 1e-6)["baseline_v"] == pytest.approx(0.8, abs=1e-6)
+
+
 def test_tail_refuses_records_that_cannot_give_it():
     time = numpy.linspace(0, 1.2e-6, 1001)
     with pytest.raises(BadInput):

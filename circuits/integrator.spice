@@ -1,0 +1,19 @@
+* Klostrip first integrator
+
+.subckt integrator inp inn outp outn vbn vbp vdd vss
+
+* Bias the input pair
+xm_src_p sp vbp vdd vdd sg13_hv_pmos w=16u l=2u          ; 40 uA a side
+xm_src_n sn vbp vdd vdd sg13_hv_pmos w=16u l=2u
+
+* Degenerated input pair
+xm_in_p outn inp sp sp sg13_hv_pmos w=80u l=1u ng=4   ; wide, so 1/gm is a small part of the degeneration
+xm_in_n outp inn sn sn sg13_hv_pmos w=80u l=1u ng=4
+xr_s    sp sn vss rppd w=1u l=124u                         ; 32.6 k, gain near 1.6 with 1/gm
+
+* Integrate on the loads
+xr_l_p outp vss vss rppd w=1u l=115.4u                     ; 30.5 k, outputs near 1.2 V to keep the next pair out of triode at full scale
+xr_l_n outn vss vss rppd w=1u l=115.4u
+xc_l   outp outn cap_cmim w=19.9u l=19.9u                  ; 0.6 pF across the outputs
+
+.ends integrator

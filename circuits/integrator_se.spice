@@ -1,0 +1,27 @@
+* Klostrip second integrator, single-ended
+
+.subckt integrator_se inp inn shp vbn vbp vdd vss
+
+* Bias the input pair
+xm_src_p sp vbp vdd vdd sg13_hv_pmos w=64u l=4u ng=4     ; 80 uA a side, long for matching
+xm_src_n sn vbp vdd vdd sg13_hv_pmos w=64u l=4u ng=4
+
+* Degenerated input pair
+xm_in_p md inp sp sp sg13_hv_pmos w=80u l=1u ng=4        ; wide, so 1/gm is a small part of the degeneration
+xm_in_n shp inn sn sn sg13_hv_pmos w=80u l=1u ng=4
+xr_s    sp sn vss rppd w=1u l=32u                        ; 8.4 k, sets the gain into the 16.8 k load
+
+* Mirror one side onto the output
+xm_mir_in  md md mi vss sg13_hv_nmos w=32u l=4u ng=4     ; large, the mirror offset reaches shp directly
+xm_mir_out shp md mo vss sg13_hv_nmos w=32u l=4u ng=4
+xr_mir_in  mi vss vss rppd w=2u l=28.5u                  ; 3.7 k, degeneration halves the mirror noise
+xr_mir_out mo vss vss rppd w=2u l=28.5u
+
+* Set the baseline and integrate on the hold capacitor
+* The track-and-hold's 2 pF hold capacitor sits on shp in track, so the load
+* resistor is sized against it and only a small capacitor is added here.
+xm_base shp vbp vdd vdd sg13_hv_pmos w=19u l=2u          ; 47.5 uA into the load, 0.8 V baseline
+xr_l    shp vss vss rppd w=1u l=64.5u                    ; 16.8 k, 38 ns with 2.3 pF
+xc_l    shp vss cap_cmim w=14u l=14u                     ; 0.29 pF
+
+.ends integrator_se

@@ -1,0 +1,158 @@
+* Klostrip charge-sensitive preamplifier
+
+.subckt preamp in pout pref range_hi vbn vbp vcas vdd vss
+
+* Select the range
+xrange range_hi range_lo vdd vss preamp_range
+
+* Close the main loop
+xcascode_bias pcas vbn vdd vss preamp_cascode_bias
+xstage in pfb range_lo gclamp pcas vbn vbp vcas vdd vss preamp_stage
+xfeedback pfb in range_lo vss preamp_feedback
+xout pfb pout pcas vbp vdd vss preamp_follower
+
+* Build the reference from the replica loop
+xreplica replica_in replica_pfb pcas vbn vbp vcas vdd vss preamp_replica_stage
+xreplica_feedback replica_pfb replica_in range_lo vss preamp_replica_feedback
+xfilter replica_pfb replica_filtered vss preamp_filter
+xref replica_filtered pref pcas vbp vdd vss preamp_follower
+
+* Set the clamp level from the replica
+xclamp_bias replica_pfb gclamp vbn vbp vdd vss preamp_clamp_bias
+
+.ends preamp
+
+
+* Input stage from in to pfb
+.subckt preamp_stage in pfb range_lo gclamp pcas vbn vbp vcas vdd vss
+
+* Input fingers
+xq_in1 coll in vss vss npn13G2 Nx=10        ; 125 uA a finger, near the noise optimum for 150 pF
+xq_in2 coll in vss vss npn13G2 Nx=10
+xq_in3 coll in vss vss npn13G2 Nx=10
+xq_in4 coll in vss vss npn13G2 Nx=10
+xq_in5 coll in vss vss npn13G2 Nx=10
+xq_in6 coll in vss vss npn13G2 Nx=10
+xq_in7 coll in vss vss npn13G2 Nx=10
+xq_in8 coll in vss vss npn13G2 Nx=10
+
+* Hold the collectors
+xm_cas hz vcas coll vss sg13_hv_nmos w=384u l=1u ng=16     ; Vce 0.83 to 0.97 V, l=1u for output resistance
+xc_vcas vcas vss cap_cmim w=57u l=57u                      ; 4.9 pF, the cascode's Cgd would otherwise kick the shared rail by 5 percent of hz
+
+* Load
+xr_load vdd load_src vss rppd w=8u l=5u                    ; 0.17 V degeneration at 1 mA
+xm_load load_drain vbp load_src load_src sg13_hv_pmos w=800u l=2u ng=40  ; 1 mA from the unit gate line, 2u like the unit
+xm_load_cas hz pcas load_drain load_drain sg13_hv_pmos w=400u l=1u ng=20
+
+* Set the dominant pole
+xc_hz hz vss cap_cmim w=20u l=20u                          ; 0.6 pF, crossover near 32 MHz in the high range
+
+* Add pole capacitance in the low range
+xc_hz_low hz hz_low cap_cmim w=30u l=30u                   ; 1.35 pF, keeps the crossover with 2.5 times Cf
+xm_hz_switch hz_low range_lo vss vss sg13_hv_nmos w=20u l=0.45u ng=2
+
+* Drive pfb
+xm_follower vdd hz pfb vss sg13_hv_nmos w=192u l=0.45u ng=16  ; short and wide for a low Vgs, so the load keeps its headroom
+xr_follower_sink pfb vss vss rppd w=8u l=132u              ; 4.3 k, 200 uA, no bias line for pfb to kick
+
+* Clamp the excursion below the baseline
+xm_clamp vdd gclamp pfb vss sg13_hv_nmos w=240u l=1u ng=10  ; ten fingers of the reference diode, 100 uA at 0.25 V down
+
+.ends preamp_stage
+
+
+* Feedback from pfb to in
+.subckt preamp_feedback pfb in range_lo vss
+
+* High range
+xc_fb pfb in cap_cmim w=25.8u l=25.8u                      ; 1.0 pF
+xr_fb pfb in vss rppd w=1u l=389u                          ; 100 k
+
+* Add the low range
+xc_fb_low pfb fb_low cap_cmim w=31.6u l=31.6u              ; 1.5 pF
+xr_fb_low pfb fb_low vss rppd w=1u l=259.5u                ; 66.7 k
+xm_fb_switch fb_low range_lo in vss sg13_hv_nmos w=20u l=0.45u ng=2
+
+.ends preamp_feedback
+
+
+* Replica of the input stage, one finger at an eighth of the current
+.subckt preamp_replica_stage in pfb pcas vbn vbp vcas vdd vss
+
+* Input finger and cascode
+xq_in in_c in vss vss npn13G2 Nx=10
+xm_cas hz vcas in_c vss sg13_hv_nmos w=48u l=1u ng=2
+
+* Load
+xr_load vdd load_src vss rppd w=1u l=5.05u                 ; eight times the main degeneration, width offset included
+xm_load load_drain vbp load_src load_src sg13_hv_pmos w=100u l=2u ng=5
+xm_load_cas hz cas_gate load_drain load_drain sg13_hv_pmos w=50u l=1u ng=3
+
+* Keep main-stage kicks on pcas out of the replica
+xr_cas_gate pcas cas_gate vss rhigh w=0.5u l=155u
+xc_cas_gate cas_gate vdd cap_cmim w=30u l=30u
+
+* Drive the replica pfb
+xm_follower vdd hz pfb vss sg13_hv_nmos w=24u l=0.45u ng=2
+xr_follower_sink pfb vss vss rppd w=1u l=132u
+
+* Compensate the loop, which has no detector
+xc_in in vss cap_cmim w=51.6u l=51.6u                      ; 4 pF, feedback factor 1/27, crossover near 14 MHz
+xc_hz hz vss cap_cmim w=30u l=30u                          ; 1.35 pF
+
+.ends preamp_replica_stage
+
+
+* Replica feedback, eight times Rf
+.subckt preamp_replica_feedback pfb in range_lo vss
+
+xr_fb pfb in vss rppd w=1u l=3112u                         ; 800 k
+xc_fb pfb in cap_cmim w=10u l=10u                          ; 0.15 pF, sets the loop zero in both ranges
+
+* Add the low range
+xr_fb_low pfb fb_low vss rppd w=1u l=2076u                 ; 533 k
+xm_fb_switch fb_low range_lo in vss sg13_hv_nmos w=2u l=0.45u
+
+.ends preamp_replica_feedback
+
+
+* Replica filter
+.subckt preamp_filter pfb filtered vss
+xr_filter pfb filtered vss rhigh w=0.5u l=155u             ; 500 k
+xc_filter filtered vss cap_cmim w=57.7u l=57.7u            ; 5 pF, 2.5 us, settles the baseline in 70 us at slow_cold
+.ends preamp_filter
+
+
+* Output follower, one for pout and one for pref
+.subckt preamp_follower in out pcas vbp vdd vss
+xm_follower vss in out out sg13_hv_pmos w=40u l=1u ng=4
+xm_source source vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=5  ; 50 uA
+xm_source_cas out pcas source source sg13_hv_pmos w=20u l=1u  ; keeps pout off the shared gate line
+.ends preamp_follower
+
+
+* Clamp gate, one clamp-finger Vgs above a level 0.25 V below the baseline
+.subckt preamp_clamp_bias replica_pfb gclamp vbn vbp vdd vss
+xm_source gclamp vbp vdd vdd sg13_hv_pmos w=4u l=2u
+xm_diode gclamp gclamp clamp_src vss sg13_hv_nmos w=24u l=1u  ; one clamp finger at 10 uA, in weak inversion
+xr_drop replica_pfb clamp_src vss rppd w=1u l=96u          ; 25 k, 0.25 V at 10 uA
+xm_sink clamp_src vbn vss vss sg13_hv_nmos w=4u l=2u ng=2
+xc_gclamp gclamp vss cap_cmim w=45u l=45u                  ; 3 pF, holds the gate against the clamp's Cgs
+.ends preamp_clamp_bias
+
+
+* Load cascode gate
+.subckt preamp_cascode_bias pcas vbn vdd vss
+xr_drop vdd cas_src vss rppd w=1u l=270u                   ; 0.7 V, splits the headroom between load and cascode
+xm_diode cas_src pcas pcas cas_src sg13_hv_pmos w=4u l=1u  ; the cascodes' density at 10 uA
+xm_sink pcas vbn vss vss sg13_hv_nmos w=2u l=2u
+xc_pcas pcas vdd cap_cmim w=45u l=45u
+.ends preamp_cascode_bias
+
+
+* Range select inverter
+.subckt preamp_range range_hi range_lo vdd vss
+xm_p range_lo range_hi vdd vdd sg13_hv_pmos w=2u l=0.45u
+xm_n range_lo range_hi vss vss sg13_hv_nmos w=1u l=0.45u
+.ends preamp_range

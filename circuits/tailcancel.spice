@@ -1,0 +1,95 @@
+* Klostrip tail cancellation
+
+.subckt tailcancel pout pref vtail outp outn vbn vbp vdd vss
+
+* Bias pair A from a degenerated replica
+xm_rep   vga vga rep vdd sg13_hv_pmos w=4u l=2u
+xr_rep   vdd rep vss rppd w=1u l=76u                        ; 20 k, 0.2 V at 10 uA
+xm_repn  vga vbn vss vss sg13_hv_nmos w=2u l=2u
+xc_rep   vga vdd cap_cmim w=25.8u l=25.8u                   ; 1 pF, holds the gate line against kicks
+xr_srca_p vdd sa_p vss rppd w=2u l=20.5u                    ; 2.67 k, degeneration lowers the source noise by a third
+xr_srca_n vdd sa_n vss rppd w=2u l=20.5u
+xm_srca_p xa_p vga sa_p vdd sg13_hv_pmos w=30u l=2u ng=2   ; 75 uA, Ic 45 uA plus 30 uA folded, which covers the clamped overload
+xm_srca_n xa_n vga sa_n vdd sg13_hv_pmos w=30u l=2u ng=2
+xm_tla    ta vbn vss vss sg13_hv_nmos w=18u l=2u ng=2     ; 90 uA for both sides
+
+* Pair A with its zero and pole
+xq_a_p1 xa_p pout ea_p vss npn13G2 Nx=1                    ; Ic 45 uA in four devices, because Nx does not average the Vbe mismatch
+xq_a_p2 xa_p pout ea_p vss npn13G2 Nx=1
+xq_a_p3 xa_p pout ea_p vss npn13G2 Nx=1
+xq_a_p4 xa_p pout ea_p vss npn13G2 Nx=1
+xq_a_n1 xa_n pref ea_n vss npn13G2 Nx=1
+xq_a_n2 xa_n pref ea_n vss npn13G2 Nx=1
+xq_a_n3 xa_n pref ea_n vss npn13G2 Nx=1
+xq_a_n4 xa_n pref ea_n vss npn13G2 Nx=1
+xr_ea_p ea_p ta vss rppd w=2u l=60u                        ; 7.8 k a side, gA near 1/16.5 k with re
+xr_ea_n ea_n ta vss rppd w=2u l=60u
+xr_za   ea_p za vss rppd w=2u l=139u                        ; 18 k, with xc_za the 60 ns pole
+xc_za   za ea_n cap_cmim w=45.7u l=45.7u                    ; 3.1 pF, zero at 105 ns
+
+* Derive the cascode rail from the emitters
+xr_rail_p ea_p rail vss rhigh w=0.5u l=92u                 ; 300 k, light load on the emitter network
+xr_rail_n ea_n rail vss rhigh w=0.5u l=92u
+
+* Fold pair A into the output loads
+xm_csa_p outp rail xa_p xa_p sg13_hv_pmos w=40u l=1u ng=2  ; wide, so Vce is near one Vsg at low overdrive
+xm_csa_n outn rail xa_n xa_n sg13_hv_pmos w=40u l=1u ng=2
+
+* Filter the inputs of pair B
+xr_lb_p pout bb_p vss rppd w=1u l=240u                     ; 62.5 k, low enough that its noise stays small
+xr_lb_n pref bb_n vss rppd w=1u l=240u
+xc_lb   bb_p bb_n cap_cmim w=51.9u l=51.9u                 ; 4.0 pF across, 505 ns for the difference
+
+* Bias pair B
+xm_srcb_p xb_p vbp vdd vdd sg13_hv_pmos w=10.4u l=2u       ; 26 uA, Ic 20 uA plus 6 uA folded
+xm_srcb_n xb_n vbp vdd vdd sg13_hv_pmos w=10.4u l=2u
+xm_tlb    tb vbn vss vss sg13_hv_nmos w=8u l=2u             ; 40 uA
+
+* Pair B
+xq_b_p1 xb_p bb_p eb_p vss npn13G2 Nx=1                    ; Ic 20 uA in two devices
+xq_b_p2 xb_p bb_p eb_p vss npn13G2 Nx=1
+xq_b_n1 xb_n bb_n eb_n vss npn13G2 Nx=1
+xq_b_n2 xb_n bb_n eb_n vss npn13G2 Nx=1
+xr_eb_p eb_p tb vss rppd w=2u l=57.3u                      ; 7.45 k a side, gB twice the weighted share
+xr_eb_n eb_n tb vss rppd w=2u l=57.3u
+
+* Fold pair B into the weight diodes
+xm_csb_p db_p rail xb_p xb_p sg13_hv_pmos w=8u l=1u
+xm_csb_n db_n rail xb_n xb_n sg13_hv_pmos w=8u l=1u
+xq_d_p1 db_p db_p ed vss npn13G2 Nx=1                      ; four devices each, because their Vbe mismatch sets the output offset
+xq_d_p2 db_p db_p ed vss npn13G2 Nx=1
+xq_d_p3 db_p db_p ed vss npn13G2 Nx=1
+xq_d_p4 db_p db_p ed vss npn13G2 Nx=1
+xq_d_n1 db_n db_n ed vss npn13G2 Nx=1
+xq_d_n2 db_n db_n ed vss npn13G2 Nx=1
+xq_d_n3 db_n db_n ed vss npn13G2 Nx=1
+xq_d_n4 db_n db_n ed vss npn13G2 Nx=1
+xr_ed  ed vss vss rppd w=1u l=91u                          ; 24 k, lifts the weight pair off ground
+
+* Subtract weighted pair B at the outputs
+xq_w_p1 outp db_p ew vss npn13G2 Nx=1
+xq_w_p2 outp db_p ew vss npn13G2 Nx=1
+xq_w_p3 outp db_p ew vss npn13G2 Nx=1
+xq_w_p4 outp db_p ew vss npn13G2 Nx=1
+xq_w_n1 outn db_n ew vss npn13G2 Nx=1
+xq_w_n2 outn db_n ew vss npn13G2 Nx=1
+xq_w_n3 outn db_n ew vss npn13G2 Nx=1
+xq_w_n4 outn db_n ew vss npn13G2 Nx=1
+xm_ws  ew wd vss vss sg13_hv_nmos w=4u l=2u
+
+* Set the weight from vtail
+xr_ref_t vdd vref vss rhigh w=0.5u l=185u                  ; 600 k over 400 k, vref is 0.4 vdd
+xr_ref_b vref vss vss rhigh w=0.5u l=123u
+xm_sts_p st_p vbp vdd vdd sg13_hv_pmos w=2.4u l=2u         ; 6 uA, weight 0.5 with vtail at vref
+xm_sts_n st_n vbp vdd vdd sg13_hv_pmos w=2.4u l=2u
+xr_st    st_p st_n vss rhigh w=0.5u l=62u                   ; 200 k, about 0.36 of weight per volt
+xm_st_p  vss vtail st_p st_p sg13_hv_pmos w=4u l=1u
+xm_st_n  wd vref st_n st_n sg13_hv_pmos w=4u l=1u
+xm_wd    wd wd vss vss sg13_hv_nmos w=4u l=2u
+
+* Load the outputs
+xr_l_p outp vl vss rppd w=2u l=133u                        ; 17.3 k, stage gain near 1.1, low enough that overload keeps Vce of xq_w under 1.5 V
+xr_l_n outn vl vss rppd w=2u l=133u
+xr_cm  vl vss vss rppd w=1u l=40.2u                         ; 10.6 k, puts the outputs near 1.05 V
+
+.ends tailcancel

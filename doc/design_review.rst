@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit was drawn. Reviewers who had no part in the plan worked concrete cases through it (headroom, range, stability and start-up at the worst corner with real loads, the strobe sequence, and the budgets) and reported only faults that they could show with a failing case. The plan was then fixed. A second reading of the revised plan gave R10 to R13, and a later reading of the plan against the requirements gave R14.
+
+Each row names the failing case, its severity, the fix that the circuits carry (or the reason for none), and the bench or test that covers it. The figures in the failing cases are hand and numpy estimates from the kit's model cards, not simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 32 15
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The scaled replica preamplifier (1/8 current, 8 Rf) fed the pairs' reference inputs unfiltered. Its noise is 2.8 times the main stage's parallel noise and enters like signal, about 3700 e at tt and 4400 e at slow_cold.
+     - The replica's output is low-passed by rhigh and cap_cmim at about 5 us before a PMOS follower that matches the signal side's gives ``pref``.
+     - ``enc`` at every corner, with each device's share printed
+   * - R2
+     - high
+     - The replica loop had no detector capacitance, so its feedback factor was 25 to 120 times the main loop's and its crossover sat near the follower and cascode poles (9 to 38 degrees by hand).
+     - The replica is compensated as its own loop, and ``loop`` breaks it too and prints the smaller of the two phase margins.
+     - ``loop``
+   * - R3
+     - high
+     - Tail residual at slow_cold with ``vtail`` held at its typical value: with one zero at 600 ns the 20 percent slower shaper leaves about 6 percent of the peak.
+     - Superseded by R14, which places two zeros. The tail setting is still chosen at typical and held at every corner.
+     - ``tail`` at every corner, both ranges, 10 seeds
+   * - R4
+     - high
+     - A tail pair's Vce at fast_hot, low range, 400 fC: a fixed 2.3 V collector rail gives 1.40 V at rest and about 1.55 V at full scale.
+     - The collector rail is derived from ``pref`` about 1.0 V above the emitters, and the preamplifier's excursion below its baseline is clamped.
+     - ``vce`` at 3.6 V, both ranges, 1, 2 and 10 times full scale, every npn13G2 probed
+   * - R5
+     - high
+     - Main loop in the low range at slow_cold: the crossover rises 2.5 times with Cf while the ``pfb`` follower's load grows, about 44 degrees with a 60 uA follower.
+     - ``pfb`` follower at 200 uA, and the low-range switch adds capacitance on the high-impedance node so that crossover and rise stay the same in both ranges.
+     - ``loop`` at every corner in both ranges, and a 400 fC pulse checked for ringing
+   * - R6
+     - medium
+     - Peaking time: every constant is rppd times cap_cmim, whose joint spread over every crossing (1.52) is wider than the 80 to 120 ns window (1.50).
+     - Centre at 99 ns, range-independent rise, every shaping constant RC. A crossing that misses is listed with this analysis; a time-constant trim would close it.
+     - ``pulse`` in both ranges at every corner
+   * - R7
+     - medium
+     - A plain bootstrapped switch charges its boost capacitor only in hold, so after the supply ramp it stays off and the first pedestal strobe holds 0 V.
+     - The boost capacitor is also charged in track, so the switch conducts from power-up and after any length of track.
+     - ``channel`` with an early strobe straight after the ramp
+   * - R8
+     - medium
+     - One 0.1 mA follower on the hold node slews 50 pF at 2 V/us, lags 0.56 V at the strobe and kicks 9 to 20 fC back onto the 2 pF hold capacitor. A follower gain of 0.99 alone costs 1 percent.
+     - One follower with a gain of 0.997 or more reaches ``out`` through an output switch that closes just after the hold switch opens. Two followers in series were not taken, because two Vsg shifts put full scale above the 3.0 V supply.
+     - ``hold`` at 10, 50 and 100 percent of full scale, both ranges, every corner
+   * - R9
+     - low
+     - The levels table put Vbe at 0.86 V; the model card gives 0.73 V (tt), 0.79 V (slow_cold) and 0.65 V (fast_hot) at 125 uA a finger.
+     - Levels corrected.
+     - DC levels printed by the benches
+   * - R10
+     - high
+     - A first fix of R1 took ``pref`` from ``pfb`` through a 20 us filter, which starts at 0 V at power-up, clips ``shp`` and takes 262 us to settle at slow_cold.
+     - The replica with a 5 us filter (about 60 us to settle at slow_cold), and the pedestal is taken after the settling.
+     - ``channel``, which prints the ``shp`` drift between 60 us and the pulse
+   * - R11
+     - medium
+     - The first strobe after power-up or an operating point starts from a gate set at DC, not bootstrapped, so its pedestal differs from later ones by 0.2 to 0.5 percent of full scale.
+     - A first strobe is discarded, the pedestal is taken on the next one, and the datasheet says so.
+     - ``hold``, which prints the first and a repeated pedestal against the pedestal
+   * - R12
+     - medium
+     - A high-passed reference integrates the signal, so the baseline falls by 1.5 percent of the hit amplitude at 100 kHz.
+     - The chain stays DC coupled, because ``pref`` comes from the replica and carries no signal.
+     - The model's pile-up record (not built yet)
+   * - R13
+     - medium
+     - Switching ``range_hi`` steps ``pfb`` by Ib times 60 k, and a slow ``pref`` turns that into a 0.41 V baseline step at ``shp`` for up to 190 us.
+     - The replica switches range with the main stage, and its filter settles in about 60 us.
+     - A range-switch run (not built yet)
+   * - R14
+     - high
+     - With one zero the tail stage cannot remove both the ion tail and the preamplifier's 100 ns feedback pole. With poles at 100, 65, 65 and 65 ns a delta charge undershoots by about 21 percent, and the chamber input still undershoots by about 12 percent 300 ns after its peak, so a second hit there reads 12 percent low. The ``tail`` row looks only from 600 ns after the peak.
+     - Pair A's emitter network places a zero at the feedback pole, and pair B gets a low-pass pole near 505 ns, so that the difference has zeros at 100 ns and 1 us and B's pole cancels the zero that the two-exponential input carries at 505 ns. The integrators are retuned for 99 ns peaking.
+     - ``tail``, which also prints the undershoot
