@@ -23,7 +23,7 @@ vinj     inj_src 0 pwl(0 0 {t0+12u} 0 {t0+12.001u} {qsig/1p})
 rinj     inj_src inj 50
 cinj     inj in 1p
 
-.tran 5n {tsettle+22.3u} uic
+.tran 2n {tsettle+22.3u} uic
 .control
 run
 let at_settle = tsettle - 10u

@@ -7,5 +7,6 @@
 * Tail setting, chosen once at typical and held at every corner
 .param vtail_frac = 0.45
 
-* First signal after the supply ramp, once the replica filter has settled
-.param tsettle = 50u
+* First signal after the supply ramp. The replica filter settles to 0.1 percent of full
+* scale in about 72 us at slow_cold, so earlier signals see the baseline drift.
+.param tsettle = 80u

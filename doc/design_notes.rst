@@ -3,6 +3,54 @@ Design notes
 
 Each note records a design failure met while the channel was built, with its cause and the fix that the circuits now carry. Figures come from schematic transients at the corner named, unless a note says otherwise.
 
+Preamplifier
+------------
+
+Load coupled into the bias line
+   The load PMOS's gate-drain capacitance put the high-impedance node's signal onto the shared ``vbp`` line, so the node fell to about 30 k above 50 kHz and the decay differed between the ranges (110 and 102 ns). A PMOS cascode on the load fixed it.
+
+Load in triode at fast_hot
+   The decay was not a single exponential at fast_hot (100 ns falling to 70 ns). More drop across the cascode bias and a shorter, wider ``pfb`` follower keep the load in saturation.
+
+Replica resistor chain
+   Eight rppd units in series in the replica feedback gave a singular matrix and a failed operating point at slow_cold. One long rppd replaced them.
+
+Kicks on the shared bias lines
+   ``pfb`` and ``pout`` kicked ``vbn`` and ``vbp``, and RC filters tried on those gates added noise of their own. A resistor sink for the ``pfb`` follower and cascoded follower sources replaced them.
+
+Signal on pref
+   A clamp reference tapped from ``pref`` put 0.5 to 4.6 mV of signal on it. The reference is now made from the replica's ``pfb``.
+
+Clamp knee
+   The clamp started too early (up to 7 percent compression at fast_hot) or too late (0.44 V) because of NMOS and PMOS threshold differences and a strongly inverted reference diode. A one-finger reference diode in weak inversion, 0.25 V below the replica's ``pfb``, sets the knee.
+
+Replica offset
+   The replica carried 0.44 percent more current than an eighth of the input stage, because of the rppd model's width offset, which gave 0.7 mV between ``pout`` and ``pref``. Its degeneration resistor was lengthened to 5.05 um.
+
+Tail cancellation and integrators
+---------------------------------
+
+Cascode cut off in overload
+   At slow_cold with twice full scale a fold current of 20 uA was below the clamped overload current, so a cascode cut off and a pair reached 1.53 V. The fold current is 30 uA and the output level was re-centred.
+
+Weight pair near the Vce limit
+   At ten times full scale the tail stage's output swing took the weight pair to 1.486 V. The load was cut to 17.3 k and the gain was moved into the first integrator.
+
+Noise of the tail stage
+   The stage first gave 984 e. Resistor-degenerated sources for pair A from a local replica and a lower filter resistance for pair B brought it to about 900 e with the integrators.
+
+Gain spread of the second integrator
+   The PMOS 1/gm spread the second integrator's gain by 8 percent over the corners. Wider input pairs brought it to 6 percent, and raising the first integrator's output level to 1.2 V kept the wider pair out of triode in the low range (0.59 percent nonlinearity before).
+
+Mismatch of one large npn13G2
+   An npn13G2 of Nx 4 showed 2.7 mV of Vbe mismatch against 1.1 mV for four repeated Nx 1 instances. The pairs and weight diodes are repeated instances.
+
+Operating point of the subtraction
+   The operating point of the chain converged to a state with pair B off unless it was given hints. The enc bench gives node hints for its operating point.
+
+Second integrator against the real hold capacitor
+   The second integrator was first sized for 0.5 pF at ``shp``, but the track-and-hold's 2 pF hold capacitor sits on ``shp`` in track. In the whole channel at tt the gain was 3.4 mV/fC and the peaking 126 ns. The load resistor is now 16.8 k with 47.5 uA for the 0.8 V baseline, the input pair carries 80 uA a side with 8.4 k of degeneration, and only 0.29 pF is added at ``shp``. The gain is then 5.1 and 2.04 mV/fC with 98 ns peaking (``signoff sim`` of ``pulse`` at tt, schematic).
+
 Track-and-hold
 --------------
 
@@ -20,3 +68,15 @@ Boost leak over a long track
 
 Bottom-plate variants that kicked the shaper
    Grounding the boost bottom plate at once in hold (0.40 percent) and a pre-charge NMOS on the track signal (0.36 percent) both put a signal-dependent kick on ``shp`` just before the sample. Both were reverted.
+
+Operating point with the boost capacitor empty
+   ngspice's operating point of the whole channel puts the sampling switch's gate at 0.06 V, a state that the supply ramp never reaches, so ``shp`` lost its 2 pF load and read 5.7 mV/fC against 3.4 mV/fC from a power-up. Every transient bench now starts from a supply ramp, and the enc bench gives node hints that start the switch on.
+
+Bench checks
+------------
+
+Pedestal strobe before the chain is up
+   The early strobe of the channel bench at 5 us found ``shp`` and ``out`` at 0 V, because the bias lines and the preamplifier take about 20 us to come up. It now comes at 30 us, and the bench prints the hold node against ``shp``.
+
+First pass in hold
+   The hold bench's first pass found the peak 64 ns after the charge, because its pulse came while the switch was open and ``shp`` was without the hold capacitor. The first-pass pulse now comes in track.
