@@ -35,6 +35,13 @@ xr_rail_n ea_n rail vss rhigh w=0.5u l=92u
 xm_csa_p outp rail xa_p xa_p sg13_hv_pmos w=40u l=1u ng=2  ; wide, so Vce is near one Vsg at low overdrive
 xm_csa_n outn rail xa_n xa_n sg13_hv_pmos w=40u l=1u ng=2
 
+* Spill the fold current at start-up
+* These share the cascode gate, so they conduct only once an output rises past
+* the point where its cascode leaves saturation. That happens only while pair A
+* carries less than its fold sources deliver, before pout and pref are up.
+xm_spill_p vss rail outp outp sg13_hv_pmos w=10u l=1u ng=1 ; holds outp near 1.1 V with the emitters at ground, small to keep its junction off the output pole
+xm_spill_n vss rail outn outn sg13_hv_pmos w=10u l=1u ng=1
+
 * Filter the inputs of pair B
 xr_lb_p pout bb_p vss rppd w=1u l=240u                     ; 62.5 k, low enough that its noise stays small
 xr_lb_n pref bb_n vss rppd w=1u l=240u
@@ -76,6 +83,15 @@ xq_w_n2 outn db_n ew vss npn13G2 Nx=1
 xq_w_n3 outn db_n ew vss npn13G2 Nx=1
 xq_w_n4 outn db_n ew vss npn13G2 Nx=1
 xm_ws  ew wd vss vss sg13_hv_nmos w=4u l=2u
+
+* Hold the outputs near the weight bases
+* Pair B's fold current reaches the weight diodes last at start-up, so ew sits at
+* ground while the preamplifier settles and pout and pref can differ by 0.7 V.
+* Each output is held within one Vsg of its own weight base, and the current
+* goes into the opposite diode, because into its own base it would raise its
+* own threshold. It biases the weight pair and lifts ew off ground.
+xm_hold_p db_n db_p outp outp sg13_hv_pmos w=10u l=1u ng=1   ; under 0.1 uA at the peak of a tenfold overload, small to keep its junction off the output pole
+xm_hold_n db_p db_n outn outn sg13_hv_pmos w=10u l=1u ng=1
 
 * Set the weight from vtail
 xr_ref_t vdd vref vss rhigh w=0.5u l=185u                  ; 600 k over 400 k, vref is 0.4 vdd

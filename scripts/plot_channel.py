@@ -27,7 +27,10 @@ def main(folder, picture):
     axes[0].set_ylabel("V")
     axes[0].set_title("Channel from power-up, 75 fC, high range, tt (schematic)")
     axes[0].legend(loc="upper left")
-    window = (time_us > 79.8) & (time_us < 81.0)
+    # Zoom on the signal pulse, the largest excursion of shp in the last quarter of the record
+    late = time_us > time_us[-1] * 0.75
+    peak_us = time_us[late][numpy.argmax(data[late, 1])]
+    window = (time_us > peak_us - 0.3) & (time_us < peak_us + 0.9)
     axes[1].plot(time_us[window], data[window, 1], label="shp")
     axes[1].plot(time_us[window], data[window, 3], label="out")
     axes[1].set_xlabel("time (us)")
