@@ -30,6 +30,9 @@ Replica offset
 Tail cancellation and integrators
 ---------------------------------
 
+Collectors lifted at power-up
+   Pair A's fold sources start before the pair conducts, because ``pout`` and ``pref`` come up last, so the whole fold current lifted the outputs and the collectors to 1.8 V with the emitters at ground (1.91 V at tt, 2.11 V at slow_cold, ``vce`` at 3.6 V). Later in the start-up ``pref`` lags ``pout`` by up to 0.7 V and turns one side of pair A off while the weight pair's emitter is still at ground. Two PMOS on the cascode gate rail now spill the fold current once a cascode leaves saturation, and two PMOS hold each output within one Vsg of the opposite weight base, which starts the weight pair. The largest Vce is then 1.37 V at tt and 1.22 V at fast_hot, but 1.54 V at slow_cold on the weight pair about 20 us into the power-up. A full fix needs the weight path to start with pair A, or a start-up of the bias lines and the preamplifier that removes the split between ``pout`` and ``pref``.
+
 Cascode cut off in overload
    At slow_cold with twice full scale a fold current of 20 uA was below the clamped overload current, so a cascode cut off and a pair reached 1.53 V. The fold current is 30 uA and the output level was re-centred.
 
@@ -80,3 +83,13 @@ Pedestal strobe before the chain is up
 
 First pass in hold
    The hold bench's first pass found the peak 64 ns after the charge, because its pulse came while the switch was open and ``shp`` was without the hold capacitor. The first-pass pulse now comes in track.
+
+Open points
+-----------
+
+These were seen on the way and are not rows of the specification. They are kept here until a circuit change settles them.
+
+* The bias lines and the replica filter take about 72 us at slow_cold to settle within 0.1 percent of full scale after the supply ramp, against 60 us in the plan. Nothing starts for about 12 us, because the 2.5 us filters on ``vbn`` and ``vbp`` are in series and ``vcas`` is charged by 10 uA. The benches wait 80 us.
+* The ``shp`` baseline is 740 mV at fast_hot and 865 mV at slow_cold, with a mismatch spread of about 39 mV (one sigma) at tt. The corner part comes from the bench current times rppd.
+* At fast_hot in the low range three devices of the boost path in the track-and-hold see up to 4.5 V for about 0.25 ns at each track start, when the switch gate undershoots to -0.37 V. These transients were not checked against the kit's reliability rules.
+* The tail stage takes 228 uA against 200 uA in the plan's budget, and its noise share is about 680 e against 500 e.

@@ -32,7 +32,7 @@ Each row names the failing case, its severity, the fix that the circuits carry (
    * - R4
      - high
      - A tail pair's Vce at fast_hot, low range, 400 fC: a fixed 2.3 V collector rail gives 1.40 V at rest and about 1.55 V at full scale.
-     - The collector rail is derived from ``pref`` about 1.0 V above the emitters, and the preamplifier's excursion below its baseline is clamped.
+     - The collector rail is derived from the pair's emitters about 1.0 V below the collectors, and the preamplifier's excursion below its baseline is clamped about 0.25 V down. Spill and hold devices limit the collectors during the supply ramp, which the row also covers.
      - ``vce`` at 3.6 V, both ranges, 1, 2 and 10 times full scale, every npn13G2 probed
    * - R5
      - high
@@ -83,4 +83,4 @@ Each row names the failing case, its severity, the fix that the circuits carry (
      - high
      - With one zero the tail stage cannot remove both the ion tail and the preamplifier's 100 ns feedback pole. With poles at 100, 65, 65 and 65 ns a delta charge undershoots by about 21 percent, and the chamber input still undershoots by about 12 percent 300 ns after its peak, so a second hit there reads 12 percent low. The ``tail`` row looks only from 600 ns after the peak.
      - Pair A's emitter network places a zero at the feedback pole, and pair B gets a low-pass pole near 505 ns, so that the difference has zeros at 100 ns and 1 us and B's pole cancels the zero that the two-exponential input carries at 505 ns. The integrators are retuned for 99 ns peaking.
-     - ``tail``, which also prints the undershoot
+     - ``tail``, and the configuration's own row ``tail_undershoot`` (at most 5 percent of the peak at every corner, both ranges)

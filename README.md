@@ -14,7 +14,25 @@ Klostrip is a readout channel for cathode strip chambers, delivered as analog IP
 
 ## Results
 
-RESULTS
+Every figure below comes from one run of `signoff run signoff/klostrip.toml` on 2026-12-23 (commit "Hold the tail stage's outputs during power-up ..."), on the schematic with estimated wire loads of 10 fF a net. No layout has been extracted yet. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C); gain and tail rows include 10 mismatch samples at each corner.
+
+| Row | Limit | Typical | Worst | Worst at | Status |
+| --- | --- | --- | --- | --- | --- |
+| ENC, 150 pF, high range | at most 4500 e (stretch 3500) | 2298 e | 2534 e | fast_hot | met |
+| Gain, high range | 4.0 to 6.0 mV/fC | 4.99 to 5.17 | 4.84 | fast_hot, sample | met |
+| Gain, low range | 1.6 to 2.4 mV/fC | 2.00 to 2.07 | 1.94 | fast_hot, sample | met |
+| Peaking time, both ranges | 80 to 120 ns | 98.0 to 98.9 | 114.9 | slow_cold, high range | met |
+| Nonlinearity, six charges | at most 1 % FS | 0.23 | 0.62 | fast_hot, low range | met |
+| Tail residual from 600 ns after the peak | at most 5 % of peak | 1.28 | 2.11 | slow_cold, low range, sample | met |
+| Undershoot of the tail input (own row) | at most 5 % of peak | 0 | 0.40 | fast_hot, high range | met |
+| Held step against the shaper peak after 10 us | at most 1 % FS | 0.085 | 0.160 | slow_cold, low range | met |
+| Power at typical | at most 8 mW | 7.11 mW | 7.11 mW | tt, high range | met |
+| Largest npn13G2 Vce at 3.6 V, power-up and pulses | at most 1.5 V | 1.37 V | 1.54 V | slow_cold, high range | missed, listed in `signoff/pending` |
+| Loop phase margin, main and replica loop | at least 60 deg | 73.0 | 69.5 | fast_hot, low range | met |
+| Channel from power-up, 75 fC, held step | 300 to 450 mV | 382 mV | 361 mV | fast_hot | met |
+| Model against transistors | at most 3 % | | | | not built, listed |
+
+The ENC is the integrated output noise of `.noise` divided by the gain per electron, with the track-and-hold in track. ngspice's devices are silent in transient, so the held value carries no noise, and the kT/C noise of the 2 pF hold capacitor (about 45 uV) is an estimate that is not in these figures.
 
 ## Pins
 
@@ -30,6 +48,10 @@ RESULTS
 | `vdd`, `vss` | supply | 3.3 V nominal, ground. |
 
 The top subcircuit is `channel` in `circuits/channel.spice`, with the ports `in shp out range_hi vtail strobe ibias vdd vss`.
+
+## Operation
+
+Set `vtail` to 0.45 times vdd. That setting was chosen at typical as the smallest worst tail residual with the shaping scaled by 0.8, 1.0 and 1.2, and it is held at every corner. After power-up the baseline settles within 0.1 percent of full scale in about 72 us at slow_cold, so wait 80 us before the first measurement, and discard the first strobe after power-up, whose pedestal differs from later ones (by 1.6 mV at slow_cold in the hold bench). The time to settle after a change of `range_hi` has not been measured yet.
 
 ## Running it
 
