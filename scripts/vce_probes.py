@@ -1,6 +1,5 @@
 """Write the vce bench's probes: one collector-emitter measure for every npn13G2 under channel."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -19,6 +18,9 @@ def read_subcircuits(folder):
             if not line or line.startswith("*"):
                 continue
             words = line.split()
+            # Refuse continuation lines, because a folded instance line would lose its probe unseen.
+            if name and words[0].startswith("+"):
+                raise ValueError(f"{path.name}: continuation line in {name}: {line[:60]}")
             if words[0].lower() == ".subckt":
                 name, ports, body = words[1].lower(), [word.lower() for word in words[2:]], []
             elif words[0].lower() == ".ends" and name:

@@ -31,6 +31,12 @@ def test_wrong_node_count_is_refused(tmp_path):
         npn_probes(read_subcircuits(tmp_path))
 
 
+def test_continuation_lines_are_refused(tmp_path):
+    (tmp_path / "folded.spice").write_text(".subckt channel in vss\nxq in in vss vss npn13G2\n+ Nx=2\n.ends\n")
+    with pytest.raises(ValueError):
+        read_subcircuits(tmp_path)
+
+
 def test_committed_probes_match_the_circuits():
     probes = npn_probes(read_subcircuits(ROOT / "circuits"))
     print(f"{len(probes)} npn13G2 under channel")
