@@ -45,7 +45,9 @@ let enc_e = onoise_total / tran1.volts_per_e
 print noise_uv
 print enc_e
 
-* Hand each device's share to the post script
-print all > noise_shares.txt
+* Hand each device's spectrum to the post script
+setplot noise1
+set filetype=ascii
+write noise_spectra.raw
 .endc
 .end
