@@ -4,12 +4,15 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/klostrip.toml
 
-.PHONY: test signoff pending pytest demo probes clean
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 
-test: signoff pending pytest
+.PHONY: test signoff pending pytest demo probes gds clean
+
+test: gds signoff pending pytest
 
 # Run every check of the sign-off configuration; SIGNOFF OPEN passes, so read the pending list too
-signoff:
+signoff: gds
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -18,6 +21,12 @@ pending:
 
 pytest:
 	$(PYTHON) -m pytest -v tests
+
+# Draw the preamplifier from the kit's PCells
+gds: build/gds/preamp.gds
+
+build/gds/preamp.gds: layout/preamp.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/preamp.py
 
 # Regenerate the vce bench's probes after a circuit changes
 probes:
