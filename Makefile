@@ -6,13 +6,15 @@ CONFIG := signoff/klostrip.toml
 
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
+KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: test signoff pending pytest demo probes gds clean
+.PHONY: test signoff pending pytest demo probes gds layout-image clean
 
 test: gds signoff pending pytest
 
-# Run every check of the sign-off configuration; SIGNOFF OPEN passes, so read the pending list too
+# Run every check of both sign-off configurations; SIGNOFF OPEN passes, so read the pending list too
 signoff: gds
+	$(SIGNOFF) run signoff/preamp.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -23,10 +25,12 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # Draw the preamplifier from the kit's PCells
-gds: build/gds/preamp.gds
+gds:
+	$(KLAYOUT_RUN) layout/preamp.py
 
-build/gds/preamp.gds: layout/preamp.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/preamp.py
+# Picture of the drawn preamplifier for the documents
+layout-image: gds
+	$(KLAYOUT_RUN) layout/snapshot.py
 
 # Regenerate the vce bench's probes after a circuit changes
 probes:

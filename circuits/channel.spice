@@ -16,12 +16,11 @@ xint1     tail_p tail_n int_p int_n vbn vbp vdd vss integrator
 xint2     int_p int_n shp vbn vbp vdd vss integrator_se
 xhold     shp out strobe vbn vbp vdd vss trackhold
 
-* Wire loads, 10 fF a net until the layout gives real ones
+* Wire loads, 10 fF a net until the layout gives real ones; the bias lines keep theirs
+* for the runs between the blocks, and pout and pref come from the drawn preamplifier
 cw_vbn    vbn vss 10f
 cw_vbp    vbp vss 10f
 cw_vcas   vcas vss 10f
-cw_pout   pout vss 10f
-cw_pref   pref vss 10f
 cw_tail_p tail_p vss 10f
 cw_tail_n tail_n vss 10f
 cw_int_p  int_p vss 10f

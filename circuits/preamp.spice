@@ -52,9 +52,10 @@ xc_hz hz vss cap_cmim w=20u l=20u                          ; 0.6 pF, crossover n
 xc_hz_low hz hz_low cap_cmim w=30u l=30u                   ; 1.35 pF, keeps the crossover with 2.5 times Cf
 xm_hz_switch hz_low range_lo vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 
-* Drive pfb
+* Drive pfb; a folded resistor gives the kit PCell's stripe length l and bends b, so that
+* the model's length (b+1) l + (1.08 w + ps) b equals the straight one's
 xm_follower vdd hz pfb vss sg13_hv_nmos w=192u l=0.45u ng=16  ; short and wide for a low Vgs, so the load keeps its headroom
-xr_follower_sink pfb vss vss rppd w=8u l=132u              ; 4.3 k, 200 uA, no bias line for pfb to kick
+xr_follower_sink pfb vss vss rppd w=8u l=8.77u b=7 ps=0.18u ; 4.3 k, 200 uA, no bias line for pfb to kick
 
 * Clamp the excursion below the baseline
 xm_clamp vdd gclamp pfb vss sg13_hv_nmos w=240u l=1u ng=10  ; ten fingers of the reference diode, 100 uA at 0.25 V down
@@ -67,11 +68,11 @@ xm_clamp vdd gclamp pfb vss sg13_hv_nmos w=240u l=1u ng=10  ; ten fingers of the
 
 * High range
 xc_fb pfb in cap_cmim w=25.8u l=25.8u                      ; 1.0 pF
-xr_fb pfb in vss rppd w=1u l=389u                          ; 100 k
+xr_fb pfb in vss rppd w=1u l=31.255u b=11 ps=0.18u         ; 100 k
 
 * Add the low range
 xc_fb_low pfb fb_low cap_cmim w=31.6u l=31.6u              ; 1.5 pF
-xr_fb_low pfb fb_low vss rppd w=1u l=259.5u                ; 66.7 k
+xr_fb_low pfb fb_low vss rppd w=1u l=31.33u b=7 ps=0.18u   ; 66.7 k
 xm_fb_switch fb_low range_lo in vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 .ends preamp_feedback
@@ -85,17 +86,17 @@ xq_in in_c in vss vss npn13G2 Nx=10
 xm_cas hz vcas in_c vss sg13_hv_nmos w=48u l=1u ng=2
 
 * Load
-xr_load vdd load_src vss rppd w=1u l=5.05u                 ; eight times the main degeneration, width offset included
+xr_load vdd load_src vss rppd w=1u l=1.89u b=1 ps=0.18u    ; eight times the main degeneration, width offset included
 xm_load load_drain vbp load_src load_src sg13_hv_pmos w=100u l=2u ng=5
 xm_load_cas hz cas_gate load_drain load_drain sg13_hv_pmos w=50u l=1u ng=3
 
 * Keep main-stage kicks on pcas out of the replica
-xr_cas_gate pcas cas_gate vss rhigh w=0.5u l=155u
+xr_cas_gate pcas cas_gate vss rhigh w=0.5u l=18.78u b=7
 xc_cas_gate cas_gate vdd cap_cmim w=30u l=30u
 
 * Drive the replica pfb
 xm_follower vdd hz pfb vss sg13_hv_nmos w=24u l=0.45u ng=2
-xr_follower_sink pfb vss vss rppd w=1u l=132u
+xr_follower_sink pfb vss vss rppd w=1u l=15.39u b=7 ps=0.18u
 
 * Compensate the loop, which has no detector
 xc_in in vss cap_cmim w=51.6u l=51.6u                      ; 4 pF, feedback factor 1/27, crossover near 14 MHz
@@ -107,11 +108,11 @@ xc_hz hz vss cap_cmim w=30u l=30u                          ; 1.35 pF
 * Replica feedback, eight times Rf
 .subckt preamp_replica_feedback pfb in range_lo vss
 
-xr_fb pfb in vss rppd w=1u l=3112u                         ; 800 k
+xr_fb pfb in vss rppd w=1u l=41.97u b=71 ps=0.18u          ; 800 k
 xc_fb pfb in cap_cmim w=10u l=10u                          ; 0.15 pF, sets the loop zero in both ranges
 
 * Add the low range
-xr_fb_low pfb fb_low vss rppd w=1u l=2076u                 ; 533 k
+xr_fb_low pfb fb_low vss rppd w=1u l=42.01u b=47 ps=0.18u  ; 533 k
 xm_fb_switch fb_low range_lo in vss sg13_hv_nmos w=2u l=0.45u
 
 .ends preamp_replica_feedback
@@ -119,7 +120,7 @@ xm_fb_switch fb_low range_lo in vss sg13_hv_nmos w=2u l=0.45u
 
 * Replica filter
 .subckt preamp_filter pfb filtered vss
-xr_filter pfb filtered vss rhigh w=0.5u l=155u             ; 500 k
+xr_filter pfb filtered vss rhigh w=0.5u l=18.78u b=7       ; 500 k
 xc_filter filtered vss cap_cmim w=57.7u l=57.7u            ; 5 pF, 2.5 us, settles the baseline in 70 us at slow_cold
 .ends preamp_filter
 
@@ -136,7 +137,7 @@ xm_source_cas out pcas source source sg13_hv_pmos w=20u l=1u  ; keeps pout off t
 .subckt preamp_clamp_bias replica_pfb gclamp vbn vbp vdd vss
 xm_source gclamp vbp vdd vdd sg13_hv_pmos w=4u l=2u
 xm_diode gclamp gclamp clamp_src vss sg13_hv_nmos w=24u l=1u  ; one clamp finger at 10 uA, in weak inversion
-xr_drop replica_pfb clamp_src vss rppd w=1u l=96u          ; 25 k, 0.25 V at 10 uA
+xr_drop replica_pfb clamp_src vss rppd w=1u l=23.05u b=3 ps=0.18u ; 25 k, 0.25 V at 10 uA
 xm_sink clamp_src vbn vss vss sg13_hv_nmos w=4u l=2u ng=2
 xc_gclamp gclamp vss cap_cmim w=45u l=45u                  ; 3 pF, holds the gate against the clamp's Cgs
 .ends preamp_clamp_bias
@@ -144,7 +145,7 @@ xc_gclamp gclamp vss cap_cmim w=45u l=45u                  ; 3 pF, holds the gat
 
 * Load cascode gate
 .subckt preamp_cascode_bias pcas vbn vdd vss
-xr_drop vdd cas_src vss rppd w=1u l=270u                   ; 0.7 V, splits the headroom between load and cascode
+xr_drop vdd cas_src vss rppd w=1u l=18.11u b=13 ps=0.18u   ; 0.7 V, splits the headroom between load and cascode
 xm_diode cas_src pcas pcas cas_src sg13_hv_pmos w=4u l=1u  ; the cascodes' density at 10 uA
 xm_sink pcas vbn vss vss sg13_hv_nmos w=2u l=2u
 xc_pcas pcas vdd cap_cmim w=45u l=45u

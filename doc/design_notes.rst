@@ -27,6 +27,21 @@ Clamp knee
 Replica offset
    The replica carried 0.44 percent more current than an eighth of the input stage, because of the rppd model's width offset, which gave 0.7 mV between ``pout`` and ``pref``. Its degeneration resistor was lengthened to 5.05 um.
 
+Drawn preamplifier
+------------------
+
+Folded resistors extracted too long
+   The first extraction read the 389 um feedback rppd as 399.04 um, 2.6 percent high, and the other folded resistors likewise, because the kit's extraction counts each bend as 2 w + ps of length, where the model's own bend term is near w + ps. The layout script now sets each stripe so that the extracted length equals the schematic's, and LVS and the extracted netlist carry the schematic's values.
+
+Latch-up distance of the wide devices
+   The first layout tied each n-well with one ntap1 at the device's left end and put ptap1 cells only at the row ends, so LU.a and LU.b failed on the 95 um load PMOS and on the wide NMOS. Every MOS now has a row of taps below it, and one above it where its fingers are longer than 8 um.
+
+Buried layer slivers at the n-well ties
+   An ntap1 close to the edge of the drawn n-well left nBuLay slivers under 1 um (NBL.a), where its own nBuLay met the one that the deck derives from the well. The ties now sit 1.3 um inside the well.
+
+Area
+   The stretch of 40000 um2 is missed. The first layout took 120261 um2 with rows of uneven width, and balancing the rows brought it to 93341 um2. The MIM capacitors alone cover about 18000 um2, and each row has its own routing channel with every net on a Metal5 lane at the right.
+
 Tail cancellation and integrators
 ---------------------------------
 

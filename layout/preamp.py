@@ -225,14 +225,8 @@ def input_row(name):
     return device
 
 
-def resistor_length(total, width, bends):
-    """Stripe length of a folded resistor that the kit's extraction reads as the straight one."""
-    return snap((total - bends * (2 * width + 0.18)) / (bends + 1))
-
-
-def res(name, kind, width, total, bends, plus, minus):
-    length = resistor_length(total, width, bends) if bends else total
-    return resistor(name, kind, f"{width}u", f"{length:.3f}u", bends, plus, minus)
+def res(name, kind, width, stripe, bends, plus, minus):
+    return resistor(name, kind, f"{width}u", f"{stripe}u", bends, plus, minus)
 
 
 # Placement table, bottom row first; each row's nets leave upwards to the channel above it
@@ -243,14 +237,16 @@ ROWS = [
         substrate_tap("tap_input_right"),
     ],
     [
-        res("r_fb", "rppd", 1, 389, 11, "pfb", "in"),
+        res("r_fb", "rppd", 1, 31.255, 11, "pfb", "in"),
         capacitor("c_fb", "25.8u", "pfb", "in"),
-        res("r_fb_low", "rppd", 1, 259.5, 7, "pfb", "fb_low"),
+        res("r_fb_low", "rppd", 1, 31.33, 7, "pfb", "fb_low"),
         capacitor("c_fb_low", "31.6u", "pfb", "fb_low"),
         mos("m_fb_switch", "nmosHV", "20u", "0.45u", 2, "fb_low", "range_lo", "in"),
         mos("m_hz_switch", "nmosHV", "20u", "0.45u", 2, "hz_low", "range_lo", "vss"),
         capacitor("c_hz_low", "30u", "hz", "hz_low"),
         capacitor("c_hz", "20u", "hz", "vss"),
+        capacitor("c_replica_fb", "10u", "replica_pfb", "replica_in"),
+        capacitor("c_replica_hz", "30u", "replica_hz", "vss"),
         substrate_tap("tap_feedback"),
     ],
     [
@@ -264,6 +260,9 @@ ROWS = [
         mos("m_clamp_sink", "nmosHV", "4u", "2u", 2, "clamp_src", "vbn", "vss"),
         mos("m_cascode_sink", "nmosHV", "2u", "2u", 1, "pcas", "vbn", "vss"),
         mos("m_range_n", "nmosHV", "1u", "0.45u", 1, "range_lo", "range_hi", "vss"),
+        mos("m_range_p", "pmosHV", "2u", "0.45u", 1, "range_lo", "range_hi", "vdd"),
+        mos("m_clamp_source", "pmosHV", "4u", "2u", 1, "gclamp", "vbp", "vdd"),
+        mos("m_cascode_diode", "pmosHV", "4u", "1u", 1, "pcas", "pcas", "cas_src"),
         substrate_tap("tap_nmos"),
     ],
     [
@@ -271,40 +270,36 @@ ROWS = [
         mos("m_load_cas", "pmosHV", "400u", "1u", 20, "hz", "pcas", "load_drain"),
         mos("m_replica_load", "pmosHV", "100u", "2u", 5, "replica_load_drain", "vbp", "replica_load_src"),
         mos("m_replica_load_cas", "pmosHV", "50u", "1u", 3, "replica_hz", "replica_cas_gate", "replica_load_drain"),
+    ],
+    [
         mos("m_out_follower", "pmosHV", "40u", "1u", 4, "vss", "pfb", "pout"),
         mos("m_out_source_cas", "pmosHV", "20u", "1u", 1, "pout", "pcas", "out_source"),
         mos("m_out_source", "pmosHV", "20u", "2u", 5, "out_source", "vbp", "vdd"),
         mos("m_ref_source", "pmosHV", "20u", "2u", 5, "ref_source", "vbp", "vdd"),
         mos("m_ref_source_cas", "pmosHV", "20u", "1u", 1, "pref", "pcas", "ref_source"),
         mos("m_ref_follower", "pmosHV", "40u", "1u", 4, "vss", "replica_filtered", "pref"),
-        mos("m_clamp_source", "pmosHV", "4u", "2u", 1, "gclamp", "vbp", "vdd"),
-        mos("m_cascode_diode", "pmosHV", "4u", "1u", 1, "pcas", "pcas", "cas_src"),
-        mos("m_range_p", "pmosHV", "2u", "0.45u", 1, "range_lo", "range_hi", "vdd"),
+        res("r_load", "rppd", 8, 5, 0, "vdd", "load_src"),
+        res("r_replica_load", "rppd", 1, 1.89, 1, "vdd", "replica_load_src"),
+        res("r_replica_cas_gate", "rhigh", 0.5, 18.78, 7, "pcas", "replica_cas_gate"),
+        res("r_filter", "rhigh", 0.5, 18.78, 7, "replica_pfb", "replica_filtered"),
+        res("r_clamp_drop", "rppd", 1, 23.05, 3, "replica_pfb", "clamp_src"),
+        res("r_follower_sink", "rppd", 8, 8.77, 7, "pfb", "vss"),
+        res("r_replica_follower_sink", "rppd", 1, 15.39, 7, "replica_pfb", "vss"),
+        res("r_cascode_drop", "rppd", 1, 18.11, 13, "vdd", "cas_src"),
+        substrate_tap("tap_followers"),
     ],
     [
-        res("r_load", "rppd", 8, 5, 0, "vdd", "load_src"),
-        res("r_follower_sink", "rppd", 8, 132, 3, "pfb", "vss"),
-        res("r_replica_load", "rppd", 1, 5.05, 1, "vdd", "replica_load_src"),
-        res("r_replica_follower_sink", "rppd", 1, 132, 3, "replica_pfb", "vss"),
-        res("r_replica_cas_gate", "rhigh", 0.5, 155, 3, "pcas", "replica_cas_gate"),
-        res("r_replica_fb", "rppd", 1, 3112, 51, "replica_pfb", "replica_in"),
-        res("r_replica_fb_low", "rppd", 1, 2076, 35, "replica_pfb", "replica_fb_low"),
-        res("r_filter", "rhigh", 0.5, 155, 3, "replica_pfb", "replica_filtered"),
-        res("r_clamp_drop", "rppd", 1, 96, 1, "replica_pfb", "clamp_src"),
-        res("r_cascode_drop", "rppd", 1, 270, 5, "vdd", "cas_src"),
+        res("r_replica_fb", "rppd", 1, 41.97, 71, "replica_pfb", "replica_in"),
+        res("r_replica_fb_low", "rppd", 1, 42.01, 47, "replica_pfb", "replica_fb_low"),
+        capacitor("c_replica_cas_gate", "30u", "replica_cas_gate", "vdd"),
+        capacitor("c_gclamp", "45u", "gclamp", "vss"),
         substrate_tap("tap_resistors"),
     ],
     [
         capacitor("c_vcas", "57u", "vcas", "vss"),
         capacitor("c_replica_in", "51.6u", "replica_in", "vss"),
         capacitor("c_filter", "57.7u", "replica_filtered", "vss"),
-        capacitor("c_replica_fb", "10u", "replica_pfb", "replica_in"),
-    ],
-    [
-        capacitor("c_gclamp", "45u", "gclamp", "vss"),
         capacitor("c_pcas", "45u", "pcas", "vdd"),
-        capacitor("c_replica_cas_gate", "30u", "replica_cas_gate", "vdd"),
-        capacitor("c_replica_hz", "30u", "replica_hz", "vss"),
     ],
 ]
 
@@ -343,11 +338,15 @@ for row in rows:
             if net_a != net_b and abs(xa - xb) < PAD + 0.25:
                 raise RuntimeError(f"exits of {name_a} ({net_a}) and {name_b} ({net_b}) collide at x {xa}")
 
+# The input keeps an empty track and lane beside it, because its coupling to pfb adds to Cf
+QUIET = {"in"}
+
 # Nets in more than one row, and the ports, run on a Metal5 lane right of the rows
 row_nets = [{net for net, *_ in row["exits"]} for row in rows]
 lane_nets = sorted({net for nets in row_nets for net in nets if sum(net in other for other in row_nets) > 1} | set(PORTS))
 lane_left = max(row["right"] for row in rows) + 3.0
-lane_x = {net: snap(lane_left + index * LANE_PITCH) for index, net in enumerate(lane_nets)}
+lane_order = [net for net in lane_nets if net not in QUIET] + [None] + [net for net in lane_nets if net in QUIET]
+lane_x = {net: snap(lane_left + index * LANE_PITCH) for index, net in enumerate(lane_order) if net}
 
 # Give each net of a channel a Metal4 track, left edge first
 for row in rows:
@@ -359,7 +358,11 @@ for row in rows:
         if net in lane_x:
             spans[net] = (spans[net][0], lane_x[net])
     ends, track = [], {}
-    for net in sorted(spans, key=lambda name: spans[name]):
+    for net in sorted(spans, key=lambda name: (name not in QUIET, spans[name])):
+        if net in QUIET:
+            track[net] = len(ends)
+            ends += [spans[net][1], float("inf")]
+            continue
         low, high = spans[net]
         for index, end in enumerate(ends):
             if low > end + PAD + 0.6:
@@ -370,6 +373,7 @@ for row in rows:
             ends.append(high)
             track[net] = len(ends) - 1
     row["spans"], row["track"], row["tracks"] = spans, track, len(ends)
+    print(f"row {rows.index(row)}: {row['right']:.1f} um wide, {row['height']:.1f} um high, {len(ends)} tracks")
 
 # Stack rows and channels, then draw the instances, exits, tracks and lanes
 bottom = 0.0
