@@ -39,8 +39,14 @@ Latch-up distance of the wide devices
 Buried layer slivers at the n-well ties
    An ntap1 close to the edge of the drawn n-well left nBuLay slivers under 1 um (NBL.a), where its own nBuLay met the one that the deck derives from the well. The ties now sit 1.3 um inside the well.
 
+Input coupled to pfb
+   The first extraction put 25.5 fF between ``in`` and ``pfb``, mostly from their Metal4 tracks running side by side to the lanes, which adds 2.5 percent to Cf. ``in`` now keeps an empty track and lane beside it, which leaves 10.2 fF, and the step at ``pout`` is 0.872 mV/fC at tt against 0.892 mV/fC on the schematic.
+
+Decay constant at the process corners
+   The preamplifier's own decay row (80 to 120 ns, the peaking row's band) fails at fast_hot with 78.1 ns in the low range and 79.6 ns in the high range on the extracted layout, and slow_cold comes close with 119.4 ns. The decay is Rf Cf, and the bcs and wcs corners move rppd and MIM by 10 percent in the same direction, so the corners alone use the whole band. It is not fixed, because a remedy (a trimmed or corner-tracking Rf) changes the design, and it is listed as open.
+
 Area
-   The stretch of 40000 um2 is missed. The first layout took 120261 um2 with rows of uneven width, and balancing the rows brought it to 93341 um2. The MIM capacitors alone cover about 18000 um2, and each row has its own routing channel with every net on a Metal5 lane at the right.
+   The stretch of 40000 um2 is missed. The first layout took 120261 um2 with rows of uneven width, balancing the rows brought it to 93341 um2, and the empty track and lane kept beside ``in`` (see below) made it 94482 um2. The MIM capacitors alone cover about 18000 um2, and each row has its own routing channel with every net on a Metal5 lane at the right.
 
 Tail cancellation and integrators
 ---------------------------------
