@@ -11,7 +11,7 @@ LAYERS = {
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
-TEXT_LAYER = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
+METAL5_TEXT = (67, 25)
 
 PORTS = ["in", "pout", "pref", "range_hi", "vbn", "vbp", "vcas", "vdd", "vss"]
 
@@ -54,7 +54,7 @@ def via_stack(cell, x, y, bottom, upper):
 
 
 def pcell(cell, device, x, y, **params):
-    """Place one kit PCell and return it with its own shapes per layer."""
+    """Place one kit PCell and return its variant cell."""
     declaration = library.layout().pcell_declaration(device)
     values = {}
     for parameter in declaration.get_parameters():
@@ -401,7 +401,7 @@ for net, (low, high) in lane_span.items():
 # Label the ports on their lanes
 for net in PORTS:
     low, high = lane_span[net]
-    top.shapes(layout.layer(*TEXT_LAYER["Metal5"])).insert(pya.DText(net, pya.DTrans(pya.DVector(lane_x[net], low))))
+    top.shapes(layout.layer(*METAL5_TEXT)).insert(pya.DText(net, pya.DTrans(pya.DVector(lane_x[net], low))))
 
 # Write the GDS
 os.makedirs("build/gds", exist_ok=True)

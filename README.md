@@ -14,7 +14,7 @@ Klostrip is a readout channel for cathode strip chambers, delivered as analog IP
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/klostrip.toml` on 2026-12-23 (commit "Hold the tail stage's outputs during power-up ..."), on the schematic with estimated wire loads of 10 fF a net. No layout has been extracted yet. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C); gain and tail rows include 10 mismatch samples at each corner.
+Every figure below comes from one run of `signoff run signoff/klostrip.toml` on 2026-12-23 (commit "Hold the tail stage's outputs during power-up ..."), on the schematic with estimated wire loads of 10 fF a net, before the preamplifier was drawn. The sign-off configuration now simulates the extracted preamplifier, and its figures at typical are under Drawn preamplifier. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C); gain and tail rows include 10 mismatch samples at each corner.
 
 | Row | Limit | Typical | Worst | Worst at | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -53,13 +53,51 @@ The top subcircuit is `channel` in `circuits/channel.spice`, with the ports `in 
 
 Set `vtail` to 0.45 times vdd. That setting was chosen at typical as the smallest worst tail residual with the shaping scaled by 0.8, 1.0 and 1.2, and it is held at every corner. After power-up the baseline settles within 0.1 percent of full scale in about 72 us at slow_cold, so wait 80 us before the first measurement, and discard the first strobe after power-up, whose pedestal differs from later ones (by 1.6 mV at slow_cold in the hold bench). The time to settle after a change of `range_hi` has not been measured yet.
 
+## Drawn preamplifier
+
+The preamplifier (`circuits/preamp.spice`) is drawn from the kit's PCells by `layout/preamp.py`, which places each device with its straps, wires the nets on straight Metal1 to Metal5, and writes `build/gds/preamp.gds`. The devices stand in seven rows: the eight input fingers and the replica finger (npn13G2, Nx 10) in the bottom row with their bases joined on a 2 um Metal1 bus, the feedback resistors, capacitors and range switches of both ranges directly above them, then the NMOS, the load PMOS, the two output followers side by side with the smaller resistors, and the replica feedback and large capacitors at the top. Each row has a routing channel of Metal4 tracks above it, and nets that leave a row run on Metal5 lanes at the right edge, where the ports are labelled. The input keeps an empty track and lane beside it, to keep its coupling to `pfb` out of Cf.
+
+![Drawn preamplifier](doc/preamp_layout.png)
+
+```
+make gds                              # build/gds/preamp.gds with the kit's KLayout
+make layout-image                     # doc/preamp_layout.png
+signoff run signoff/preamp.toml       # DRC, LVS, extraction, the preamplifier's rows and its layout fault
+```
+
+The layout is 272.6 um by 346.6 um, 94482 um2 (`preamp.area_um2`), which misses the 40000 um2 stretch. It has zero DRC errors in the kit's KLayout deck, and LVS matches.
+
+`signoff/preamp.toml` holds the preamplifier alone with the bias block in `benches/preamp_step.sp`, on the extracted netlist at the three corners:
+
+| Row | Limit | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| Step at `pout`, high range | 0.72 to 1.07 mV/fC | 0.872 | 0.813 | 0.926 |
+| Decay constant, high range | 80 to 120 ns | 98.4 | 119.4 | 79.6 (missed) |
+| Decay constant, low range | 80 to 120 ns | 97.1 | 117.9 | 78.1 (missed) |
+
+The decay row is listed in `signoff/pending`. On the schematic the same bench gives 0.892 mV/fC and 96.6 ns (high range) at tt.
+
+The channel's ENC and peaking time at tt, with the preamplifier extracted and on the schematic, come from `signoff sim signoff/klostrip.toml enc pulse --corner tt -j 2` (extracted preamplifier, the other blocks as schematics) and the same with `--schematic`, on 2026-12-23 with the layout of this section:
+
+| Figure at tt | Preamplifier extracted | Schematic |
+| --- | --- | --- |
+| ENC, 150 pF, high range | 2289 e | 2298 e |
+| Peaking time, high range | 99.4 ns | 99.0 ns |
+| Peaking time, low range | 98.3 ns | 98.0 ns |
+| Gain, high range | 5.05 mV/fC | 5.10 mV/fC |
+| Gain, low range | 2.03 mV/fC | 2.04 mV/fC |
+
+The extracted and schematic figures agree within 1.1 percent. Both gains are nominal runs; with 10 mismatch samples they span 4.96 to 5.13 mV/fC (extracted) and 4.99 to 5.17 mV/fC (schematic) in the high range.
+
+Note that `benches/vce_probes.inc` names the nets of the extracted preamplifier (`xdut.xpreamp.xstage_coll`), so the vce bench needs the extracted netlist. Run `make probes` after a circuit or a `layout` key changes.
+
 ## Running it
 
-You need ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `signoff` is installed on the design machines; it is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+You need ngspice, KLayout with Python, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `signoff` is installed on the design machines; it is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 ```
 make demo    # the channel bench at typical, and doc/channel_tt.png of shp and out
-make test    # signoff run on signoff/klostrip.toml, the pending list, and the pytest tests
+make test    # the GDS, signoff run on both configurations, the pending list, and the pytest tests
 ```
 
 `.ci/run` installs what the checks need and calls `make test`.
@@ -72,5 +110,6 @@ make test    # signoff run on signoff/klostrip.toml, the pending list, and the p
 | `benches/` | Plain ngspice decks, one for each bench of the sign-off configuration |
 | `scripts/` | Python figures that ngspice cannot compute (linearity fit, tail residual, noise shares) |
 | `tests/` | pytest tests of the scripts, and of the kit's resistor noise |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | KLayout scripts of the drawn preamplifier and its picture |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `doc/` | Design review table, design notes and plots |
