@@ -89,7 +89,9 @@ The channel's ENC and peaking time at tt, with the preamplifier extracted and on
 
 The extracted and schematic figures agree within 1.1 percent. Both gains are nominal runs; with 10 mismatch samples they span 4.96 to 5.13 mV/fC (extracted) and 4.99 to 5.17 mV/fC (schematic) in the high range.
 
-Note that `benches/vce_probes.inc` names the nets of the extracted preamplifier (`xdut.xpreamp.xstage_coll`), so the vce bench needs the extracted netlist. Run `make probes` after a circuit or a `layout` key changes.
+The folded resistors of `circuits/preamp.spice` give the PCell's stripe length and bends, with the same model length as before. The schematic figures above come after that change, and `signoff sim signoff/klostrip.toml loop --corner tt -j 2` gives a phase margin of 73.0 deg (replica loop, low range) both on the schematic and with the closed preamplifier extracted. The loop bench opens both loops in copies built from the schematic's sub-blocks, so its margin is a schematic figure in either run.
+
+Note that `benches/vce_probes.inc` names the nets of the extracted preamplifier (`xdut.xpreamp.xstage_coll`), so the vce bench needs the extracted netlist. With it, `signoff sim signoff/klostrip.toml vce --corner tt -j 2` gives 1.364 V at 3.6 V (tail stage, high range), and the input fingers see at most 1.02 V. Run `make probes` after a circuit or a `layout` key changes.
 
 ## Running it
 
