@@ -30,8 +30,8 @@ Replica offset
 Drawn preamplifier
 ------------------
 
-Folded resistors extracted too long
-   The first extraction read the 389 um feedback rppd as 399.04 um, 2.6 percent high, and the other folded resistors likewise, because the kit's extraction counts each bend as 2 w + ps of length, where the model's own bend term is near w + ps. The layout script now sets each stripe so that the extracted length equals the schematic's, and LVS and the extracted netlist carry the schematic's values.
+Folded resistors
+   The first layout set each stripe so that LVS, which counts a bend as 2 w + ps, read the schematic's straight length. The extracted netlist gives the PCell's stripe length and bends instead, which the model reads with a bend of about 1.08 w + ps, so the folded resistors simulated short, the replica's 5.05 um degeneration by 18 percent. That put 13.2 mV between ``pout`` and ``pref`` and cut the step at ``pout`` by 5 percent at tt. The schematic now gives every folded resistor the PCell's stripe length and bends, chosen so that the model's length equals the former straight one, and the schematic, LVS and the extracted netlist agree.
 
 Latch-up distance of the wide devices
    The first layout tied each n-well with one ntap1 at the device's left end and put ptap1 cells only at the row ends, so LU.a and LU.b failed on the 95 um load PMOS and on the wide NMOS. Every MOS now has a row of taps below it, and one above it where its fingers are longer than 8 um.
@@ -46,7 +46,7 @@ Decay constant at the process corners
    The preamplifier's own decay row (80 to 120 ns, the peaking row's band) fails at fast_hot with 78.1 ns in the low range and 79.6 ns in the high range on the extracted layout, and slow_cold comes close with 119.4 ns. The decay is Rf Cf, and the bcs and wcs corners move rppd and MIM by 10 percent in the same direction, so the corners alone use the whole band. It is not fixed, because a remedy (a trimmed or corner-tracking Rf) changes the design, and it is listed as open.
 
 Area
-   The stretch of 40000 um2 is missed. The first layout took 120261 um2 with rows of uneven width, balancing the rows brought it to 93341 um2, and the empty track and lane kept beside ``in`` (see below) made it 94482 um2. The MIM capacitors alone cover about 18000 um2, and each row has its own routing channel with every net on a Metal5 lane at the right.
+   The stretch of 40000 um2 is missed. The first layout took 120261 um2 with rows of uneven width, balancing the rows brought it to 93341 um2, and the empty track and lane kept beside ``in`` made it 94482 um2. The MIM capacitors alone cover about 18000 um2, and each row has its own routing channel with every net on a Metal5 lane at the right.
 
 Tail cancellation and integrators
 ---------------------------------
