@@ -31,7 +31,7 @@ Drawn preamplifier
 ------------------
 
 Folded resistors
-   The first layout set each stripe so that LVS, which counts a bend as 2 w + ps, read the schematic's straight length. The extracted netlist gives the PCell's stripe length and bends instead, which the model reads with a bend of about 1.08 w + ps, so the folded resistors simulated short, the replica's 5.05 um degeneration by 18 percent. That put 13.2 mV between ``pout`` and ``pref`` and cut the step at ``pout`` by 5 percent at tt. The schematic now gives every folded resistor the PCell's stripe length and bends, chosen so that the model's length equals the former straight one, and the schematic, LVS and the extracted netlist agree.
+   The first layout set each stripe so that LVS, which counts a bend as 2 w + ps, read the schematic's straight length. The extracted netlist gives the PCell's stripe length and bends instead, which the model reads with a bend of about 1.08 w + ps, so the folded resistors simulated short, the replica's 5.05 um degeneration by 18 percent. That put 13.2 mV between ``pout`` and ``pref`` at tt. The schematic now gives every folded resistor the PCell's stripe length and bends, chosen so that the model's length equals the former straight one, and the schematic, LVS and the extracted netlist agree.
 
 Latch-up distance of the wide devices
    The first layout tied each n-well with one ntap1 at the device's left end and put ptap1 cells only at the row ends, so LU.a and LU.b failed on the 95 um load PMOS and on the wide NMOS. Every MOS now has a row of taps below it, and one above it where its fingers are longer than 8 um.
