@@ -4,12 +4,17 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/klostrip.toml
 
-.PHONY: test signoff pending pytest demo probes clean
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-test: signoff pending pytest
+.PHONY: test signoff pending pytest demo probes gds layout-image clean
 
-# Run every check of the sign-off configuration; SIGNOFF OPEN passes, so read the pending list too
-signoff:
+test: gds signoff pending pytest
+
+# Run every check of both sign-off configurations; SIGNOFF OPEN passes, so read the pending list too
+signoff: gds
+	$(SIGNOFF) run signoff/preamp.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -18,6 +23,14 @@ pending:
 
 pytest:
 	$(PYTHON) -m pytest -v tests
+
+# Draw the preamplifier from the kit's PCells
+gds:
+	$(KLAYOUT_RUN) layout/preamp.py
+
+# Picture of the drawn preamplifier for the documents
+layout-image: gds
+	$(KLAYOUT_RUN) layout/snapshot.py
 
 # Regenerate the vce bench's probes after a circuit changes
 probes:
