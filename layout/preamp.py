@@ -348,8 +348,26 @@ lane_left = max(row["right"] for row in rows) + 3.0
 lane_order = [net for net in lane_nets if net not in QUIET] + [None] + [net for net in lane_nets if net in QUIET]
 lane_x = {net: snap(lane_left + index * LANE_PITCH) for index, net in enumerate(lane_order) if net}
 
-# Give each net of a channel a Metal4 track, left edge first
-for row in rows:
+# Metal4 tracks of each row's channel, counted up from the row. The input's neighbour
+# track stays empty, and nets that share a track must leave a gap between them.
+TRACKS = [
+    {"in": 0, "vss": 2, "coll": 3, "replica_in": 4, "replica_in_c": 5},
+    {"in": 0, "pfb": 2, "fb_low": 3, "hz_low": 3, "hz": 3, "vss": 4, "range_lo": 5, "replica_in": 6,
+     "replica_pfb": 7, "replica_hz": 8},
+    {"vss": 0, "coll": 1, "vcas": 2, "hz": 3, "pfb": 4, "vdd": 5, "gclamp": 6, "replica_in_c": 7, "replica_hz": 8,
+     "replica_pfb": 9, "replica_in": 10, "range_lo": 11, "replica_fb_low": 12, "clamp_src": 13, "vbn": 14,
+     "pcas": 15, "range_hi": 16, "vbp": 17, "cas_src": 18},
+    {"load_src": 0, "vbp": 1, "load_drain": 2, "hz": 2, "pcas": 3, "replica_load_src": 4, "replica_load_drain": 5,
+     "replica_hz": 5, "replica_cas_gate": 6},
+    {"pout": 0, "pfb": 1, "vss": 2, "out_source": 3, "ref_source": 3, "pref": 3, "pcas": 4, "vdd": 5, "vbp": 6,
+     "replica_filtered": 7, "load_src": 8, "replica_load_src": 9, "replica_cas_gate": 10, "replica_pfb": 11,
+     "clamp_src": 12, "cas_src": 13},
+    {"replica_pfb": 0, "replica_in": 1, "replica_fb_low": 2, "vdd": 3, "replica_cas_gate": 4, "vss": 5, "gclamp": 6},
+    {"vss": 0, "vcas": 1, "replica_in": 2, "replica_filtered": 3, "vdd": 4, "pcas": 5},
+]
+
+# Span each net's track from its first exit to its last, or to its lane
+for row, track in zip(rows, TRACKS):
     spans = {}
     for net, x, _, _ in row["exits"]:
         low, high = spans.get(net, (x, x))
@@ -357,23 +375,16 @@ for row in rows:
     for net in spans:
         if net in lane_x:
             spans[net] = (spans[net][0], lane_x[net])
-    ends, track = [], {}
-    for net in sorted(spans, key=lambda name: (name not in QUIET, spans[name])):
-        if net in QUIET:
-            track[net] = len(ends)
-            ends += [spans[net][1], float("inf")]
-            continue
-        low, high = spans[net]
-        for index, end in enumerate(ends):
-            if low > end + PAD + 0.6:
-                ends[index] = high
-                track[net] = index
-                break
-        else:
-            ends.append(high)
-            track[net] = len(ends) - 1
-    row["spans"], row["track"], row["tracks"] = spans, track, len(ends)
-    print(f"row {rows.index(row)}: {row['right']:.1f} um wide, {row['height']:.1f} um high, {len(ends)} tracks")
+    if set(spans) != set(track):
+        raise RuntimeError(f"row {rows.index(row)}: the track table lists {sorted(set(track) ^ set(spans))} wrongly")
+    for first in spans:
+        for second in spans:
+            if first < second and track[first] == track[second]:
+                (low_a, high_a), (low_b, high_b) = spans[first], spans[second]
+                if low_a <= high_b + PAD + 0.6 and low_b <= high_a + PAD + 0.6:
+                    raise RuntimeError(f"row {rows.index(row)}: {first} and {second} overlap on track {track[first]}")
+    row["spans"], row["track"], row["tracks"] = spans, track, max(track.values()) + 1
+    print(f"row {rows.index(row)}: {row['right']:.1f} um wide, {row['height']:.1f} um high, {row['tracks']} tracks")
 
 # Stack rows and channels, then draw the instances, exits, tracks and lanes
 bottom = 0.0
