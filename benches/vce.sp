@@ -1,15 +1,15 @@
-Klostrip vce: largest collector-emitter voltage of every npn13G2
+Klostrip vce: largest Vce and reverse Vbe of every npn13G2, largest gate voltage of every MOS
 
 .include ../circuits/channel.spice
 .include setup.inc
 .include fixture.inc
-.include vce_probes.inc
 
 * One, two and ten times full scale, each sampled at its peak
 .param qfull = {range_hi*150f + (1-range_hi)*400f}
 .param vunit = {qfull/1p}
 .param t0 = {tsettle}
 .param tend = {tsettle+9u}
+.csparam tend = {tend}
 
 vstrobe  strobe_src 0 pwl(0 0
 +  {t0+100n} 0 {t0+102n} {vdd} {t0+1.5u} {vdd} {t0+1.502u} 0
@@ -21,5 +21,8 @@ vinj     inj_src 0 pwl(0 0 {t0} 0 {t0+1n} {vunit} {t0+3u} {vunit} {t0+3.001u} {3
 rinj     inj_src inj 50
 cinj     inj in 1p
 
-.tran 5n {tend} uic
+.control
+tran 5n $&tend 0 uic
+.include vce_probes.inc
+.endc
 .end
