@@ -5,7 +5,7 @@
 * Buffer the strobe
 xm_s1n  strobe_b strobe vss vss sg13_hv_nmos w=1u l=0.45u
 xm_s1p  strobe_b strobe vdd vdd sg13_hv_pmos w=2u l=0.45u
-xm_s2n  hold strobe_b vss vss sg13_hv_nmos w=2u l=0.45u
+xm_s2n  hold strobe_b vss vss sg13_hv_nmos w=0.5u l=1u     ; slow fall, so xm_goff's channel charge drains to vss
 xm_s2p  hold strobe_b vdd vdd sg13_hv_pmos w=4u l=0.45u
 
 * Delay the late hold phase
@@ -20,19 +20,20 @@ xm_l1n  late_b hold late_x vss sg13_hv_nmos w=2u l=0.45u
 xm_l2n  late_x delay_b vss vss sg13_hv_nmos w=2u l=0.45u
 xm_l1p  late_b hold vdd vdd sg13_hv_pmos w=2u l=0.45u
 xm_l2p  late_b delay_b vdd vdd sg13_hv_pmos w=2u l=0.45u
-xm_l3n  late late_b vss vss sg13_hv_nmos w=1u l=0.45u
+xm_l3n  late late_b vss vss sg13_hv_nmos w=2u l=0.45u      ; holds late against xm_bot's gate-drain coupling
 xm_l3p  late late_b vdd vdd sg13_hv_pmos w=2u l=0.45u
 * Take the track enable from the strobe pin itself, so that xm_pass is blocked
-* before the gate is pulled down.
+* before the gate is pulled down. It rises once hold has fallen, while late still
+* grounds the bottom plate, so that pass_g discharges to vss and not into the floating pair.
 xm_t1p  track_x strobe vdd vdd sg13_hv_pmos w=4u l=0.45u
-xm_t2p  track late track_x vdd sg13_hv_pmos w=4u l=0.45u
+xm_t2p  track hold track_x vdd sg13_hv_pmos w=4u l=0.45u
 xm_t1n  track strobe vss vss sg13_hv_nmos w=1u l=0.45u
-xm_t2n  track late vss vss sg13_hv_nmos w=1u l=0.45u
+xm_t2n  track hold vss vss sg13_hv_nmos w=1u l=0.45u
 
 * Charge the boost capacitor
 xc_boost  boost_top boost_bot cap_cmim w=26u l=26u        ; 1 pF, about 10 times the gate node
 xm_top    boost_top gate vdd boost_top sg13_hv_pmos w=2u l=1u ; also refills the top plate in track once it sags a Vt below vdd
-xm_bot    boost_bot late vss vss sg13_hv_nmos w=2u l=0.45u
+xm_bot    boost_bot late vss vss sg13_hv_nmos w=6u l=0.45u ; holds the bottom plate while the gate first charges
 
 * Boost the switch gate in track
 xm_pass   gate pass_g boost_top boost_top sg13_hv_pmos w=2u l=0.45u

@@ -75,6 +75,44 @@ Bottom-plate variants that kicked the shaper
 Operating point with the boost capacitor empty
    ngspice's operating point of the whole channel puts the sampling switch's gate at 0.06 V, a state that the supply ramp never reaches, so ``shp`` lost its 2 pF load and read 5.7 mV/fC against 3.4 mV/fC from a power-up. Every transient bench now starts from a supply ramp, and the enc bench gives node hints that start the switch on.
 
+Boost path overstressed at track start
+   At fast_hot with a 3.6 V supply three devices of the boost path saw up to 4.52 V between gate and drain or source for about 0.25 ns at each track start (``xm_top`` and ``xm_pgt`` 4.52 V, ``xm_pgn`` 4.19 V, ``xm_pgp`` 4.16 V, ``xm_pass`` 4.07 V, ``xm_gcas`` 3.98 V). Two events added up. The falling ``hold`` edge turned ``xm_goff`` off fast, and its channel charge kicked the floating gate node to -0.38 V before ``xm_pass`` drove it. Then ``track`` rose only after ``late`` had released the bottom plate, so ``pass_g`` discharged 3.6 V into the floating pair and lifted the top plate to 4.19 V while ``xm_top`` still had the gate at -0.38 V. The track enable now rises once ``hold`` has fallen, while ``late`` still grounds the bottom plate through a 6 um ``xm_bot``, and ``hold`` falls slowly (``xm_s2n`` 0.5/1 um), so that ``xm_goff``'s channel charge drains to vss while it still conducts. The gate's undershoot is now 0.04 V and the largest gate voltage of any MOS is 3.693 V at slow_cold, 3.685 V at tt and 3.679 V at fast_hot (``signoff sim signoff/klostrip.toml vce --corner CORNER --at vdd=3.6 -j 2``, schematic, both ranges).
+
+   The attempts before it, each with the largest gate voltage of the boost path at fast_hot unless named otherwise:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Largest gate voltage
+        - Why it was left
+      * - ``late`` falling slowly (``xm_l3n`` 3 um long) and a dummy on ``gate_x`` driven by ``late_b``
+        - 3.82 V, and 4.07 V on ``late``'s inverter
+        - ``late`` was then kicked to -0.57 V at hold start through ``xm_bot``
+      * - Track enable from ``hold`` in place of ``late``
+        - 4.04 V
+        - The gate still undershot to -0.31 V
+      * - Also the bottom plate on ``delay_b`` (6 um) and a dummy on ``gate_x`` driven by ``track``
+        - 3.79 V
+        - ``track`` overshot to 3.8 V through the dummy
+      * - Also ``hold`` falling slowly, without the dummy
+        - 3.69 V, and 3.71 V at slow_cold on ``xm_t1n``
+        - ``xm_in`` and ``xm_bot`` conducted together from ``shp`` to vss, so the track-start kick on ``shp`` grew from 148 to 281 mV at tt
+      * - Also a track enable of 8 um
+        - 3.75 V at slow_cold on ``xm_pass``
+        - Reverted
+      * - Bottom plate on ``late`` or ``delay_b`` at 2 um
+        - 3.83 and 3.85 V
+        - The bottom plate dipped to -0.25 V while the gate charged
+      * - Bottom plate on ``late`` at 6 um
+        - 3.69 V, and 3.71 V at slow_cold on ``late``'s inverter
+        - ``xm_bot``'s gate-drain capacitance kicked ``late`` at hold start, so ``xm_l3n`` was widened to 2 um, which is the fix above
+
+   With the fix the held step is 0.093 percent of full scale at tt, 0.082 at slow_cold and 0.063 at fast_hot (``hold``, both ranges), against 0.085 at tt and 0.160 at slow_cold before. The largest reverse base-emitter voltage of any npn13G2 is 0.117 V (fast_hot, high range), far from the 1.0 V of the process specification.
+
+Strobe kicks on the shaper
+   Each strobe edge kicks ``shp`` through the sampling switch and the boost path. In the ``channel`` bench at tt (``signoff sim signoff/klostrip.toml channel --corner tt -j 2``, schematic, measured on its ``shp`` record against the mean of the 60 ns before each edge) the rising edge (hold start) pulls ``shp`` down by 88 mV for about 30 ns, and the falling edge (track start) by 133 mV, back within 1 mV of the baseline after about 150 ns. Before the fix above the two kicks were 95 and 148 mV. The part of the hold-start kick that comes before the switch has opened is sampled, but it does not depend on the signal, so it is part of the pedestal and drops out of the held step (the ``hold`` row's figures above include it). The track-start kick comes while the switch reconnects the hold capacitor, and a hit whose peak falls within about 150 ns of a track start reads low by up to the kick. In one channel this only sets the shortest time from a track start to the next usable strobe, which you must keep above 150 ns. In a sixteen-channel array with a shared strobe, every channel is kicked at the same instant, so sixteen times the charge flows through the ground and supply returns at each edge (about 0.3 pC a channel at track start, 133 mV on about 2.3 pF at ``shp``), and the multiplexer and any shared reference must be quiet again before the next conversion. The kick was not mended further, because the charge that lifts the bottom plate to ``shp`` at track start is the bootstrap's own and a cut would need a second boost path.
+
 Bench checks
 ------------
 
@@ -91,5 +129,4 @@ These were seen on the way and are not rows of the specification. They are kept 
 
 * The bias lines and the replica filter take about 72 us at slow_cold to settle within 0.1 percent of full scale after the supply ramp, against 60 us in the plan. Nothing starts for about 12 us, because the 2.5 us filters on ``vbn`` and ``vbp`` are in series and ``vcas`` is charged by 10 uA. The benches wait 80 us.
 * The ``shp`` baseline is 740 mV at fast_hot and 865 mV at slow_cold, with a mismatch spread of about 39 mV (one sigma) at tt. The corner part comes from the bench current times rppd.
-* At fast_hot in the low range three devices of the boost path in the track-and-hold see up to 4.5 V for about 0.25 ns at each track start, when the switch gate undershoots to -0.37 V. These transients were not checked against the kit's reliability rules.
 * The tail stage takes 228 uA against 200 uA in the plan's budget, and its noise share is about 680 e against 500 e.
