@@ -3,8 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/klostrip.toml
+JOBS ?= 2
 
-.PHONY: test signoff pending pytest demo probes clean
+.PHONY: test signoff pending pytest demo probes crossings long_runs clean
 
 test: signoff pending pytest
 
@@ -27,6 +28,14 @@ probes:
 demo:
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --out build/demo
 	$(PYTHON) -m scripts.plot_channel build/demo doc/channel_tt.png
+
+# Run each block's shortest bench at the crossings and write doc/crossings.rst (outside CI)
+crossings:
+	$(PYTHON) -m scripts.crossings -j $(JOBS)
+
+# Run the range change, overload and long-track records and write doc/long_runs.rst (outside CI)
+long_runs:
+	$(PYTHON) -m scripts.long_runs run $(JOBS)
 
 clean:
 	rm -rf build

@@ -108,7 +108,7 @@ Boost path overstressed at track start
         - 3.69 V, and 3.71 V at slow_cold on ``late``'s inverter
         - ``xm_bot``'s gate-drain capacitance kicked ``late`` at hold start, so ``xm_l3n`` was widened to 2 um, which is the fix above
 
-   With the fix the held step is 0.093 percent of full scale at tt, 0.082 at slow_cold and 0.063 at fast_hot (``hold``, both ranges), against 0.085 at tt and 0.160 at slow_cold before. The largest reverse base-emitter voltage of any npn13G2 is 0.117 V (fast_hot, high range), far from the 1.0 V of the process specification.
+   With the fix the held step is 0.094 percent of full scale at tt, 0.082 at slow_cold and 0.068 at fast_hot (``signoff sim signoff/klostrip.toml hold --corner CORNER -j 2``, schematic, worst of both ranges), against 0.085 at tt and 0.160 at slow_cold before. The largest reverse base-emitter voltage of any npn13G2 is 0.117 V (fast_hot, high range), far from the 1.0 V of the process specification.
 
 Strobe kicks on the shaper
    Each strobe edge kicks ``shp`` through the sampling switch and the boost path. In the ``channel`` bench at tt (``signoff sim signoff/klostrip.toml channel --corner tt -j 2``, schematic, measured on its ``shp`` record against the mean of the 60 ns before each edge) the rising edge (hold start) pulls ``shp`` down by 88 mV for about 30 ns, and the falling edge (track start) by 133 mV, back within 1 mV of the baseline after about 150 ns. Before the fix above the two kicks were 95 and 148 mV. The part of the hold-start kick that comes before the switch has opened is sampled, but it does not depend on the signal, so it is part of the pedestal and drops out of the held step (the ``hold`` row's figures above include it). The track-start kick comes while the switch reconnects the hold capacitor, and a hit whose peak falls within about 150 ns of a track start reads low by up to the kick. In one channel this only sets the shortest time from a track start to the next usable strobe, which you must keep above 150 ns. In a sixteen-channel array with a shared strobe, every channel is kicked at the same instant, so sixteen times the charge flows through the ground and supply returns at each edge (about 0.3 pC a channel at track start, 133 mV on about 2.3 pF at ``shp``), and the multiplexer and any shared reference must be quiet again before the next conversion. The kick was not mended further, because the charge that lifts the bottom plate to ``shp`` at track start is the bootstrap's own and a cut would need a second boost path.
