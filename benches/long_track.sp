@@ -43,7 +43,7 @@ alterparam tpk = $delay
 reset
 
 let stop = tshort + 11.6u
-tran 20n $&stop 0 uic
+tran 5n $&stop 0 uic
 let tpk_ns = $delay * 1e9
 print tpk_ns
 

@@ -1,5 +1,6 @@
 """Figures of the long runs, their make target and doc/long_runs.rst."""
 
+import concurrent.futures
 import datetime
 import os
 import subprocess
@@ -100,21 +101,29 @@ def commit():
     return head + (" with uncommitted changes" if dirty.strip() else "")
 
 
+def run_one(name, bench, corner, settings):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(OUT / name)]
+    if settings:
+        command += ["--at", settings]
+    print(f"running {name}: {' '.join(command)}", flush=True)
+    begun = time.monotonic()
+    with open(OUT / f"{name}.log", "w") as log:
+        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - begun
+    (OUT / f"{name}.seconds").write_text(f"{seconds:.0f} {done.returncode}\n")
+    print(f"  {name}: exit {done.returncode} after {seconds:.0f} s", flush=True)
+
+
 def run_all(jobs):
+    """Run every long run, jobs of them at a time, each on one core."""
     OUT.mkdir(parents=True, exist_ok=True)
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     (OUT / "stamp").write_text(f"{started}\n{commit()}\n")
-    for name, bench, corner, settings, _ in RUNS:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(jobs), "--out", str(OUT / name)]
-        if settings:
-            command += ["--at", settings]
-        print(f"running {name}: {' '.join(command)}", flush=True)
-        begun = time.monotonic()
-        with open(OUT / f"{name}.log", "w") as log:
-            done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
-        seconds = time.monotonic() - begun
-        (OUT / f"{name}.seconds").write_text(f"{seconds:.0f} {done.returncode}\n")
-        print(f"  {name}: exit {done.returncode} after {seconds:.0f} s", flush=True)
+    # Start the longest first, so that the others fill the second core
+    order = sorted(RUNS, key=lambda run: run[0] != "long_track")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        for future in [pool.submit(run_one, *run[:4]) for run in order]:
+            future.result()
 
 
 def figures_of(name):
