@@ -35,7 +35,7 @@ cinj     inj in 1p
 * First pass: the peak time of a full-scale pulse in track
 let first_from = t0 - 6u
 let first_to = t0 - 5u
-tran 2n $&first_to 0 uic
+tran 5n $&first_to 0 uic
 meas tran first_top_at max_at v(shp) from=$&first_from to=$&first_to
 let delay = first_top_at - first_from - 0.5n
 set delay = "$&delay"
@@ -43,7 +43,7 @@ alterparam tpk = $delay
 reset
 
 let stop = tshort + 11.6u
-tran 5n $&stop 0 uic
+tran 20n $&stop 0 uic
 let tpk_ns = $delay * 1e9
 print tpk_ns
 

@@ -28,6 +28,20 @@ Results
      - slow_cold range_hi=0 vdd=3.6
      - met on the schematic
    * - ss, wcs passives and bipolars, -20 C, 3.6 V
+     - shaper gain and peaking time
+     - Gain, high range, 150 pF, without mismatch
+     - at least 4, at most 6
+     - 5.1335 mV/fC
+     - slow_cold range_hi=1 vdd=3.6
+     - met on the schematic
+   * - ss, wcs passives and bipolars, -20 C, 3.6 V
+     - shaper gain and peaking time
+     - Gain, low range, 150 pF, without mismatch
+     - at least 1.6, at most 2.4
+     - 2.0543 mV/fC
+     - slow_cold range_hi=0 vdd=3.6
+     - met on the schematic
+   * - ss, wcs passives and bipolars, -20 C, 3.6 V
      - preamplifier loop
      - Preamplifier loop phase margin, 150 pF, both ranges
      - at least 60
@@ -40,6 +54,13 @@ Results
      - at most 5
      - 0.13249 % of peak
      - slow_cold range_hi=1 vdd=3.6
+     - met on the schematic
+   * - ss, wcs passives and bipolars, -20 C, 3.6 V
+     - tail-cancellation stage
+     - Residual from 600 ns after the peak, 10 ns and 1 us input with 1% slow amplitude, without mismatch
+     - at most 5
+     - 1.449 % of peak
+     - slow_cold range_hi=0 vdd=3.6
      - met on the schematic
    * - ss, wcs passives and bipolars, -20 C, 3.6 V
      - track-and-hold
@@ -504,7 +525,7 @@ Results
      - slow_devices_fast_passives vdd=3.0
      - met on the schematic
 
-4 of 69 rows missed or gave no figure. The benches took 38 minutes in all.
+4 of 72 rows missed or gave no figure. The benches took 40 minutes in all.
 
 Analysis
 --------
@@ -519,6 +540,3 @@ Largest Vce at slow_cold
 
 Loop bench at ff and -20 C in the low range
    The ``loop`` bench printed a phase margin of 72.8 deg, but its ringing check divides by the step response 400 ns after the step, which has crossed zero (-0.55 mV) at this crossing, so ngspice could not take the logarithm and the run gave no value. The high range gives 80.2 deg and no ringing. The loop itself is stable here. The bench's ringing check must cope with a response that has already settled through zero before this crossing counts as met.
-
-Rows without a judged value at slow and cold with 3.6 V
-   The mismatch-free gain and tail rows were added to the crossing configuration after the first crossing had run. Its pulse and tail benches printed 5.13 and 2.05 mV/fC and a residual of 1.31 and 1.45 percent of the peak, well inside the rows, but signoff did not judge them.

@@ -114,13 +114,16 @@ def run_one(name, bench, corner, settings):
     print(f"  {name}: exit {done.returncode} after {seconds:.0f} s", flush=True)
 
 
-def run_all(jobs):
-    """Run every long run, jobs of them at a time, each on one core."""
+def run_all(jobs, names=()):
+    """Run every long run, or the named ones, jobs of them at a time, each on one core."""
     OUT.mkdir(parents=True, exist_ok=True)
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    (OUT / "stamp").write_text(f"{started}\n{commit()}\n")
+    if names:
+        print("note: a partial run keeps the stamp of the last full run")
+    else:
+        started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        (OUT / "stamp").write_text(f"{started}\n{commit()}\n")
     # Start the longest first, so that the others fill the second core
-    order = sorted(RUNS, key=lambda run: run[0] != "long_track")
+    order = sorted((run for run in RUNS if not names or run[0] in names), key=lambda run: run[0] != "long_track")
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         for future in [pool.submit(run_one, *run[:4]) for run in order]:
             future.result()
@@ -218,7 +221,7 @@ def write_doc():
 
 def main(arguments):
     if not arguments:
-        print("usage: long_runs range_change|overload|run [JOBS]|doc")
+        print("usage: long_runs range_change|overload|run [JOBS [NAME...]]|doc")
         return 2
     action = arguments[0]
     try:
@@ -227,7 +230,7 @@ def main(arguments):
             print(f"reading {folder}")
             {"range_change": range_change, "overload": overload}[action](folder)
         elif action == "run":
-            run_all(int(arguments[1]) if len(arguments) > 1 else 2)
+            run_all(int(arguments[1]) if len(arguments) > 1 else 2, arguments[2:])
             write_doc()
         elif action == "doc":
             write_doc()
