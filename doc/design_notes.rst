@@ -54,6 +54,9 @@ Operating point of the subtraction
 Second integrator against the real hold capacitor
    The second integrator was first sized for 0.5 pF at ``shp``, but the track-and-hold's 2 pF hold capacitor sits on ``shp`` in track. In the whole channel at tt the gain was 3.4 mV/fC and the peaking 126 ns. The load resistor is now 16.8 k with 47.5 uA for the 0.8 V baseline, the input pair carries 80 uA a side with 8.4 k of degeneration, and only 0.29 pF is added at ``shp``. The gain is then 5.1 and 2.04 mV/fC with 98 ns peaking (``signoff sim`` of ``pulse`` at tt, schematic).
 
+Peaking time at slow and hot
+   At ss with wcs passives, 85 C and 3.0 V the high range peaks at 122.0 ns against 120 ns (``make crossings``, schematic). The joint spread of rppd and cap_cmim over the crossings (1.52) is wider than the window (1.50), and the fast end is at 80.5 ns, so no centring closes it. It stays listed until a time-constant trim is added (``doc/crossings.rst``).
+
 Track-and-hold
 --------------
 
@@ -122,6 +125,9 @@ Pedestal strobe before the chain is up
 First pass in hold
    The hold bench's first pass found the peak 64 ns after the charge, because its pulse came while the switch was open and ``shp`` was without the hold capacitor. The first-pass pulse now comes in track.
 
+Loop bench at ff and -20 C
+   At ff, -20 C and 3.6 V in the low range the ``loop`` bench gave no value, because its ringing check takes the logarithm of the step response at 400 ns, which has crossed zero there (-0.55 mV). Its phase margin was 72.8 deg. The check must be made to cope with a response that has settled through zero.
+
 Open points
 -----------
 
@@ -130,3 +136,4 @@ These were seen on the way and are not rows of the specification. They are kept 
 * The bias lines and the replica filter take about 72 us at slow_cold to settle within 0.1 percent of full scale after the supply ramp, against 60 us in the plan. Nothing starts for about 12 us, because the 2.5 us filters on ``vbn`` and ``vbp`` are in series and ``vcas`` is charged by 10 uA. The benches wait 80 us.
 * The ``shp`` baseline is 740 mV at fast_hot and 865 mV at slow_cold, with a mismatch spread of about 39 mV (one sigma) at tt. The corner part comes from the bench current times rppd.
 * The tail stage takes 228 uA against 200 uA in the plan's budget, and its noise share is about 680 e against 500 e.
+* After a 1.5 pC hit in the high range the baseline is 52 mV (tt) and 89 mV (slow_cold) low 2 us later, and a 75 fC hit there reads 4 to 7 percent high against its own baseline. From 5 us on the error is below 0.1 percent (``doc/long_runs.rst``).
