@@ -3,19 +3,20 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/klostrip.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= 2
 
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: test signoff pending pytest demo probes gds layout-image clean
+.PHONY: test signoff pending pytest demo probes gds layout-image crossings long_runs clean
 
 test: gds signoff pending pytest
 
-# Run every check of both sign-off configurations; SIGNOFF OPEN passes, so read the pending list too
+# Run every check of every sign-off configuration; SIGNOFF OPEN passes, so read the pending list too
 signoff: gds
-	$(SIGNOFF) run signoff/preamp.toml
-	$(SIGNOFF) run $(CONFIG)
+	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 pending:
 	@echo "signoff/pending: rows not met yet and parts not built yet"
@@ -40,6 +41,14 @@ probes:
 demo:
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --out build/demo
 	$(PYTHON) -m scripts.plot_channel build/demo doc/channel_tt.png
+
+# Run each block's shortest bench at the crossings and write doc/crossings.rst (outside CI)
+crossings: gds
+	$(PYTHON) -m scripts.crossings -j $(JOBS)
+
+# Run the range change, overload and long-track records and write doc/long_runs.rst (outside CI)
+long_runs: gds
+	$(PYTHON) -m scripts.long_runs run $(JOBS)
 
 clean:
 	rm -rf build
