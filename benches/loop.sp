@@ -129,16 +129,17 @@ tran 0.1n 700n
 linearize v(pout)
 let drop = v(pout)[950] - v(pout)
 meas tran peak max drop from=100n to=400n
-meas tran late1 find drop at=250n
-meas tran late2 find drop at=400n
+meas tran late1 find drop at=200n
+meas tran late2 find drop at=300n
 let swing_mv = 1000*peak
 
 * Compare the pulse with its own exponential tail, extrapolated back to the
 * rising edge. A settled loop stays under the tail and a ringing one overshoots it.
-let tau = 150n/ln(late1/late2)
-let tail = late1*exp((250n - time)/tau)
+* The tail is read by 300 ns, because at fast corners it has crossed the baseline by 400 ns.
+let tau = 100n/ln(late1/late2)
+let tail = late1*exp((200n - time)/tau)
 let excess = drop - tail
-meas tran excess_max max excess from=100n to=250n
+meas tran excess_max max excess from=100n to=200n
 let ring = max(100*excess_max/peak, 0)
 let tail_ns = tau*1e9
 echo "tail_ns = $&tail_ns"
