@@ -47,9 +47,14 @@ xr_lb_p pout bb_p vss rppd w=1u l=240u                     ; 62.5 k, low enough 
 xr_lb_n pref bb_n vss rppd w=1u l=240u
 xc_lb   bb_p bb_n cap_cmim w=51.9u l=51.9u                 ; 4.0 pF across, 505 ns for the difference
 
-* Bias pair B
-xm_srcb_p xb_p vbp vdd vdd sg13_hv_pmos w=10.4u l=2u       ; 26 uA, Ic 20 uA plus 6 uA folded
-xm_srcb_n xb_n vbp vdd vdd sg13_hv_pmos w=10.4u l=2u
+* Bias pair B from the replica of pair A
+* The sources share pair A's gate line, so the weight diodes get their fold
+* current as soon as pair A's sources conduct. On vbp they started only once
+* vbp had settled, which left the weight pair's emitter at ground at power-up.
+xr_srcb_p vdd sb_p vss rppd w=2u l=59u                      ; 7.7 k, 0.2 V like the replica
+xr_srcb_n vdd sb_n vss rppd w=2u l=59u
+xm_srcb_p xb_p vga sb_p vdd sg13_hv_pmos w=10.4u l=2u      ; 26 uA, Ic 20 uA plus 6 uA folded
+xm_srcb_n xb_n vga sb_n vdd sg13_hv_pmos w=10.4u l=2u
 xm_tlb    tb vbn vss vss sg13_hv_nmos w=8u l=2u             ; 40 uA
 
 * Pair B
@@ -60,9 +65,21 @@ xq_b_n2 xb_n bb_n eb_n vss npn13G2 Nx=1
 xr_eb_p eb_p tb vss rppd w=2u l=57.3u                      ; 7.45 k a side, gB twice the weighted share
 xr_eb_n eb_n tb vss rppd w=2u l=57.3u
 
+* Derive pair B's cascode rail from its own emitters
+* Pair B's inputs are filtered, so its emitters do not follow the difference of
+* pout and pref at power-up, and a rail taken from pair A would lift its collectors.
+xr_railb_p eb_p railb vss rhigh w=0.5u l=185u             ; 600 k, loads the emitters by about 1 percent
+xr_railb_n eb_n railb vss rhigh w=0.5u l=185u
+
 * Fold pair B into the weight diodes
-xm_csb_p db_p rail xb_p xb_p sg13_hv_pmos w=8u l=1u
-xm_csb_n db_n rail xb_n xb_n sg13_hv_pmos w=8u l=1u
+xm_csb_p db_p railb xb_p xb_p sg13_hv_pmos w=8u l=1u
+xm_csb_n db_n railb xb_n xb_n sg13_hv_pmos w=8u l=1u
+* Spill pair B's fold current while its emitters are still at ground. Pair B's
+* sources start with pair A's, but its bases wait for pout and pref, so its whole
+* source current would lift the weight diodes and pair B's collectors.
+xm_spill_dp vss railb db_p db_p sg13_hv_pmos w=10u l=1u ng=1  ; off once railb is up, db sits below it
+xm_spill_dn vss railb db_n db_n sg13_hv_pmos w=10u l=1u ng=1
+
 xq_d_p1 db_p db_p ed vss npn13G2 Nx=1                      ; four devices each, because their Vbe mismatch sets the output offset
 xq_d_p2 db_p db_p ed vss npn13G2 Nx=1
 xq_d_p3 db_p db_p ed vss npn13G2 Nx=1
@@ -92,6 +109,13 @@ xm_ws  ew wd vss vss sg13_hv_nmos w=4u l=2u
 * own threshold. It biases the weight pair and lifts ew off ground.
 xm_hold_p db_n db_p outp outp sg13_hv_pmos w=10u l=1u ng=1   ; under 0.1 uA at the peak of a tenfold overload, small to keep its junction off the output pole
 xm_hold_n db_p db_n outn outn sg13_hv_pmos w=10u l=1u ng=1
+
+* Clamp the output difference
+* Diode-connected pairs between the outputs conduct only when the outputs are
+* about one Vbe apart, which pulses and a tenfold overload never reach (about
+* 0.35 V), but pout and pref do at power-up.
+xq_clamp_p outp outp outn vss npn13G2 Nx=1
+xq_clamp_n outn outn outp vss npn13G2 Nx=1
 
 * Set the weight from vtail
 xr_ref_t vdd vref vss rhigh w=0.5u l=185u                  ; 600 k over 400 k, vref is 0.4 vdd

@@ -31,7 +31,32 @@ Tail cancellation and integrators
 ---------------------------------
 
 Collectors lifted at power-up
-   Pair A's fold sources start before the pair conducts, because ``pout`` and ``pref`` come up last, so the whole fold current lifted the outputs and the collectors to 1.8 V with the emitters at ground (1.91 V at tt, 2.11 V at slow_cold, ``vce`` at 3.6 V). Later in the start-up ``pref`` lags ``pout`` by up to 0.7 V and turns one side of pair A off while the weight pair's emitter is still at ground. Two PMOS on the cascode gate rail now spill the fold current once a cascode leaves saturation, and two PMOS hold each output within one Vsg of the opposite weight base, which starts the weight pair. The largest Vce is then 1.37 V at tt and 1.22 V at fast_hot, but 1.54 V at slow_cold on the weight pair about 20 us into the power-up. A full fix needs the weight path to start with pair A, or a start-up of the bias lines and the preamplifier that removes the split between ``pout`` and ``pref``.
+   Pair A's fold sources start before the pair conducts, because ``pout`` and ``pref`` come up last, so the whole fold current lifted the outputs and the collectors to 1.8 V with the emitters at ground (1.91 V at tt, 2.11 V at slow_cold, ``vce`` at 3.6 V). Later in the start-up the preamplifier leaves saturation, ``pout`` swings from about 3.2 V down to 1.3 V, and ``pref`` lags it by up to 0.85 V, so one side of pair A turns off. The attempts below were each run with ``signoff sim signoff/klostrip.toml vce --corner slow_cold --at vdd=3.6`` in both ranges on the schematic (2026-12-23), and the figure is the larger range's.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 5 60 35
+
+      * - Attempt
+        - Change
+        - Largest Vce at slow_cold
+      * - 1
+        - Two PMOS on the cascode gate rail spill the fold current once a cascode leaves saturation, and two PMOS hold each output within one Vsg of the opposite weight base.
+        - 1.54 V on the weight pair about 20 us into the power-up, while pair B's sources on ``vbp`` were still too weak to fold any current into the weight diodes, so the weight pair's emitter sat at 0.2 V (tt 1.37 V, fast_hot 1.22 V)
+      * - 2
+        - Pair B's sources are degenerated and share pair A's gate line ``vga``, so the weight diodes get their current as soon as pair A's sources conduct.
+        - 1.71 V on pair B at 13 us, because its whole source current now lifted the weight diodes and its collectors while its bases were still at 0.2 V
+      * - 3
+        - Two PMOS spill pair B's fold current from the weight bases while the cascode rail is low.
+        - 1.54 V on the weight pair at 20.6 us (own transient, high range). Pair B's early Vce fell to about 1.15 V, but the hold devices still let an output rise to one Vsg and one Vbe above the weight pair's emitter.
+      * - 4
+        - Two diode-connected npn13G2 in anti-parallel between the outputs limit their difference to about one Vbe. Pulses and a tenfold overload keep it under about 0.35 V.
+        - 1.51 V on pair B at 21.5 us, whose cascode gate followed pair A's emitters while its own emitters followed the filtered inputs
+      * - 5
+        - Pair B's cascodes and spill devices take their gate from a rail of pair B's own emitters (600 k each side).
+        - 1.41 V on the weight pair at 20.6 us, met (tt 1.31 V, fast_hot 1.24 V)
+
+   Attempt 5 left the typical figures in place (``signoff sim`` at tt, ``--samples 0``, schematic): gain 5.10 and 2.04 mV/fC, peaking 99.0 and 98.0 ns, ENC 2293 e against 2298 e. The tail residual fell from 0.32 and 0.42 percent to 0.10 and 0.06 percent at tt and from 0.98 and 1.14 to 0.60 and 0.76 percent at slow_cold (high and low range), and the undershoot rose from 0.25 to 0.41 percent at slow_cold.
 
 Cascode cut off in overload
    At slow_cold with twice full scale a fold current of 20 uA was below the clamped overload current, so a cascode cut off and a pair reached 1.53 V. The fold current is 30 uA and the output level was re-centred.

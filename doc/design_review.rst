@@ -32,7 +32,7 @@ Each row names the failing case, its severity, the fix that the circuits carry (
    * - R4
      - high
      - A tail pair's Vce at fast_hot, low range, 400 fC: a fixed 2.3 V collector rail gives 1.40 V at rest and about 1.55 V at full scale.
-     - The collector rail is derived from the pair's emitters about 1.0 V below the collectors, and the preamplifier's excursion below its baseline is clamped about 0.25 V down. Spill and hold devices limit the collectors during the supply ramp, which the row also covers.
+     - The collector rail is derived from the pair's emitters about 1.0 V below the collectors, and the preamplifier's excursion below its baseline is clamped about 0.25 V down. During the supply ramp, spill and hold devices limit the collectors, pair B's sources start with pair A's, two diode-connected npn13G2 limit the output difference, and pair B's cascodes take their gate from its own emitters. The row also covers the ramp.
      - ``vce`` at 3.6 V, both ranges, 1, 2 and 10 times full scale, every npn13G2 probed
    * - R5
      - high
