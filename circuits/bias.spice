@@ -3,13 +3,13 @@
 .subckt bias ibias vbn vbp vcas vdd vss
 
 * NMOS reference from the bench current
-xm_ref   ibias ibias vss vss sg13_hv_nmos w=2u l=2u     ; unit device, 10 uA, long channel for mirror accuracy
+xm_ref   ibias ibias vss vss sg13_hv_nmos w=4u l=4u     ; 10 uA like the 2/2 unit, four times its area for matching
 xr_fn    ibias vbn vss rhigh w=0.5u l=92u               ; 250 k, with xc_fn a 2.5 us filter on the shared gate line
 xc_fn    vbn vss cap_cmim w=82u l=82u                   ; 10 pF
 
 * PMOS reference
-xm_pn    vbp_raw vbn vss vss sg13_hv_nmos w=2u l=2u     ; 10 uA from the unit NMOS
-xm_pref  vbp_raw vbp_raw vdd vdd sg13_hv_pmos w=4u l=2u ; unit device, 10 uA
+xm_pn    vbp_raw vbn vss vss sg13_hv_nmos w=4u l=4u     ; 10 uA, large because every vbp current and the shp baseline follow it
+xm_pref  vbp_raw vbp_raw vdd vdd sg13_hv_pmos w=8.4u l=4u ; four times the unit area for matching, and 5 percent wider because the 2u units carry that much more at the same Vsg
 xr_fp    vbp_raw vbp vss rhigh w=0.5u l=92u             ; 250 k filter, so the 100:1 load mirrors carry no reference noise
 xc_fp    vbp vdd cap_cmim w=82u l=82u                   ; 10 pF to vdd, so vbp follows supply steps
 

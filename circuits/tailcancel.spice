@@ -7,8 +7,8 @@ xm_rep   vga vga rep vdd sg13_hv_pmos w=4u l=2u
 xr_rep   vdd rep vss rppd w=1u l=76u                        ; 20 k, 0.2 V at 10 uA
 xm_repn  vga vbn vss vss sg13_hv_nmos w=2u l=2u
 xc_rep   vga vdd cap_cmim w=25.8u l=25.8u                   ; 1 pF, holds the gate line against kicks
-xr_srca_p vdd sa_p vss rppd w=2u l=20.5u                    ; 2.67 k, degeneration lowers the source noise by a third
-xr_srca_n vdd sa_n vss rppd w=2u l=20.5u
+xr_srca_p vdd sa_p vss rppd w=4u l=41u                      ; 2.67 k, degeneration lowers the source noise by a third
+xr_srca_n vdd sa_n vss rppd w=4u l=41u
 xm_srca_p xa_p vga sa_p vdd sg13_hv_pmos w=30u l=2u ng=2   ; 75 uA, Ic 45 uA plus 30 uA folded, which covers the clamped overload
 xm_srca_n xa_n vga sa_n vdd sg13_hv_pmos w=30u l=2u ng=2
 xm_tla    ta vbn vss vss sg13_hv_nmos w=18u l=2u ng=2     ; 90 uA for both sides
@@ -22,8 +22,8 @@ xq_a_n1 xa_n pref ea_n vss npn13G2 Nx=1
 xq_a_n2 xa_n pref ea_n vss npn13G2 Nx=1
 xq_a_n3 xa_n pref ea_n vss npn13G2 Nx=1
 xq_a_n4 xa_n pref ea_n vss npn13G2 Nx=1
-xr_ea_p ea_p ta vss rppd w=2u l=60u                        ; 7.8 k a side, gA near 1/16.5 k with re
-xr_ea_n ea_n ta vss rppd w=2u l=60u
+xr_ea_p ea_p ta vss rppd w=4u l=120u                       ; 7.8 k a side, gA near 1/16.5 k with re, wide for matching
+xr_ea_n ea_n ta vss rppd w=4u l=120u
 xr_za   ea_p za vss rppd w=2u l=139u                        ; 18 k, with xc_za the 60 ns pole
 xc_za   za ea_n cap_cmim w=45.7u l=45.7u                    ; 3.1 pF, zero at 105 ns
 
@@ -51,19 +51,23 @@ xc_lb   bb_p bb_n cap_cmim w=51.9u l=51.9u                 ; 4.0 pF across, 505 
 * The sources share pair A's gate line, so the weight diodes get their fold
 * current as soon as pair A's sources conduct. On vbp they started only once
 * vbp had settled, which left the weight pair's emitter at ground at power-up.
-xr_srcb_p vdd sb_p vss rppd w=2u l=59u                      ; 7.7 k, 0.2 V like the replica
-xr_srcb_n vdd sb_n vss rppd w=2u l=59u
+xr_srcb_p vdd sb_p vss rppd w=4u l=118u                     ; 7.7 k, 0.2 V like the replica, wide for matching
+xr_srcb_n vdd sb_n vss rppd w=4u l=118u
 xm_srcb_p xb_p vga sb_p vdd sg13_hv_pmos w=10.4u l=2u      ; 26 uA, Ic 20 uA plus 6 uA folded
 xm_srcb_n xb_n vga sb_n vdd sg13_hv_pmos w=10.4u l=2u
 xm_tlb    tb vbn vss vss sg13_hv_nmos w=8u l=2u             ; 40 uA
 
 * Pair B
-xq_b_p1 xb_p bb_p eb_p vss npn13G2 Nx=1                    ; Ic 20 uA in two devices
+xq_b_p1 xb_p bb_p eb_p vss npn13G2 Nx=1                    ; Ic 20 uA in four devices, because only 6 uA of it reaches the weight diodes
 xq_b_p2 xb_p bb_p eb_p vss npn13G2 Nx=1
+xq_b_p3 xb_p bb_p eb_p vss npn13G2 Nx=1
+xq_b_p4 xb_p bb_p eb_p vss npn13G2 Nx=1
 xq_b_n1 xb_n bb_n eb_n vss npn13G2 Nx=1
 xq_b_n2 xb_n bb_n eb_n vss npn13G2 Nx=1
-xr_eb_p eb_p tb vss rppd w=2u l=57.3u                      ; 7.45 k a side, gB twice the weighted share
-xr_eb_n eb_n tb vss rppd w=2u l=57.3u
+xq_b_n3 xb_n bb_n eb_n vss npn13G2 Nx=1
+xq_b_n4 xb_n bb_n eb_n vss npn13G2 Nx=1
+xr_eb_p eb_p tb vss rppd w=4u l=114.6u                     ; 7.45 k a side, gB twice the weighted share, wide for matching
+xr_eb_n eb_n tb vss rppd w=4u l=114.6u
 
 * Derive pair B's cascode rail from its own emitters
 * Pair B's inputs are filtered, so its emitters do not follow the difference of
@@ -80,25 +84,41 @@ xm_csb_n db_n railb xb_n xb_n sg13_hv_pmos w=8u l=1u
 xm_spill_dp vss railb db_p db_p sg13_hv_pmos w=10u l=1u ng=1  ; off once railb is up, db sits below it
 xm_spill_dn vss railb db_n db_n sg13_hv_pmos w=10u l=1u ng=1
 
-xq_d_p1 db_p db_p ed vss npn13G2 Nx=1                      ; four devices each, because their Vbe mismatch sets the output offset
+xq_d_p1 db_p db_p ed vss npn13G2 Nx=1                      ; eight devices each, because their Vbe mismatch sets the output offset
 xq_d_p2 db_p db_p ed vss npn13G2 Nx=1
 xq_d_p3 db_p db_p ed vss npn13G2 Nx=1
 xq_d_p4 db_p db_p ed vss npn13G2 Nx=1
+xq_d_p5 db_p db_p ed vss npn13G2 Nx=1
+xq_d_p6 db_p db_p ed vss npn13G2 Nx=1
+xq_d_p7 db_p db_p ed vss npn13G2 Nx=1
+xq_d_p8 db_p db_p ed vss npn13G2 Nx=1
 xq_d_n1 db_n db_n ed vss npn13G2 Nx=1
 xq_d_n2 db_n db_n ed vss npn13G2 Nx=1
 xq_d_n3 db_n db_n ed vss npn13G2 Nx=1
 xq_d_n4 db_n db_n ed vss npn13G2 Nx=1
+xq_d_n5 db_n db_n ed vss npn13G2 Nx=1
+xq_d_n6 db_n db_n ed vss npn13G2 Nx=1
+xq_d_n7 db_n db_n ed vss npn13G2 Nx=1
+xq_d_n8 db_n db_n ed vss npn13G2 Nx=1
 xr_ed  ed vss vss rppd w=1u l=91u                          ; 24 k, lifts the weight pair off ground
 
 * Subtract weighted pair B at the outputs
-xq_w_p1 outp db_p ew vss npn13G2 Nx=1
+xq_w_p1 outp db_p ew vss npn13G2 Nx=1                      ; eight like the diodes
 xq_w_p2 outp db_p ew vss npn13G2 Nx=1
 xq_w_p3 outp db_p ew vss npn13G2 Nx=1
 xq_w_p4 outp db_p ew vss npn13G2 Nx=1
+xq_w_p5 outp db_p ew vss npn13G2 Nx=1
+xq_w_p6 outp db_p ew vss npn13G2 Nx=1
+xq_w_p7 outp db_p ew vss npn13G2 Nx=1
+xq_w_p8 outp db_p ew vss npn13G2 Nx=1
 xq_w_n1 outn db_n ew vss npn13G2 Nx=1
 xq_w_n2 outn db_n ew vss npn13G2 Nx=1
 xq_w_n3 outn db_n ew vss npn13G2 Nx=1
 xq_w_n4 outn db_n ew vss npn13G2 Nx=1
+xq_w_n5 outn db_n ew vss npn13G2 Nx=1
+xq_w_n6 outn db_n ew vss npn13G2 Nx=1
+xq_w_n7 outn db_n ew vss npn13G2 Nx=1
+xq_w_n8 outn db_n ew vss npn13G2 Nx=1
 xm_ws  ew wd vss vss sg13_hv_nmos w=4u l=2u
 
 * Hold the outputs near the weight bases
