@@ -3,8 +3,8 @@
 .subckt integrator inp inn outp outn vbn vbp vdd vss
 
 * Bias the input pair
-xm_src_p sp vbp vdd vdd sg13_hv_pmos w=32u l=4u ng=2     ; 40 uA a side, long because their mismatch reaches shp with a gain of 2.7
-xm_src_n sn vbp vdd vdd sg13_hv_pmos w=32u l=4u ng=2
+xm_src_p sp vbp vdd vdd sg13_hv_pmos w=16u l=2u          ; 40 uA a side
+xm_src_n sn vbp vdd vdd sg13_hv_pmos w=16u l=2u
 
 * Degenerated input pair
 xm_in_p outn inp sp sp sg13_hv_pmos w=80u l=1u ng=4   ; wide, so 1/gm is a small part of the degeneration

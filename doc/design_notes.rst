@@ -79,6 +79,56 @@ Operating point of the subtraction
 Second integrator against the real hold capacitor
    The second integrator was first sized for 0.5 pF at ``shp``, but the track-and-hold's 2 pF hold capacitor sits on ``shp`` in track. In the whole channel at tt the gain was 3.4 mV/fC and the peaking 126 ns. The load resistor is now 16.8 k with 47.5 uA for the 0.8 V baseline, the input pair carries 80 uA a side with 8.4 k of degeneration, and only 0.29 pF is added at ``shp``. The gain is then 5.1 and 2.04 mV/fC with 98 ns peaking (``signoff sim`` of ``pulse`` at tt, schematic).
 
+Baseline spread from mismatch
+   The ``shp`` baseline spread by 64 mV (one sigma) over the ten mismatch samples of ``pulse`` at tt. Every stage is resistor-loaded, so current-source and Vbe mismatch reach ``shp`` as offset, with a DC gain of about 4.3 from the tail stage's outputs and 2.7 from the first integrator's. The spread was split by stage with the circuits' devices in groups: the kit's mismatch was kept in one group and switched off (``mm_ok=0``) everywhere else, with the seeds 1 to 10 at tt, in plain ngspice decks of the schematic that read ``shp`` 80 us after the supply ramp.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15 30
+
+      * - Group
+        - Before
+        - After
+        - Change
+      * - Bias reference (``xm_ref``, ``xm_pn``, ``xm_pref``)
+        - 18 mV
+        - 9 mV
+        - Four times the area at the same W/L. The baseline is the ``vbp`` current times 16.8 k, so every error of that line reaches ``shp``.
+      * - Preamplifier (replica against main stage, 3.9 mV at ``pout`` less ``pref``)
+        - 18 mV
+        - 18 mV
+        - none
+      * - Weight pair, weight diodes and weight setting
+        - 23 mV
+        - 22 mV
+        - Eight devices a side in place of four
+      * - Pair A, its emitter resistors and cascodes
+        - 20 mV
+        - 21 mV
+        - Emitter resistors of four times the area
+      * - Pair B and its sources
+        - 16 mV
+        - 9 mV
+        - Four devices a side, degenerated sources (part of the power-up fix), resistors of four times the area. Only 6 uA of pair B's 26 uA reaches the weight diodes, so a small error of its sources or collectors is a large one of the weight.
+      * - Pair A's fold sources
+        - 9 mV
+        - 8 mV
+        - Degeneration resistors of four times the area
+      * - First integrator
+        - 12 mV
+        - 11 mV
+        - Sources of four times the area, then reverted (see below)
+      * - Second integrator (sources, mirror, baseline source) and the tail stage's loads
+        - about 7 mV
+        - about 7 mV
+        - none
+      * - Whole channel
+        - 64 mV
+        - 37 mV
+        -
+
+   Ten samples give each figure to about 25 percent, so the small changes in the table are within that. The longer PMOS reference of the bias block conducts about 5 percent less than the 2 um units at the same Vsg, which raised the baseline by 39 mV at tt, so it was made 5 percent wider (8.4 um), which restored 0.806 V. The first integrator's sources at w=32u l=4u raised the nonlinearity of the locked ``linearity`` row at fast_hot in the low range from 0.62 to 0.85 percent of full scale (``signoff sim ... linearity --corner fast_hot --samples 0 --at range_hi=0``, schematic, with and without that change), so they are back at w=16u l=2u. The cause was not traced, and their share of the spread had not changed within the accuracy of ten samples. The weight pair and pair A are the largest parts left. Their npn13G2 Vbe mismatch (10 percent of current for each device, independent of Nx) is only halved by four times the devices, so more of them on ``pout`` and ``pref`` would mostly add capacitance to the preamplifier's outputs.
+
 Track-and-hold
 --------------
 
@@ -108,6 +158,37 @@ Pedestal strobe before the chain is up
 
 First pass in hold
    The hold bench's first pass found the peak 64 ns after the charge, because its pulse came while the switch was open and ``shp`` was without the hold capacitor. The first-pass pulse now comes in track.
+
+Weight pair stalled in a coarse power-up
+   A power-up transient of the whole channel with a 10 ns or 100 ns output step stopped at 0.58 us with "timestep too small" on a weight-pair npn13G2, whose self-heating network received NaN while the pair still carried no current (tt, one mismatch sample in ten). The benches use steps of 2 to 5 ns and did not stop. Own decks of the channel must use the same steps.
+
+Headroom of the baseline
+   The baseline rows (``baseline_CORNER_RANGE``) hold the mean and 3 sigma of the ``shp`` baseline over the mismatch samples inside the window that the stages after it allow. A current ramp from -40 to +100 uA into ``shp`` over 100 us, in track and 80 us after the supply ramp, gave the static curves of ``shp`` and of the track-and-hold follower's output (plain ngspice decks of the schematic, 2026-12-23). Six steps of one sixth of full scale from a baseline were read off both curves and fitted with the linearity bench's straight line. The table gives the baselines for which neither curve deviates by more than 0.3 percent of full scale, which is about what the linearity row leaves at fast_hot in the low range (0.62 percent measured). The lower edge is the second integrator's mirror output leaving saturation, and the upper edge is the second integrator's output at fast_hot and the follower's current source at slow_cold.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 20 20 20 20
+
+      * - Corner
+        - Nominal baseline
+        - High range (750 mV)
+        - Low range (800 mV)
+        - Room for 3 sigma
+      * - tt
+        - 0.805 V
+        - 0.570 to 1.085 V
+        - 0.560 to 1.035 V
+        - 235 and 230 mV
+      * - slow_cold
+        - 0.868 V
+        - 0.565 to 1.115 V
+        - 0.560 to 1.070 V
+        - 247 and 202 mV
+      * - fast_hot
+        - 0.743 V
+        - 0.580 to 0.865 V
+        - 0.570 to 0.820 V
+        - 122 and 77 mV
 
 Open points
 -----------
