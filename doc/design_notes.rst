@@ -190,12 +190,14 @@ Headroom of the baseline
         - 0.570 to 0.820 V
         - 122 and 77 mV
 
+   The static window is optimistic at fast_hot. In the ten mismatch samples of ``linearity`` at fast_hot in the low range (before the first integrator's sources were reverted), the nonlinearity grew with the baseline and passed 1 percent of full scale at a baseline of about 0.755 V, against 0.82 V from the ramp, because at the peak the first integrator's outputs move the second integrator's input PMOS toward triode as well, which a ramp into ``shp`` does not do. A window from the pulse itself would be narrower still, and the headroom at the top of the low range at fast_hot is the limit that the mismatch rows miss.
+
 Open points
 -----------
 
 These were seen on the way and are not rows of the specification. They are kept here until a circuit change settles them.
 
 * The bias lines and the replica filter take about 72 us at slow_cold to settle within 0.1 percent of full scale after the supply ramp, against 60 us in the plan. Nothing starts for about 12 us, because the 2.5 us filters on ``vbn`` and ``vbp`` are in series and ``vcas`` is charged by 10 uA. The benches wait 80 us.
-* The ``shp`` baseline is 740 mV at fast_hot and 865 mV at slow_cold, with a mismatch spread of about 39 mV (one sigma) at tt. The corner part comes from the bench current times rppd.
+* The ``shp`` baseline is 743 mV at fast_hot and 868 mV at slow_cold. Its mismatch spread over the ten samples of ``pulse`` at tt fell from 64 to 35 mV (one sigma), but at fast_hot in the low range the baseline still leaves too little room for a full-scale pulse in some samples (see Headroom of the baseline). The corner part comes from the bench current times rppd. Lowering the fast_hot baseline, or raising the first integrator's output level so that the second integrator's input pair keeps out of triode, would widen the window.
 * At fast_hot in the low range three devices of the boost path in the track-and-hold see up to 4.5 V for about 0.25 ns at each track start, when the switch gate undershoots to -0.37 V. These transients were not checked against the kit's reliability rules.
 * The tail stage takes 228 uA against 200 uA in the plan's budget, and its noise share is about 680 e against 500 e.

@@ -14,7 +14,7 @@ Klostrip is a readout channel for cathode strip chambers, delivered as analog IP
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/klostrip.toml` on 2026-12-23 (commit "Hold the tail stage's outputs during power-up ..."), on the schematic with estimated wire loads of 10 fF a net. No layout has been extracted yet. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C); gain and tail rows include 10 mismatch samples at each corner.
+Every figure below comes from one run of `signoff run signoff/klostrip.toml` on 2026-12-23 (commit "Hold the tail stage's outputs during power-up ..."), on the schematic with estimated wire loads of 10 fF a net. No layout has been extracted yet. The vce row and the rows of the project's own on mismatch come instead from `signoff sim` runs of single benches on the schematic on 2026-12-23 (commits "Start the tail stage's weight path with pair A ..." to "Put the first integrator's sources back ..."), and the baseline rows at slow_cold and fast_hot were not run on the pulse bench yet. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C); gain and tail rows include 10 mismatch samples at each corner.
 
 | Row | Limit | Typical | Worst | Worst at | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -27,7 +27,10 @@ Every figure below comes from one run of `signoff run signoff/klostrip.toml` on 
 | Undershoot of the tail input (own row) | at most 5 % of peak | 0 | 0.40 | fast_hot, high range | met |
 | Held step against the shaper peak after 10 us | at most 1 % FS | 0.085 | 0.160 | slow_cold, low range | met |
 | Power at typical | at most 8 mW | 7.11 mW | 7.11 mW | tt, high range | met |
-| Largest npn13G2 Vce at 3.6 V, power-up and pulses | at most 1.5 V | 1.37 V | 1.54 V | slow_cold, high range | missed, listed in `signoff/pending` |
+| Largest npn13G2 Vce at 3.6 V, power-up and pulses | at most 1.5 V | 1.31 V | 1.43 V | slow_cold, high range | met (single-bench run, see below) |
+| Nonlinearity with 10 mismatch samples, low range (own row) | at most 1 % FS | | 2.00 | fast_hot, sample | missed, listed in `signoff/pending` |
+| Hold error with 10 mismatch samples, low range (own row) | at most 1 % FS | | 0.30 | slow_cold, sample | met |
+| `shp` baseline, mean and 3 sigma of 10 samples, within the headroom window (own rows) | window of each corner and range | 0.70 to 0.92 V | | fast_hot, low range | missed by estimate, listed |
 | Loop phase margin, main and replica loop | at least 60 deg | 73.0 | 69.5 | fast_hot, low range | met |
 | Channel from power-up, 75 fC, held step | 300 to 450 mV | 382 mV | 361 mV | fast_hot | met |
 | Model against transistors | at most 3 % | | | | not built, listed |
