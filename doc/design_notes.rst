@@ -52,7 +52,32 @@ Tail cancellation and integrators
 ---------------------------------
 
 Collectors lifted at power-up
-   Pair A's fold sources start before the pair conducts, because ``pout`` and ``pref`` come up last, so the whole fold current lifted the outputs and the collectors to 1.8 V with the emitters at ground (1.91 V at tt, 2.11 V at slow_cold, ``vce`` at 3.6 V). Later in the start-up ``pref`` lags ``pout`` by up to 0.7 V and turns one side of pair A off while the weight pair's emitter is still at ground. Two PMOS on the cascode gate rail now spill the fold current once a cascode leaves saturation, and two PMOS hold each output within one Vsg of the opposite weight base, which starts the weight pair. The largest Vce is then 1.37 V at tt and 1.22 V at fast_hot, but 1.54 V at slow_cold on the weight pair about 20 us into the power-up. A full fix needs the weight path to start with pair A, or a start-up of the bias lines and the preamplifier that removes the split between ``pout`` and ``pref``.
+   Pair A's fold sources start before the pair conducts, because ``pout`` and ``pref`` come up last, so the whole fold current lifted the outputs and the collectors to 1.8 V with the emitters at ground (1.91 V at tt, 2.11 V at slow_cold, ``vce`` at 3.6 V). Later in the start-up the preamplifier leaves saturation, ``pout`` swings from about 3.2 V down to 1.3 V, and ``pref`` lags it by up to 0.85 V, so one side of pair A turns off. The attempts below were each run with ``signoff sim signoff/klostrip.toml vce --corner slow_cold --at vdd=3.6`` in both ranges on the schematic (2026-12-23), and the figure is the larger range's.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 5 60 35
+
+      * - Attempt
+        - Change
+        - Largest Vce at slow_cold
+      * - 1
+        - Two PMOS on the cascode gate rail spill the fold current once a cascode leaves saturation, and two PMOS hold each output within one Vsg of the opposite weight base.
+        - 1.54 V on the weight pair about 20 us into the power-up, while pair B's sources on ``vbp`` were still too weak to fold any current into the weight diodes, so the weight pair's emitter sat at 0.2 V (tt 1.37 V, fast_hot 1.22 V)
+      * - 2
+        - Pair B's sources are degenerated and share pair A's gate line ``vga``, so the weight diodes get their current as soon as pair A's sources conduct.
+        - 1.71 V on pair B at 13 us, because its whole source current now lifted the weight diodes and its collectors while its bases were still at 0.2 V
+      * - 3
+        - Two PMOS spill pair B's fold current from the weight bases while the cascode rail is low.
+        - 1.54 V on the weight pair at 20.6 us (own transient, high range). Pair B's early Vce fell to about 1.15 V, but the hold devices still let an output rise to one Vsg and one Vbe above the weight pair's emitter.
+      * - 4
+        - Two diode-connected npn13G2 in anti-parallel between the outputs limit their difference to about one Vbe. Pulses and a tenfold overload keep it under about 0.35 V.
+        - 1.51 V on pair B at 21.5 us, whose cascode gate followed pair A's emitters while its own emitters followed the filtered inputs
+      * - 5
+        - Pair B's cascodes and spill devices take their gate from a rail of pair B's own emitters (600 k each side).
+        - 1.41 V on the weight pair at 20.6 us, met (tt 1.31 V, fast_hot 1.24 V)
+
+   Attempt 5 left the typical figures in place (``signoff sim`` at tt, ``--samples 0``, schematic): gain 5.10 and 2.04 mV/fC, peaking 99.0 and 98.0 ns, ENC 2293 e against 2298 e. The tail residual fell from 0.32 and 0.42 percent to 0.10 and 0.06 percent at tt and from 0.98 and 1.14 to 0.60 and 0.76 percent at slow_cold (high and low range), and the undershoot rose from 0.25 to 0.41 percent at slow_cold.
 
 Cascode cut off in overload
    At slow_cold with twice full scale a fold current of 20 uA was below the clamped overload current, so a cascode cut off and a pair reached 1.53 V. The fold current is 30 uA and the output level was re-centred.
@@ -77,6 +102,56 @@ Second integrator against the real hold capacitor
 
 Peaking time at slow and hot
    At ss with wcs passives, 85 C and 3.0 V the high range peaks at 122.0 ns against 120 ns (``make crossings``, schematic). The joint spread of rppd and cap_cmim over the crossings (1.52) is wider than the window (1.50), and the fast end is at 80.5 ns, so no centring closes it. It stays listed until a time-constant trim is added (``doc/crossings.rst``).
+
+Baseline spread from mismatch
+   The ``shp`` baseline spread by 64 mV (one sigma) over the ten mismatch samples of ``pulse`` at tt. Every stage is resistor-loaded, so current-source and Vbe mismatch reach ``shp`` as offset, with a DC gain of about 4.3 from the tail stage's outputs and 2.7 from the first integrator's. The spread was split by stage with the circuits' devices in groups: the kit's mismatch was kept in one group and switched off (``mm_ok=0``) everywhere else, with the seeds 1 to 10 at tt, in plain ngspice decks of the schematic that read ``shp`` 80 us after the supply ramp.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15 30
+
+      * - Group
+        - Before
+        - After
+        - Change
+      * - Bias reference (``xm_ref``, ``xm_pn``, ``xm_pref``)
+        - 18 mV
+        - 9 mV
+        - Four times the area at the same W/L. The baseline is the ``vbp`` current times 16.8 k, so every error of that line reaches ``shp``.
+      * - Preamplifier (replica against main stage, 3.9 mV at ``pout`` less ``pref``)
+        - 18 mV
+        - 18 mV
+        - none
+      * - Weight pair, weight diodes and weight setting
+        - 23 mV
+        - 22 mV
+        - Eight devices a side in place of four
+      * - Pair A, its emitter resistors and cascodes
+        - 20 mV
+        - 21 mV
+        - Emitter resistors of four times the area
+      * - Pair B and its sources
+        - 16 mV
+        - 9 mV
+        - Four devices a side, degenerated sources (part of the power-up fix), resistors of four times the area. Only 6 uA of pair B's 26 uA reaches the weight diodes, so a small error of its sources or collectors is a large one of the weight.
+      * - Pair A's fold sources
+        - 9 mV
+        - 8 mV
+        - Degeneration resistors of four times the area
+      * - First integrator
+        - 12 mV
+        - 11 mV
+        - Sources of four times the area, then reverted (see below)
+      * - Second integrator (sources, mirror, baseline source) and the tail stage's loads
+        - about 7 mV
+        - about 7 mV
+        - none
+      * - Whole channel
+        - 64 mV
+        - 37 mV
+        -
+
+   Ten samples give each figure to about 25 percent, so the small changes in the table are within that. The longer PMOS reference of the bias block conducts about 5 percent less than the 2 um units at the same Vsg, which raised the baseline by 39 mV at tt, so it was made 5 percent wider (8.4 um), which restored 0.806 V. The first integrator's sources at w=32u l=4u raised the nonlinearity of the locked ``linearity`` row at fast_hot in the low range from 0.62 to 0.85 percent of full scale (``signoff sim ... linearity --corner fast_hot --samples 0 --at range_hi=0``, schematic, with and without that change), so they are back at w=16u l=2u. The cause was not traced, and their share of the spread had not changed within the accuracy of ten samples. The weight pair and pair A are the largest parts left. Their npn13G2 Vbe mismatch (10 percent of current for each device, independent of Nx) is only halved by four times the devices, so more of them on ``pout`` and ``pref`` would mostly add capacitance to the preamplifier's outputs.
 
 Track-and-hold
 --------------
@@ -147,7 +222,40 @@ First pass in hold
    The hold bench's first pass found the peak 64 ns after the charge, because its pulse came while the switch was open and ``shp`` was without the hold capacitor. The first-pass pulse now comes in track.
 
 Loop bench at ff and -20 C
-   At ff, -20 C and 3.6 V in the low range the ``loop`` bench gave no value, because its ringing check takes the logarithm of the step response at 400 ns, which has crossed zero there (-0.55 mV). Its phase margin was 72.8 deg. The check must be made to cope with a response that has settled through zero.
+   At ff, -20 C and 3.6 V in the low range the ``loop`` bench gave no value, because its ringing check takes the logarithm of the step response at 400 ns, which has crossed zero there (-0.55 mV). Its phase margin was 72.8 deg. The bench now reads the tail at 200 and 300 ns, before it reaches the baseline, and gave 72.8 deg and 1.2 percent ringing there (``signoff sim ... loop --corner fast_hot --at temp=-20``, extracted preamplifier).
+
+Weight pair stalled in a coarse power-up
+   A power-up transient of the whole channel with a 10 ns or 100 ns output step stopped at 0.58 us with "timestep too small" on a weight-pair npn13G2, whose self-heating network received NaN while the pair still carried no current (tt, one mismatch sample in ten). The benches use steps of 2 to 5 ns and did not stop. Own decks of the channel must use the same steps.
+
+Headroom of the baseline
+   The baseline rows (``baseline_CORNER_RANGE``) hold the mean and 3 sigma of the ``shp`` baseline over the mismatch samples inside the window that the stages after it allow. A current ramp from -40 to +100 uA into ``shp`` over 100 us, in track and 80 us after the supply ramp, gave the static curves of ``shp`` and of the track-and-hold follower's output (plain ngspice decks of the schematic, 2026-12-23). Six steps of one sixth of full scale from a baseline were read off both curves and fitted with the linearity bench's straight line. The table gives the baselines for which neither curve deviates by more than 0.3 percent of full scale, which is about what the linearity row leaves at fast_hot in the low range (0.62 percent measured). The lower edge is the second integrator's mirror output leaving saturation, and the upper edge is the second integrator's output at fast_hot and the follower's current source at slow_cold.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 20 20 20 20
+
+      * - Corner
+        - Nominal baseline
+        - High range (750 mV)
+        - Low range (800 mV)
+        - Room for 3 sigma
+      * - tt
+        - 0.805 V
+        - 0.570 to 1.085 V
+        - 0.560 to 1.035 V
+        - 235 and 230 mV
+      * - slow_cold
+        - 0.868 V
+        - 0.565 to 1.115 V
+        - 0.560 to 1.070 V
+        - 247 and 202 mV
+      * - fast_hot
+        - 0.743 V
+        - 0.580 to 0.865 V
+        - 0.570 to 0.820 V
+        - 122 and 77 mV
+
+   The static window is optimistic at fast_hot. In the ten mismatch samples of ``linearity`` at fast_hot in the low range (before the first integrator's sources were reverted), the nonlinearity grew with the baseline and passed 1 percent of full scale at a baseline of about 0.755 V, against 0.82 V from the ramp, because at the peak the first integrator's outputs move the second integrator's input PMOS toward triode as well, which a ramp into ``shp`` does not do. A window from the pulse itself would be narrower still, and the headroom at the top of the low range at fast_hot is the limit that the mismatch rows miss.
 
 Open points
 -----------
@@ -155,6 +263,6 @@ Open points
 These were seen on the way and are not rows of the specification. They are kept here until a circuit change settles them.
 
 * The bias lines and the replica filter take about 72 us at slow_cold to settle within 0.1 percent of full scale after the supply ramp, against 60 us in the plan. Nothing starts for about 12 us, because the 2.5 us filters on ``vbn`` and ``vbp`` are in series and ``vcas`` is charged by 10 uA. The benches wait 80 us.
-* The ``shp`` baseline is 740 mV at fast_hot and 865 mV at slow_cold, with a mismatch spread of about 39 mV (one sigma) at tt. The corner part comes from the bench current times rppd.
+* The ``shp`` baseline is 743 mV at fast_hot and 868 mV at slow_cold. Its mismatch spread over the ten samples of ``pulse`` at tt fell from 64 to 35 mV (one sigma), but at fast_hot in the low range the baseline still leaves too little room for a full-scale pulse in some samples (see Headroom of the baseline). The corner part comes from the bench current times rppd. Lowering the fast_hot baseline, or raising the first integrator's output level so that the second integrator's input pair keeps out of triode, would widen the window.
 * The tail stage takes 228 uA against 200 uA in the plan's budget, and its noise share is about 680 e against 500 e.
 * After a 1.5 pC hit in the high range the baseline is 52 mV (tt) and 89 mV (slow_cold) low 2 us later, and a 75 fC hit there reads 4 to 7 percent high against its own baseline. From 5 us on the error is below 0.1 percent (``doc/long_runs.rst``).
