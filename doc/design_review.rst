@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was drawn. Reviewers who had no part in the plan worked concrete cases through it (headroom, range, stability and start-up at the worst corner with real loads, the strobe sequence, and the budgets) and reported only faults that they could show with a failing case. The plan was then fixed. A second reading of the revised plan gave R10 to R13, and a later reading of the plan against the requirements gave R14.
+The plan of the channel was reviewed before any circuit was drawn. Reviewers who had no part in the plan worked concrete cases through it (headroom, range, stability and start-up at the worst corner with real loads, the strobe sequence, and the budgets) and reported only faults that they could show with a failing case. The plan was then fixed. A second reading of the revised plan gave R10 to R13, a later reading of the plan against the requirements gave R14, and a reading of the first whole channel from its netlists, benches and the waveforms of a CI run gave R15 to R20.
 
 Each row names the failing case, its severity, the fix that the circuits carry (or the reason for none), and the bench or test that covers it. The figures in the failing cases are hand and numpy estimates from the kit's model cards, not simulations.
 
@@ -84,3 +84,33 @@ Each row names the failing case, its severity, the fix that the circuits carry (
      - With one zero the tail stage cannot remove both the ion tail and the preamplifier's 100 ns feedback pole. With poles at 100, 65, 65 and 65 ns a delta charge undershoots by about 21 percent, and the chamber input still undershoots by about 12 percent 300 ns after its peak, so a second hit there reads 12 percent low. The ``tail`` row looks only from 600 ns after the peak.
      - Pair A's emitter network places a zero at the feedback pole, and pair B gets a low-pass pole near 505 ns, so that the difference has zeros at 100 ns and 1 us and B's pole cancels the zero that the two-exponential input carries at 505 ns. The integrators are retuned for 99 ns peaking.
      - ``tail``, and the configuration's own row ``tail_undershoot`` (at most 5 percent of the peak at every corner, both ranges)
+   * - R15
+     - high
+     - ``vce`` at slow_cold with a 3.6 V supply: about 20 us into the power-up pair B's sources, on ``vbp``, had not started, so the weight pair's emitter sat at 0.2 V while ``pout`` lagged ``pref`` by 0.85 V, and the weight pair reached 1.54 V.
+     - Pair B's sources are degenerated and hang on pair A's own gate line, spill devices hold the weight bases, two diode-connected npn13G2 clamp the difference of the tail stage's outputs, and pair B's cascodes take a rail from its own emitters. Five attempts are recorded in the design notes. The largest Vce is 1.43 V at slow_cold, 1.31 V at tt and 1.25 V at fast_hot.
+     - ``vce`` at every corner, both ranges
+   * - R16
+     - high
+     - At fast_hot three devices of the track-and-hold's boost path saw up to 4.52 V for about 0.25 ns at each track start, while the switch gate undershot to -0.38 V, against 3.3 V of gate rating. No bench looked at gate voltages or at reverse base-emitter voltages (BVEBO at least 1.0 V).
+     - The track enable rises once ``hold`` has fallen while ``late`` still grounds the bottom plate, and ``hold`` falls slowly, so that the pull-down's channel charge drains to vss. The gate undershoot is 0.04 V and the largest gate voltage 3.69 V at a 3.6 V supply. The ``vce`` bench probes every npn13G2's reverse Vbe and every MOS's gate-source and gate-drain voltage.
+     - The configuration's own rows ``vbe_reverse`` (at most 1.0 V) and ``gate_voltage`` (at most 3.7 V) at every corner
+   * - R17
+     - high
+     - The ``shp`` baseline spread by 64 mV (one sigma) over 10 mismatch samples at tt and reached 1.008 V at slow_cold and 0.682 V at fast_hot, a quarter of full scale at three sigma, while ``linearity`` and ``hold`` ran without mismatch.
+     - The spread was split by device group, and the bias reference, pair B, the weight pair and the tail stage's resistors were made larger or degenerated, which took it to about 35 mV. At fast_hot in the low range a high baseline still leaves the second integrator too little room at the top of an 800 mV pulse, so ``linearity_mismatch`` and ``baseline_fast_hot_low`` are open and listed.
+     - The configuration's own rows ``linearity_mismatch`` and ``hold_mismatch`` (10 samples, low range, slow_cold and fast_hot) and ``baseline_CORNER_RANGE`` (mean and 3 sigma inside the headroom window of each corner and range)
+   * - R18
+     - medium
+     - Each strobe edge kicks ``shp`` by about 0.1 V, which a sixteen-channel array with a shared strobe would add up in its returns.
+     - Measured at tt: 88 mV at hold start and 133 mV at track start, settled within 1 mV after 150 ns. The hold-start kick is signal-independent and drops out with the pedestal, and a hit must peak at least 150 ns after a track start. The array must allow for about 0.3 pC a channel at each track start. The kick was not cut further, because the charge is the bootstrap's own.
+     - ``channel`` (pedestal-subtracted held step), and the design note on strobe kicks
+   * - R19
+     - medium
+     - The settling after a change of ``range_hi`` (R13) had not been measured.
+     - A range change at slow_cold with 400 fC pulses at 20, 50 and 200 us: the baseline is within 0.1 percent of full scale by 26 us, and the pulses at 20 and 50 us read within 0.11 percent of full scale of the one at 200 us.
+     - ``make long_runs``, results in the long-run records
+   * - R20
+     - medium
+     - The noise shares printed 4.06 million e in quadrature against an ENC of 2298 e, because ngspice's integrated per-device totals are wrong for the kit's OSDI devices.
+     - The enc bench writes the spectra of ``noise1``, and ``scripts/noise_shares.py`` integrates each device's spectrum, prints the shares by device and by block, and fails the run when they do not add up in quadrature to ``onoise_total`` within 1 percent.
+     - ``enc`` post script at every corner, and ``tests/test_noise_shares.py``
