@@ -7,6 +7,8 @@ import sys
 import time
 from pathlib import Path
 
+from scripts.vce_probes import netlist_words
+
 CONFIG = "crossings/klostrip_crossings.toml"
 NOTES = Path("crossings/analysis.rst")
 DOC = Path("doc/crossings.rst")
@@ -68,14 +70,6 @@ def read_table(folder):
     return rows
 
 
-def netlist_of(folder):
-    values = folder / "spec" / "values.csv"
-    if not values.exists():
-        return "none"
-    kinds = {line.rsplit(",", 1)[-1] for line in values.read_text().splitlines()[1:] if line}
-    return ", ".join(sorted(kinds)) or "none"
-
-
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout
@@ -92,7 +86,6 @@ def write_doc():
     when, made_at, jobs = (stamp + ["?", "?"])[:3]
     lines = []
     misses = 0
-    netlists = set()
     for crossing, words, corner, settings in CROSSINGS:
         for bench, block in BENCHES:
             folder = OUT / crossing / bench
@@ -103,7 +96,6 @@ def write_doc():
                 misses += 1
                 lines.append((words, block, "no figure", "", "", "", f"failed to run (exit {code}, see {folder}.log)"))
                 continue
-            netlists.add(netlist_of(folder))
             for about, limit, worst, unit, where, _, _, status in (row[:8] for row in rows):
                 if not status.startswith("met"):
                     misses += 1
@@ -120,7 +112,7 @@ def write_doc():
         "project's own rows, so that every figure is judged against the same row as in the sign-off.",
         "",
         f"The table comes from ``make crossings JOBS={jobs}`` started on {when} (commit {made_at}), "
-        f"on the {', '.join(sorted(netlists)) or 'schematic'} netlists with estimated wire loads. "
+        f"{netlist_words(CONFIG)}. "
         "Each status is signoff's own. Mismatch is left out (``--samples 0``), so the gain and tail rows judge the nominal circuit. The vce bench runs at 3.6 V at every crossing, as its rows demand, "
         "and power is judged at typical only, so it is not run here.",
         "",

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy
 
 from scripts.figures import BadInput, read_values, read_wave
+from scripts.vce_probes import netlist_words
 
 CONFIG = "long_runs/klostrip_long_runs.toml"
 NOTES = Path("long_runs/analysis.rst")
@@ -193,7 +194,7 @@ def write_doc():
         "",
         "These runs are too long for CI. Each is a plain ngspice deck in ``benches/`` that ``signoff sim`` runs "
         "through ``long_runs/klostrip_long_runs.toml``, so that the corners and models are the sign-off's own. "
-        "Every figure comes from the schematic with estimated wire loads.",
+        f"Every figure comes from runs {netlist_words(CONFIG)}.",
         "",
         f"The figures come from ``make long_runs`` started on {stamp[0]} (commit {stamp[1]}). "
         "To rerun them, use ``make long_runs`` (``JOBS=2`` by default). "

@@ -49,6 +49,15 @@ def drawn_cells(config="signoff/klostrip.toml"):
     return {cell["name"].lower() for cell in cells if cell.get("layout")}
 
 
+def netlist_words(config):
+    """Say which netlists a configuration simulates, for the records that its runs make."""
+    drawn = sorted(drawn_cells(config))
+    if not drawn:
+        return "on the schematics with estimated wire loads"
+    return (f"on the extracted layout of {', '.join(drawn)} and the schematics of the other blocks, "
+            "with estimated wire loads between them")
+
+
 def device_probes(subcircuits, top="channel", prefix="xdut", drawn=()):
     """Return {"npn": [(path, collector, base, emitter)], "mos": [(path, drain, gate, source)]} under the top subcircuit.
 
