@@ -10,12 +10,12 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: test signoff pending pytest demo probes gds layout-image crossings long_runs clean
+.PHONY: test signoff pending pytest demo probes gds extract layout-image crossings long_runs clean
 
-test: gds signoff pending pytest
+test: signoff pending pytest
 
 # Run every check of every sign-off configuration; SIGNOFF OPEN passes, so read the pending list too
-signoff: gds
+signoff: extract
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 pending:
@@ -28,6 +28,12 @@ pytest:
 # Draw the preamplifier from the kit's PCells
 gds:
 	$(KLAYOUT_RUN) layout/preamp.py
+
+# Extract the preamplifier by its own configuration, which simulates Magic's netlist as it is,
+# and join each MOS's fingers as the schematic has them for the channel's configurations
+extract: gds
+	$(SIGNOFF) extract signoff/preamp.toml preamp
+	$(PYTHON) -m scripts.merge_fingers build/extracted/preamp.spice build/extracted/preamp_joined.spice
 
 # Picture of the drawn preamplifier for the documents
 layout-image: gds
@@ -43,11 +49,11 @@ demo:
 	$(PYTHON) -m scripts.plot_channel build/demo doc/channel_tt.png
 
 # Run each block's shortest bench at the crossings and write doc/crossings.rst (outside CI)
-crossings: gds
+crossings: extract
 	$(PYTHON) -m scripts.crossings -j $(JOBS)
 
 # Run the range change, overload and long-track records and write doc/long_runs.rst (outside CI)
-long_runs: gds
+long_runs: extract
 	$(PYTHON) -m scripts.long_runs run $(JOBS)
 
 clean:

@@ -54,7 +54,7 @@ The top subcircuit is `channel` in `circuits/channel.spice`, with the ports `in 
 
 ## Operation
 
-Set `vtail` to 0.45 times vdd. That setting was chosen at typical as the smallest worst tail residual with the shaping scaled by 0.8, 1.0 and 1.2, and it is held at every corner. After power-up the baseline settles within 0.1 percent of full scale in about 72 us at slow_cold, so wait 80 us before the first measurement, and discard the first strobe after power-up, whose pedestal differs from later ones (by 1.6 mV at slow_cold in the hold bench). The time to settle after a change of `range_hi` has not been measured yet.
+Set `vtail` to 0.45 times vdd. That setting was chosen at typical as the smallest worst tail residual with the shaping scaled by 0.8, 1.0 and 1.2, and it is held at every corner. After power-up the baseline settles within 0.1 percent of full scale in about 72 us at slow_cold, so wait 80 us before the first measurement, and discard the first strobe after power-up, whose pedestal differs from later ones (by 1.6 mV at slow_cold in the hold bench). After a change of `range_hi` the baseline is back within 0.1 percent of full scale by 26 us at slow_cold, so wait 30 us before the next measurement. After an overload of 1.5 pC the baseline is 52 mV (tt) to 89 mV (slow_cold) low 2 us later and recovered within 0.1 percent of full scale by 5 us. These figures come from the long runs (`make long_runs`, results in `doc/long_runs.rst`). Keep at least 150 ns from the end of a hold (the falling edge of `strobe`) to the peak of the next hit, because the track-start kick on `shp` takes that long to settle.
 
 ## Drawn preamplifier
 
@@ -102,7 +102,10 @@ You need ngspice, KLayout with Python, the IHP SG13G2 kit under `PDK_ROOT`, Pyth
 
 ```
 make demo    # the channel bench at typical, and doc/channel_tt.png of shp and out
-make test    # the GDS, signoff run on both configurations, the pending list, and the pytest tests
+make test        # the GDS, signoff run on every configuration in signoff/, the pending list, and the pytest tests
+make crossings   # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst (outside CI)
+make long_runs   # range change, overload recovery and a 1 ms track, into doc/long_runs.rst (outside CI)
+make probes      # regenerate benches/vce_probes.inc after a circuit or a layout key changes
 ```
 
 `.ci/run` installs what the checks need and calls `make test`.
@@ -116,5 +119,6 @@ make test    # the GDS, signoff run on both configurations, the pending list, an
 | `scripts/` | Python figures that ngspice cannot compute (linearity fit, tail residual, noise shares) |
 | `tests/` | pytest tests of the scripts, and of the kit's resistor noise |
 | `layout/` | KLayout scripts of the drawn preamplifier and its picture |
+| `crossings/`, `long_runs/` | Configurations of the runs that stay outside CI, and their analysis |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
-| `doc/` | Design review table, design notes and plots |
+| `doc/` | Design review table, design notes, crossing and long-run records, and plots |
