@@ -215,6 +215,9 @@ Strobe kicks on the shaper
 Bench checks
 ------------
 
+Run time of the extracted preamplifier
+   Magic extracts every finger of a multi-finger PCell as a device of its own, so the extracted preamplifier held 147 MOS in place of the schematic's 25, and a ``pulse`` run at tt took 146 s of CPU against 78 s on the schematic (``signoff sim signoff/klostrip.toml pulse --corner tt --samples 0 --at range_hi=1 -j 1``). A whole sign-off would then have run for more than 90 minutes on 8 cores. ``make extract`` now joins the fingers of each MOS into one device with ``ng`` fingers and the summed junction areas of each net (``scripts/merge_fingers.py``), and the channel's configurations simulate that netlist (``extracted`` key). The same run then took 89 s and gave 5.041 mV/fC against 5.042 mV/fC with the fingers apart. The preamplifier's own configuration still simulates Magic's netlist as it is.
+
 Pedestal strobe before the chain is up
    The early strobe of the channel bench at 5 us found ``shp`` and ``out`` at 0 V, because the bias lines and the preamplifier take about 20 us to come up. It now comes at 30 us, and the bench prints the hold node against ``shp``.
 
