@@ -268,4 +268,4 @@ These were seen on the way and are not rows of the specification. They are kept 
 * The bias lines and the replica filter take about 72 us at slow_cold to settle within 0.1 percent of full scale after the supply ramp, against 60 us in the plan. Nothing starts for about 12 us, because the 2.5 us filters on ``vbn`` and ``vbp`` are in series and ``vcas`` is charged by 10 uA. The benches wait 80 us.
 * The ``shp`` baseline is 743 mV at fast_hot and 868 mV at slow_cold. Its mismatch spread over the ten samples of ``pulse`` at tt fell from 64 to 35 mV (one sigma), but at fast_hot in the low range the baseline still leaves too little room for a full-scale pulse in some samples (see Headroom of the baseline). The corner part comes from the bench current times rppd. Lowering the fast_hot baseline, or raising the first integrator's output level so that the second integrator's input pair keeps out of triode, would widen the window.
 * The tail stage takes 228 uA against 200 uA in the plan's budget, and its noise share is about 680 e against 500 e.
-* After a 1.5 pC hit in the high range the baseline is 52 mV (tt) and 89 mV (slow_cold) low 2 us later, and a 75 fC hit there reads 4 to 7 percent high against its own baseline. From 5 us on the error is below 0.1 percent (``doc/long_runs.rst``).
+* After a 1.5 pC hit in the high range the baseline is 55 mV (tt) and 92 mV (slow_cold) low 2 us later, and a 75 fC hit there reads 4.6 to 7.2 percent high against its own baseline. From 5 us on the error is below 0.15 percent (``doc/long_runs.rst``).

@@ -107,7 +107,7 @@ Each row names the failing case, its severity, the fix that the circuits carry (
    * - R19
      - medium
      - The settling after a change of ``range_hi`` (R13) had not been measured.
-     - A range change at slow_cold with 400 fC pulses at 20, 50 and 200 us: the baseline is within 0.1 percent of full scale by 26 us, and the pulses at 20 and 50 us read within 0.11 percent of full scale of the one at 200 us.
+     - A range change at slow_cold with 400 fC pulses at 20, 50 and 200 us: the baseline is within 0.1 percent of full scale by 26 us, and the pulses at 20 and 50 us read within 0.05 percent of full scale of the one at 200 us.
      - ``make long_runs``, results in the long-run records
    * - R20
      - medium

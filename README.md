@@ -54,7 +54,7 @@ The top subcircuit is `channel` in `circuits/channel.spice`, with the ports `in 
 
 ## Operation
 
-Set `vtail` to 0.45 times vdd. That setting was chosen at typical as the smallest worst tail residual with the shaping scaled by 0.8, 1.0 and 1.2, and it is held at every corner. After power-up the baseline settles within 0.1 percent of full scale in about 72 us at slow_cold, so wait 80 us before the first measurement, and discard the first strobe after power-up, whose pedestal differs from later ones (by 1.6 mV at slow_cold in the hold bench). After a change of `range_hi` the baseline is back within 0.1 percent of full scale by 26 us at slow_cold, so wait 30 us before the next measurement. After an overload of 1.5 pC the baseline is 52 mV (tt) to 89 mV (slow_cold) low 2 us later and recovered within 0.1 percent of full scale by 5 us. These figures come from the long runs (`make long_runs`, results in `doc/long_runs.rst`). Keep at least 150 ns from the end of a hold (the falling edge of `strobe`) to the peak of the next hit, because the track-start kick on `shp` takes that long to settle.
+Set `vtail` to 0.45 times vdd. That setting was chosen at typical as the smallest worst tail residual with the shaping scaled by 0.8, 1.0 and 1.2, and it is held at every corner. After power-up the baseline settles within 0.1 percent of full scale in about 72 us at slow_cold, so wait 80 us before the first measurement, and discard the first strobe after power-up, whose pedestal differs from later ones (by 1.6 mV at slow_cold in the hold bench). After a change of `range_hi` the baseline is back within 0.1 percent of full scale by 26 us at slow_cold, so wait 30 us before the next measurement. After an overload of 1.5 pC the baseline is 55 mV (tt) to 92 mV (slow_cold) low 2 us later and recovered within 0.2 percent of full scale by 5 us. These figures come from the long runs (`make long_runs`, results in `doc/long_runs.rst`). Keep at least 150 ns from the end of a hold (the falling edge of `strobe`) to the peak of the next hit, because the track-start kick on `shp` takes that long to settle.
 
 ## Drawn preamplifier
 
