@@ -68,16 +68,18 @@ icharge 0 in pwl(0 0 100n 0 101n {charge/3n} 103n {charge/3n} 104n 0)
 
 .options reltol=1e-4 method=gear gmin=1e-11
 
-* Start every copy near its operating point and raise gmin tenfold, because
-* Newton otherwise stalls on the bias block's npn13G2 at some corners. The closed
+* Start every copy of the preamplifier near its operating point and raise gmin
+* tenfold, because Newton otherwise stalls on the bias block's npn13G2 at some
+* corners. The bias lines get no hints: with the larger bias reference, hints on
+* them stalled the operating point at fast_hot in the low range. The closed
 * preamplifier's inner nodes are named both ways, because the extracted netlist is
 * flat (xstage_hz) and ngspice ignores a nodeset on a node that does not exist.
-.nodeset v(in)=0.73 v(xdut.replica_in)=0.73 v(xdut.pfb)=0.85 v(xdut.replica_pfb)=0.85 v(xdut.xstage.hz)=1.68 v(xdut.xreplica.hz)=1.68 v(xdut.pcas)={vdd - 1.75} v(xdut.gclamp)=1.6 v(vcas)=1.95 v(xbias.vcas_b)=0.72 v(vbp)={vdd - 1.25} v(vbn)=1.05 v(ibias)=1.05
+.nodeset v(in)=0.73 v(xdut.replica_in)=0.73 v(xdut.pfb)=0.85 v(xdut.replica_pfb)=0.85 v(xdut.xstage.hz)=1.68 v(xdut.xreplica.hz)=1.68 v(xdut.pcas)={vdd - 1.75} v(xdut.gclamp)=1.6
 .nodeset v(xdut.xstage_hz)=1.68 v(xdut.xreplica_hz)=1.68
-.nodeset v(xmain_v.in)=0.73 v(xmain_v.replica_in)=0.73 v(main_v_pfb)=0.85 v(xmain_v.replica_pfb)=0.85 v(xmain_v.xstage.hz)=1.68 v(xmain_v.xreplica.hz)=1.68 v(xmain_v.xstage.coll)=0.9 v(xmain_v.pcas)={vdd - 1.75} v(xmain_v.gclamp)=1.6 v(xmain_v.vcas)=1.95 v(xmain_v.xbias.vcas_b)=0.72 v(xmain_v.vbp)={vdd - 1.25} v(xmain_v.vbn)=1.05 v(xmain_v.ibias)=1.05
-.nodeset v(xmain_i.in)=0.73 v(xmain_i.replica_in)=0.73 v(main_i_pfb)=0.85 v(xmain_i.replica_pfb)=0.85 v(xmain_i.xstage.hz)=1.68 v(xmain_i.xreplica.hz)=1.68 v(xmain_i.xstage.coll)=0.9 v(xmain_i.pcas)={vdd - 1.75} v(xmain_i.gclamp)=1.6 v(xmain_i.vcas)=1.95 v(xmain_i.xbias.vcas_b)=0.72 v(xmain_i.vbp)={vdd - 1.25} v(xmain_i.vbn)=1.05 v(xmain_i.ibias)=1.05
-.nodeset v(xreplica_v.in)=0.73 v(replica_v_pfb)=0.85 v(xreplica_v.xreplica.hz)=1.68 v(xreplica_v.pcas)={vdd - 1.75} v(xreplica_v.vcas)=1.95 v(xreplica_v.xbias.vcas_b)=0.72 v(xreplica_v.vbp)={vdd - 1.25} v(xreplica_v.vbn)=1.05 v(xreplica_v.ibias)=1.05
-.nodeset v(xreplica_i.in)=0.73 v(replica_i_pfb)=0.85 v(xreplica_i.xreplica.hz)=1.68 v(xreplica_i.pcas)={vdd - 1.75} v(xreplica_i.vcas)=1.95 v(xreplica_i.xbias.vcas_b)=0.72 v(xreplica_i.vbp)={vdd - 1.25} v(xreplica_i.vbn)=1.05 v(xreplica_i.ibias)=1.05
+.nodeset v(xmain_v.in)=0.73 v(xmain_v.replica_in)=0.73 v(main_v_pfb)=0.85 v(xmain_v.replica_pfb)=0.85 v(xmain_v.xstage.hz)=1.68 v(xmain_v.xreplica.hz)=1.68 v(xmain_v.xstage.coll)=0.9 v(xmain_v.pcas)={vdd - 1.75} v(xmain_v.gclamp)=1.6
+.nodeset v(xmain_i.in)=0.73 v(xmain_i.replica_in)=0.73 v(main_i_pfb)=0.85 v(xmain_i.replica_pfb)=0.85 v(xmain_i.xstage.hz)=1.68 v(xmain_i.xreplica.hz)=1.68 v(xmain_i.xstage.coll)=0.9 v(xmain_i.pcas)={vdd - 1.75} v(xmain_i.gclamp)=1.6
+.nodeset v(xreplica_v.in)=0.73 v(replica_v_pfb)=0.85 v(xreplica_v.xreplica.hz)=1.68 v(xreplica_v.pcas)={vdd - 1.75}
+.nodeset v(xreplica_i.in)=0.73 v(replica_i_pfb)=0.85 v(xreplica_i.xreplica.hz)=1.68 v(xreplica_i.pcas)={vdd - 1.75}
 
 
 .control
