@@ -101,7 +101,7 @@ Second integrator against the real hold capacitor
    The second integrator was first sized for 0.5 pF at ``shp``, but the track-and-hold's 2 pF hold capacitor sits on ``shp`` in track. In the whole channel at tt the gain was 3.4 mV/fC and the peaking 126 ns. The load resistor is now 16.8 k with 47.5 uA for the 0.8 V baseline, the input pair carries 80 uA a side with 8.4 k of degeneration, and only 0.29 pF is added at ``shp``. The gain is then 5.1 and 2.04 mV/fC with 98 ns peaking (``signoff sim`` of ``pulse`` at tt, schematic).
 
 Peaking time at slow and hot
-   At ss with wcs passives, 85 C and 3.0 V the high range peaks at 122.0 ns against 120 ns (``make crossings``, schematic). The joint spread of rppd and cap_cmim over the crossings (1.52) is wider than the window (1.50), and the fast end is at 80.5 ns, so no centring closes it. It stays listed until a time-constant trim is added (``doc/crossings.rst``).
+   At ss with wcs passives, 85 C and 3.0 V the high range peaks at 122.1 ns, and with ff devices and wcs passives at 85 C at 120.6 ns, against 120 ns (``make crossings``, extracted preamplifier). The joint spread of rppd and cap_cmim over the crossings (1.52) is wider than the window (1.50), and the fast end is at 80.5 ns, so no centring closes it. It stays listed until a time-constant trim is added (``doc/crossings.rst``).
 
 Baseline spread from mismatch
    The ``shp`` baseline spread by 64 mV (one sigma) over the ten mismatch samples of ``pulse`` at tt. Every stage is resistor-loaded, so current-source and Vbe mismatch reach ``shp`` as offset, with a DC gain of about 4.3 from the tail stage's outputs and 2.7 from the first integrator's. The spread was split by stage with the circuits' devices in groups: the kit's mismatch was kept in one group and switched off (``mm_ok=0``) everywhere else, with the seeds 1 to 10 at tt, in plain ngspice decks of the schematic that read ``shp`` 80 us after the supply ramp.

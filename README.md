@@ -14,26 +14,31 @@ Klostrip is a readout channel for cathode strip chambers, delivered as analog IP
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/klostrip.toml` on 2026-12-23 (commit "Hold the tail stage's outputs during power-up ..."), on the schematic with estimated wire loads of 10 fF a net, before the preamplifier was drawn. The sign-off configuration now simulates the extracted preamplifier, and its figures at typical are under Drawn preamplifier. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C); gain and tail rows include 10 mismatch samples at each corner.
+The figures below come from one run of `.ci/run` on a clean clone on 2026-12-23 (commit "Simulate the extracted preamplifier with each MOS's fingers joined ..."), with the drawn preamplifier extracted and the other blocks as schematics with estimated wire loads of 10 fF a net. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). Gain, tail, the baseline rows and the mismatch rows include 10 fixed mismatch samples at each of their corners. In that run one `loop` run (fast_hot, low range) gave no value, because its operating point stalled. The stability figures are therefore from `signoff sim signoff/klostrip.toml loop` at every corner after the fix of that bench, on the same netlists.
 
-| Row | Limit | Typical | Worst | Worst at | Status |
-| --- | --- | --- | --- | --- | --- |
-| ENC, 150 pF, high range | at most 4500 e (stretch 3500) | 2298 e | 2534 e | fast_hot | met |
-| Gain, high range | 4.0 to 6.0 mV/fC | 4.99 to 5.17 | 4.84 | fast_hot, sample | met |
-| Gain, low range | 1.6 to 2.4 mV/fC | 2.00 to 2.07 | 1.94 | fast_hot, sample | met |
-| Peaking time, both ranges | 80 to 120 ns | 98.0 to 98.9 | 114.9 | slow_cold, high range | met |
-| Nonlinearity, six charges | at most 1 % FS | 0.23 | 0.62 | fast_hot, low range | met |
-| Tail residual from 600 ns after the peak | at most 5 % of peak | 1.28 | 2.11 | slow_cold, low range, sample | met |
-| Undershoot of the tail input (own row) | at most 5 % of peak | 0 | 0.40 | fast_hot, high range | met |
-| Held step against the shaper peak after 10 us | at most 1 % FS | 0.085 | 0.160 | slow_cold, low range | met |
-| Power at typical | at most 8 mW | 7.11 mW | 7.11 mW | tt, high range | met |
-| Largest npn13G2 Vce at 3.6 V, power-up and pulses | at most 1.5 V | 1.31 V | 1.43 V | slow_cold, high range | met (single-bench run, see below) |
-| Nonlinearity with 10 mismatch samples, low range (own row) | at most 1 % FS | | 2.00 | fast_hot, sample | missed, listed in `signoff/pending` |
-| Hold error with 10 mismatch samples, low range (own row) | at most 1 % FS | | 0.30 | slow_cold, sample | met |
-| `shp` baseline, mean and 3 sigma of 10 samples, within the headroom window (own rows) | window of each corner and range | 0.70 to 0.92 V | | fast_hot, low range | missed by estimate, listed |
-| Loop phase margin, main and replica loop | at least 60 deg | 73.0 | 69.5 | fast_hot, low range | met |
-| Channel from power-up, 75 fC, held step | 300 to 450 mV | 382 mV | 361 mV | fast_hot | met |
-| Model against transistors | at most 3 % | | | | not built, listed |
+| Row | Limit | Over corners and samples | Worst at | Status |
+| --- | --- | --- | --- | --- |
+| ENC, 150 pF, high range | at most 4500 e (stretch 3500) | 2166 to 2528 e | fast_hot | met |
+| Gain, high range | 4.0 to 6.0 mV/fC | 4.80 to 5.10 | fast_hot, sample 7 | met |
+| Gain, low range | 1.6 to 2.4 mV/fC | 1.94 to 2.06 | fast_hot, sample 7 | met |
+| Peaking time, both ranges | 80 to 120 ns | 85.4 to 115.4 | slow_cold, high range | met |
+| Nonlinearity, six charges | at most 1 % FS | 0.10 to 0.57 | fast_hot, low range | met |
+| Tail residual from 600 ns after the peak | at most 5 % of peak | 0.08 to 3.82 | tt, high range, sample 7 | met |
+| Undershoot of the tail input (own row) | at most 5 % of peak | 0.08 to 0.99 | fast_hot, high range | met |
+| Held step against the shaper peak after 10 us | at most 1 % FS | 0.049 to 0.097 | slow_cold, low range | met |
+| Power at typical | at most 8 mW | 7.03 to 7.10 mW | tt, high range | met |
+| Largest npn13G2 Vce at 3.6 V, power-up and pulses | at most 1.5 V | 1.20 to 1.42 V | slow_cold, high range | met |
+| Largest reverse Vbe at 3.6 V (own row) | at most 1.0 V | 0.66 to 0.80 V | slow_cold, high range | met |
+| Largest MOS gate-source or gate-drain voltage at 3.6 V (own row) | at most 3.7 V | 3.677 to 3.697 V | slow_cold, high range | met |
+| Loop phase margin, main and replica loop | at least 60 deg | 69.5 to 82.3 | fast_hot, low range | met |
+| Channel from power-up, 75 fC, held step | 300 to 450 mV | 355 to 378 mV | fast_hot | met |
+| Nonlinearity with 10 mismatch samples, low range (own row) | at most 1 % FS | 0.10 to 1.92 | fast_hot, sample 7 | missed, listed in `signoff/pending` |
+| Hold error with 10 mismatch samples, low range (own row) | at most 1 % FS | 0.044 to 0.181 | slow_cold, sample 2 | met |
+| `shp` baseline, mean and 3 sigma of 10 samples, fast_hot (own rows) | 0.58 to 0.865 V (high), 0.57 to 0.82 V (low) | 0.659 to 0.816 V | fast_hot, low range | met |
+| `shp` baseline at tt and slow_cold (own rows) | windows of the design notes | 0.721 to 0.954 V | | met |
+| Model against transistors | at most 3 % | | | not built, listed |
+
+The baseline rows bound the spread of the `shp` baseline by the headroom that the second integrator and the track-and-hold leave for a full-scale pulse at each corner. The design notes give how the windows were derived, and the low range at fast_hot is the tightest (4 mV to spare).
 
 The ENC is the integrated output noise of `.noise` divided by the gain per electron, with the track-and-hold in track. ngspice's devices are silent in transient, so the held value carries no noise, and the kT/C noise of the 2 pF hold capacitor (about 45 uV) is an estimate that is not in these figures.
 
@@ -65,6 +70,7 @@ The preamplifier (`circuits/preamp.spice`) is drawn from the kit's PCells by `la
 ```
 make gds                              # build/gds/preamp.gds with the kit's KLayout
 make layout-image                     # doc/preamp_layout.png
+make extract                          # build/extracted/preamp.spice and its joined-finger copy for the channel
 signoff run signoff/preamp.toml       # DRC, LVS, extraction, the preamplifier's rows and its layout fault
 ```
 
@@ -80,17 +86,17 @@ The layout is 272.6 um by 346.6 um, 94482 um2 (`preamp.area_um2`), which misses 
 
 The decay row is listed in `signoff/pending`. On the schematic the same bench gives 0.892 mV/fC and 96.6 ns (high range) at tt.
 
-The channel's ENC and peaking time at tt, with the preamplifier extracted and on the schematic, come from `signoff sim signoff/klostrip.toml enc pulse --corner tt -j 2` (extracted preamplifier, the other blocks as schematics) and the same with `--schematic`, on 2026-12-23 with the layout of this section:
+The channel's ENC and peaking time at tt, with the preamplifier extracted and on the schematic, come from `signoff sim signoff/klostrip.toml enc pulse --corner tt --samples 0 -j 1` and the same with `--schematic`, on 2026-12-23 at the commit "Drop the bias-line hints of the loop bench ...". The extracted netlist is Magic's with the fingers of each MOS joined again (`make extract`), which gives the same figures in half the run time (design notes, run time of the extracted preamplifier).
 
 | Figure at tt | Preamplifier extracted | Schematic |
 | --- | --- | --- |
-| ENC, 150 pF, high range | 2289 e | 2298 e |
-| Peaking time, high range | 99.4 ns | 99.0 ns |
-| Peaking time, low range | 98.3 ns | 98.0 ns |
-| Gain, high range | 5.05 mV/fC | 5.10 mV/fC |
+| ENC, 150 pF, high range | 2290 e | 2289 e |
+| Peaking time, high range | 99.1 ns | 99.8 ns |
+| Peaking time, low range | 99.8 ns | 98.0 ns |
+| Gain, high range | 5.04 mV/fC | 5.10 mV/fC |
 | Gain, low range | 2.03 mV/fC | 2.04 mV/fC |
 
-The extracted and schematic figures agree within 1.1 percent. Both gains are nominal runs; with 10 mismatch samples they span 4.96 to 5.13 mV/fC (extracted) and 4.99 to 5.17 mV/fC (schematic) in the high range.
+The extracted and schematic figures agree within 2 percent. The peaking times are read on the 2 ns output steps of the bench. The ENC shares of the extracted run are 2102 e from the preamplifier, 700 e from the tail stage, 469 e from the first integrator, 246 e from the bias block, 226 e from the second integrator and 86 e from the track-and-hold, and they add up in quadrature to the ENC.
 
 The folded resistors of `circuits/preamp.spice` give the PCell's stripe length and bends, with the same model length as before. The schematic figures above come after that change, and `signoff sim signoff/klostrip.toml loop --corner tt -j 2` gives a phase margin of 73.0 deg (replica loop, low range) both on the schematic and with the closed preamplifier extracted. The loop bench opens both loops in copies built from the schematic's sub-blocks, so its margin is a schematic figure in either run.
 
