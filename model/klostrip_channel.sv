@@ -5,6 +5,9 @@ module klostrip_channel #(
     parameter real PRE_RF = 100.0e3,
     parameter real PRE_TAU_F = 100.0e-9,
     parameter real PRE_TAU_R = 5.0e-9,
+    parameter real PRE_TAU_R2 = 1.0e-9,
+    parameter real PRE_TAU_ZERO = 500.0e-9,
+    parameter real PRE_TAU_POLE = 520.0e-9,
     parameter real PRE_CLAMP = 0.25,
     parameter real NOISE_I = 0.0,
     parameter real NOISE_E = 0.0,
@@ -22,8 +25,8 @@ module klostrip_channel #(
     parameter real INT2_GAIN = 2.0,
     parameter real INT2_TAU = 65.0e-9,
     parameter real INT2_TAU_OUT = 2.0e-9,
+    parameter SHP_CURVE = "",
     parameter real SHP_BASE = 0.8,
-    parameter real SHP_CEILING = 1.2,
     parameter real HOLD_PEDESTAL = 0.0,
     parameter real HOLD_DROOP = 0.0,
     parameter real HOLD_TAU_TRACK = 2.0e-9
@@ -40,7 +43,8 @@ module klostrip_channel #(
   real pre, tail, int1;
 
   klostrip_preamp #(
-      .RF(PRE_RF), .TAU_F(PRE_TAU_F), .TAU_R(PRE_TAU_R), .CLAMP(PRE_CLAMP),
+      .RF(PRE_RF), .TAU_F(PRE_TAU_F), .TAU_R(PRE_TAU_R), .TAU_R2(PRE_TAU_R2),
+      .TAU_ZERO(PRE_TAU_ZERO), .TAU_POLE(PRE_TAU_POLE), .CLAMP(PRE_CLAMP),
       .NOISE_I(NOISE_I), .NOISE_E(NOISE_E), .C_IN(C_IN), .SEED(SEED)
   ) preamp (
       .tick(tick), .dt(dt), .i_in(i_in), .noise_on(noise_on), .v_out(pre)
@@ -60,8 +64,8 @@ module klostrip_channel #(
   );
 
   klostrip_integrator #(
-      .GAIN(INT2_GAIN), .TAU(INT2_TAU), .TAU_OUT(INT2_TAU_OUT),
-      .BASE(SHP_BASE), .CEILING(SHP_CEILING)
+      .GAIN(INT2_GAIN), .TAU(INT2_TAU), .TAU_OUT(INT2_TAU_OUT), 
+      .BASE(SHP_BASE), .CURVE(SHP_CURVE)
   ) integrator_se (
       .tick(tick), .dt(dt), .v_in(int1), .v_out(shp)
   );

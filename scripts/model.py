@@ -37,8 +37,10 @@ NOISE_LOW = 10e3
 NOISE_HIGH = 30e6
 
 SPICE_OPTIONS = ".options reltol=1e-4 method=gear rshunt=1e12"
-NODESETS = """.nodeset v(xdut.xhold.gate)={vdd+0.5} v(xdut.xhold.boost_top)={vdd+0.5} v(xdut.xhold.gate_x)={vdd-0.6}
-.nodeset v(xdut.xhold.boost_bot)=0.8 v(xdut.xhold.pass_g)=0.8 v(xdut.xhold.held)=0.8"""
+# The operating point needs no hints here: at every corner it finds the sampling switch on with
+# its boost capacitor charged (the enc bench's hints stalled it at fast_hot in the low range), and
+# the block run checks the switch's gate drive
+SWITCH_VGS_MIN = 1.5
 
 AC_NODES = ["inj", "in", "xdut.pout", "xdut.pref", "xdut.tail_p", "xdut.tail_n",
             "xdut.int_p", "xdut.int_n", "shp"]
@@ -84,52 +86,106 @@ cdet     in 0 {C_STRIP}
 cout     out 0 50p
 xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
 {extra}
-{NODESETS.replace('{vdd+0.5}', str(vdd + 0.5)).replace('{vdd-0.6}', str(vdd - 0.6))}
 """
 
 
-def small_signal_deck(header, netlist, range_hi, vdd):
-    """Operating point, AC at each tail setting, noise and a DC sweep of the input current."""
-    extra = """vstrobe  strobe_src 0 0
+SMALL_SIGNAL_PINS = """vstrobe  strobe_src 0 0
 rstrobe  strobe_src strobe 50
 vinj     inj_src 0 dc 0 ac 1
 rinj     inj_src inj 50
 cinj     inj in 1p
 iin      0 in dc 0"""
-    saves = " ".join(f"v({node})" for node in AC_NODES)
-    sweeps = []
-    for index, frac in enumerate(VTAIL_SWEEP):
-        sweeps.append(f"""alterparam vtail_frac = {frac}
-reset
-op
-ac dec 20 1k 1g
-wrdata ac_{index}.txt {' '.join(f'real(v({n})) imag(v({n}))' for n in AC_NODES)}
-destroy all""")
-    return fixture(header, netlist, range_hi, vdd, extra) + f"""
+AC_WRITE = " ".join(f"real(v({node})) imag(v({node}))" for node in AC_NODES)
+
+
+def small_signal_deck(header, netlist, range_hi, vdd):
+    """Operating point at the tail setting, AC and noise.
+
+    Every node voltage of the operating point is printed, so that the other tail settings can
+    start from it.
+    """
+    return fixture(header, netlist, range_hi, vdd, SMALL_SIGNAL_PINS) + f"""
 .control
 set wr_singlescale
-save {saves}
-{chr(10).join(sweeps)}
-alterparam vtail_frac = {VTAIL_FRAC}
-reset
 op
-print v(shp) v(xdut.pout) v(xdut.pref)
+echo operating point follows
+print all
+echo operating point ends
 let shp_base = v(shp)
-print shp_base
+let switch_vgs = v(xdut.xhold.gate) - v(shp)
+print shp_base switch_vgs
+ac dec 20 1k 1g
+wrdata ac_{VTAIL_SWEEP.index(VTAIL_FRAC)}.txt {AC_WRITE}
 noise v(shp) vinj dec 20 1k 1g 1
 print onoise_total
 setplot noise1
 wrdata noise.txt onoise_spectrum
-setplot const
-dc iin 0 8u 0.25u
-wrdata dc.txt v(xdut.pref)-v(xdut.pout) v(shp)
 .endc
 .end
 """
 
 
-def pulse_deck(header, netlist, range_hi, vdd, charge):
+def sweep_deck(header, netlist, range_hi, vdd, index, nodesets):
+    """AC at another tail setting, started from the operating point of the nominal one.
+
+    Started from nothing, the operating point fails at some settings at fast_hot in the low range.
+    """
+    deck = fixture(header, netlist, range_hi, vdd, SMALL_SIGNAL_PINS)
+    deck = deck.replace(f".param vtail_frac = {VTAIL_FRAC}", f".param vtail_frac = {VTAIL_SWEEP[index]}")
+    return deck + f"""{nodesets}
+.control
+set wr_singlescale
+op
+let switch_vgs = v(xdut.xhold.gate) - v(shp)
+print switch_vgs
+ac dec 20 1k 1g
+wrdata ac_{index}.txt {AC_WRITE}
+.endc
+.end
+"""
+
+
+def dc_deck(header, netlist, range_hi, vdd, nodesets):
+    """DC sweep of the input current for the static limits, started from the nominal operating point.
+
+    The sampling switch may come up off here, which moves no DC level of the channel.
+    """
+    return fixture(header, netlist, range_hi, vdd, SMALL_SIGNAL_PINS) + f"""{nodesets}
+.control
+set wr_singlescale
+dc iin 0 8u 0.05u
+wrdata dc.txt v(xdut.pref)-v(xdut.pout) v(xdut.int_p)-v(xdut.int_n) v(shp)
+.endc
+.end
+"""
+
+
+def check_switch(log, where):
+    """Fail unless the sampling switch is on, so that the hold capacitor loads shp as in track."""
+    values = read_values(log) if isinstance(log, str) else log
+    (switch_vgs,) = need(values, "switch_vgs")
+    if switch_vgs < SWITCH_VGS_MIN:
+        raise BadInput(f"the sampling switch has {switch_vgs:.2f} V of gate drive in {where}, "
+                       "so the hold capacitor is off shp")
+
+
+def operating_point(log):
+    """The node voltages that the nominal run printed, as .nodeset lines."""
+    section = re.search(r"operating point follows\n(.*?)operating point ends", log, re.S)
+    if not section:
+        raise BadInput("the nominal block run printed no operating point")
+    nodes = [(name, value) for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", section.group(1))
+             if "#" not in name and "[" not in name and "(" not in name]
+    if len(nodes) < 20:
+        raise BadInput(f"the operating point lists {len(nodes)} nodes, too few for the channel")
+    return "\n".join(f".nodeset v({name})={value}" for name, value in nodes)
+
+
+def pulse_deck(header, netlist, range_hi, vdd, charge, nodesets):
     """The comparison pulse from the settled point, then a strobe on the baseline for the pedestal.
+
+    The run starts from the nominal operating point held by .ic, because a fresh operating point
+    can find the boost capacitor empty, which leaves the hold capacitor off shp.
 
     The follower charges the 50 pF on out for about 2 us after the strobe, so the held level is
     read 3.5 us later and the droop over the 5 us after that.
@@ -139,11 +195,13 @@ rstrobe  strobe_src strobe 50
 vinj     inj_src 0 pwl(0 0 200n 0 201n {charge / C_INJECT})
 rinj     inj_src inj 50
 cinj     inj in 1p"""
-    return fixture(header, netlist, range_hi, vdd, extra) + """
+    return fixture(header, netlist, range_hi, vdd, extra) + nodesets.replace(".nodeset", ".ic") + """
 .control
-save v(shp) v(out)
-op
+save v(shp) v(out) v(xdut.xhold.gate)
 tran 0.5n 10u 0 2n
+meas tran gate_start find v(xdut.xhold.gate) at=10n
+meas tran shp_start find v(shp) at=10n
+let switch_vgs = gate_start - shp_start
 meas tran base avg v(shp) from=100n to=195n
 meas tran top max v(shp) from=200n to=1.4u
 meas tran top_at max_at v(shp) from=200n to=1.4u
@@ -154,7 +212,7 @@ let peak_v = top - base
 let peak_ns = (top_at - 200.5n) * 1e9
 let pedestal_v = out_held - shp_strobe
 let droop_v_s = (out_late - out_held) / 5u
-print base peak_v peak_ns pedestal_v droop_v_s
+print base peak_v peak_ns pedestal_v droop_v_s switch_vgs
 .endc
 .end
 """
@@ -209,8 +267,8 @@ def block_responses(frequency, nodes):
 
 # Transfer functions of the model, s = j 2 pi f
 
-def preamp_response(s, rf, tau_f, tau_r):
-    return rf / ((1 + s * tau_f) * (1 + s * tau_r))
+def preamp_response(s, rf, tau_f, tau_r, tau_r2, tau_zero, tau_pole):
+    return rf * (1 + s * tau_zero) / ((1 + s * tau_pole) * (1 + s * tau_f) * (1 + s * tau_r) * (1 + s * tau_r2))
 
 
 def tail_response(s, gain, tau_zero, tau_pole, tau_b, weight, tau_out):
@@ -315,26 +373,49 @@ def noise_densities(frequency, output_density, channel):
     return math.sqrt(current_power), math.sqrt(voltage_power)
 
 
-def dc_limits(path, base):
-    """The preamplifier's largest excursion and shp's ceiling above its baseline from the DC sweep."""
+def dc_limits(path, base, full_scale):
+    """The preamplifier's largest excursion and the output stage's static curve from the DC sweep.
+
+    The curve pairs the excursion that the second integrator would give at its gain at rest with
+    the excursion that shp really makes, up to the end of the sweep. It must reach 1.1 times full
+    scale.
+    """
     path = Path(path)
     if not path.exists():
         raise BadInput(f"{path} is missing")
     table = numpy.loadtxt(path, ndmin=2)
-    if table.shape[1] != 3 or table.shape[0] < 10 or not numpy.all(numpy.isfinite(table)):
-        raise BadInput(f"{path} is not a DC sweep of two finite vectors")
-    pre, shp = table[:, 1], table[:, 2]
-    return float(pre.max() - pre[0]), float(shp.max() - base)
+    if table.shape[1] != 4 or table.shape[0] < 20 or not numpy.all(numpy.isfinite(table)):
+        raise BadInput(f"{path} is not a DC sweep of three finite vectors")
+    pre, integrated, shp = table[:, 1] - table[0, 1], table[:, 2] - table[0, 2], table[:, 3] - table[0, 3]
+    if abs(table[0, 3] - base) > 0.01:
+        raise BadInput(f"the DC sweep starts shp at {table[0, 3]:.3f} V, not at the baseline {base:.3f} V")
+    slope = (shp[2] - shp[0]) / (integrated[2] - integrated[0])
+    linear = slope * integrated
+    rising = numpy.nonzero(numpy.diff(linear) <= 0)[0]
+    end = rising[0] + 1 if len(rising) else len(linear)
+    if shp[:end].max() < 1.1 * full_scale:
+        raise BadInput(f"the DC sweep reaches {shp[:end].max():.3f} V at shp, short of 1.1 times full scale")
+    return float(pre.max()), numpy.stack([linear[:end], shp[:end]], axis=1)
 
 
 def write_parameters(folder, parameters):
     """The model's parameter file for this corner, as SystemVerilog constants."""
     lines = ["// Generated by scripts/model.py from the block runs of this corner; do not edit"]
     for name, value in parameters.items():
-        kind = "integer" if isinstance(value, int) else "real"
-        lines.append(f"localparam {kind} {name} = {value!r};" if kind == "integer"
-                     else f"localparam real {name} = {value:.9g};")
+        if isinstance(value, str):
+            lines.append(f'localparam {name} = "{value}";')
+        elif isinstance(value, int):
+            lines.append(f"localparam integer {name} = {value};")
+        else:
+            lines.append(f"localparam real {name} = {value:.9g};")
     (folder / "klostrip_params.svh").write_text("\n".join(lines) + "\n")
+
+
+def write_curve(folder, curve):
+    """The output stage's static curve for the model, one pair of excursions a line."""
+    path = folder / "klostrip_shp_curve.txt"
+    path.write_text("".join(f"{linear:.6e} {real:.6e}\n" for linear, real in curve))
+    return path
 
 
 def run_model(folder, *arguments):
@@ -361,10 +442,18 @@ def extract(folder, header, netlist, range_hi, vdd):
     log = run_spice(small_signal_deck(header, netlist, range_hi, vdd), folder, "blocks")
     values = read_values(log)
     shp_base, onoise_total = need(values, "shp_base", "onoise_total")
+    check_switch(values, "the nominal operating point")
+    nodesets = operating_point(log)
+    for index, frac in enumerate(VTAIL_SWEEP):
+        if frac != VTAIL_FRAC:
+            check_switch(run_spice(sweep_deck(header, netlist, range_hi, vdd, index, nodesets), folder,
+                                   f"blocks_{index}"), f"vtail_frac {frac}")
+    run_spice(dc_deck(header, netlist, range_hi, vdd, nodesets), folder, "blocks_dc")
 
     charge = half_scale_charge(range_hi)
-    pulse = read_values(run_spice(pulse_deck(header, netlist, range_hi, vdd, charge), folder, "pulse"))
+    pulse = read_values(run_spice(pulse_deck(header, netlist, range_hi, vdd, charge, nodesets), folder, "pulse"))
     peak_v, peak_ns, pedestal_v, droop = need(pulse, "peak_v", "peak_ns", "pedestal_v", "droop_v_s")
+    check_switch(pulse, "the pulse")
 
     responses = []
     for index in range(len(VTAIL_SWEEP)):
@@ -377,7 +466,8 @@ def extract(folder, header, netlist, range_hi, vdd):
     sign = 1.0 if pre[0].real > 0 else -1.0
     tau_f0 = first_guess_pole(frequency, pre)
     preamp, preamp_err = fit(frequency, sign * pre, preamp_response,
-                             {"rf": abs(pre[0]), "tau_f": tau_f0, "tau_r": 5e-9})
+                             {"rf": abs(pre[0]), "tau_f": tau_f0, "tau_r": 5e-9, "tau_r2": 1e-9,
+                              "tau_zero": 5e-7, "tau_pole": 5.3e-7})
     if sign < 0:
         raise BadInput("pref - pout falls for a positive charge; the preamplifier's sign is not the design's")
 
@@ -399,10 +489,11 @@ def extract(folder, header, netlist, range_hi, vdd):
                                                    + 1j * numpy.interp(noise_frequency, frequency,
                                                                        nominal["channel"].imag))
 
-    clamp, ceiling = dc_limits(folder / "dc.txt", shp_base)
+    clamp, curve = dc_limits(folder / "dc.txt", shp_base, full_scale(range_hi))
 
     parameters = {
         "PRE_RF": preamp["rf"], "PRE_TAU_F": preamp["tau_f"], "PRE_TAU_R": preamp["tau_r"],
+        "PRE_TAU_R2": preamp["tau_r2"], "PRE_TAU_ZERO": preamp["tau_zero"], "PRE_TAU_POLE": preamp["tau_pole"],
         "PRE_CLAMP": clamp,
         "NOISE_I": current_noise, "NOISE_E": voltage_noise, "C_IN": C_STRIP + C_INJECT, "SEED": 1,
         "TAIL_GAIN": tail["gain"], "TAIL_TAU_ZERO": tail["tau_zero"], "TAIL_TAU_POLE": tail["tau_pole"],
@@ -412,7 +503,7 @@ def extract(folder, header, netlist, range_hi, vdd):
         "INT1_TAU_OUT": fits["integrator"]["tau_out"],
         "INT2_GAIN": fits["integrator_se"]["gain"], "INT2_TAU": fits["integrator_se"]["tau"],
         "INT2_TAU_OUT": fits["integrator_se"]["tau_out"],
-        "SHP_BASE": shp_base, "SHP_CEILING": ceiling,
+        "SHP_BASE": shp_base, "SHP_CURVE": str(write_curve(folder, curve)),
         "HOLD_PEDESTAL": pedestal_v, "HOLD_DROOP": droop, "HOLD_TAU_TRACK": 2e-9,
         "FULL_SCALE": full_scale(range_hi),
     }
@@ -459,7 +550,7 @@ def main():
             print(f"fit of {block}: largest error {error * 100:.2f} % over {FIT_LOW / 1e3:g} kHz "
                   f"to {FIT_HIGH / 1e6:g} MHz")
         for name, value in parameters.items():
-            print(f"parameter {name} {value:.6g}")
+            print(f"parameter {name} {value:.6g}" if not isinstance(value, str) else f"parameter {name} {value}")
 
         transistor = record["transistor"]
         if ranged:
