@@ -7,6 +7,9 @@ Klostrip enc: equivalent noise charge, 150 pF, high range
 .param qtest = 10f
 .csparam qtest = {qtest}
 
+* Strip capacitance, swept by make enc_sweep
+.param cstrip = 150p
+
 vdd      vdd 0 {vdd}
 ib       vdd ibias 10u
 vrange   range_hi 0 {vdd}
@@ -16,7 +19,7 @@ rstrobe  strobe_src strobe 50
 vinj     inj_src 0 dc 0 ac 1 pwl(0 0 200n 0 201n {qtest/1p})
 rinj     inj_src inj 50
 cinj     inj in 1p
-cdet     in 0 150p
+cdet     in 0 {cstrip}
 cout     out 0 50p
 xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
 
