@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: test signoff pending pytest demo probes gds extract layout-image crossings long_runs clean
+.PHONY: test signoff pending pytest demo probes gds extract layout-image crossings long_runs enc_sweep clean
 
 test: signoff pending pytest
 
@@ -55,6 +55,10 @@ crossings: extract
 # Run the range change, overload and long-track records and write doc/long_runs.rst (outside CI)
 long_runs: extract
 	$(PYTHON) -m scripts.long_runs run $(JOBS)
+
+# Run the enc bench from 0 to 200 pF at three corners and write doc/enc_sweep.rst (outside CI)
+enc_sweep: extract
+	$(PYTHON) -m scripts.enc_sweep run $(JOBS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,114 @@
+"""Run folders and figures of the datasheet records against known answers."""
+
+import numpy
+import pytest
+
+from scripts.enc_sweep import block_shares, fit_slope, worst_corner
+from scripts.figures import BadInput
+from scripts.records import deck_parameter, run_folder, run_values, spice_number
+
+SHARES = """reading noise_spectra.raw
+359 devices, 2291 e in quadrature, onoise_total 2290 e, onoise_spectrum 2291 e
+largest devices:
+       641 e  q.xdut.xpreamp.x177.qnpn13g2
+by block, depth 1:
+      2102 e  xpreamp
+       700 e  xtail
+        18 e  bench
+by block, depth 2:
+      2102 e  xpreamp
+"""
+
+
+def test_spice_numbers():
+    assert spice_number("25p") == pytest.approx(25e-12)
+    assert spice_number("0.0") == 0
+    assert spice_number("1.5e-12") == pytest.approx(1.5e-12)
+    assert spice_number("2Meg") == pytest.approx(2e6)
+    assert spice_number("3m") == pytest.approx(3e-3)
+    assert spice_number("10uA") == pytest.approx(10e-6)
+    with pytest.raises(BadInput):
+        spice_number("p25")
+    with pytest.raises(BadInput):
+        spice_number("")
+
+
+def test_the_last_assignment_of_a_parameter_wins():
+    deck = "\n".join([
+        ".param cstrip=25p",
+        ".param qtest = 10f",
+        ".param cstrip = 150p",
+        "cdet in 0 {cstrip}",
+        ".param vdd=3.3",
+        ".param cstrip=50p",
+        ".param signoff_spare0=0 signoff_spare1=0",
+    ])
+    assert deck_parameter(deck, "cstrip") == pytest.approx(50e-12)
+    assert deck_parameter(deck, "vdd") == pytest.approx(3.3)
+    # A name that ends another is not the parameter itself
+    assert deck_parameter(".param xcstrip=1p\n.param cstrip=2p", "cstrip") == pytest.approx(2e-12)
+
+
+def test_a_missing_or_computed_parameter_fails():
+    with pytest.raises(BadInput):
+        deck_parameter(".param vdd=3.3\ncdet in 0 150p", "cstrip")
+    with pytest.raises(BadInput):
+        deck_parameter(".param cstrip = {2*cunit}", "cstrip")
+
+
+def test_run_folder_and_values(tmp_path):
+    folder = tmp_path / "spec" / "enc" / "tt_cstrip_25p"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* run at tt\n")
+    (folder / "run.log").write_text("enc_e = 1648.2\nuv_per_ke = 784.24\n")
+    (folder / "post.log").write_text("tail_peak_mv = 198.1\n")
+    assert run_folder(tmp_path) == folder
+    values = run_values(folder)
+    assert values["enc_e"] == pytest.approx(1648.2)
+    assert values["tail_peak_mv"] == pytest.approx(198.1)
+
+    # Two runs in one folder are refused, and so is a folder with none
+    (tmp_path / "spec" / "enc" / "fast_hot").mkdir()
+    (tmp_path / "spec" / "enc" / "fast_hot" / "run.sp").write_text("* run at fast_hot\n")
+    with pytest.raises(BadInput):
+        run_folder(tmp_path)
+    with pytest.raises(BadInput):
+        run_folder(tmp_path / "empty")
+    with pytest.raises(BadInput):
+        run_values(tmp_path / "spec" / "enc" / "fast_hot")
+
+
+def test_block_shares():
+    assert block_shares(SHARES) == {"xpreamp": 2102, "xtail": 700, "bench": 18}
+    with pytest.raises(BadInput):
+        block_shares("by block, depth 2:\n  2102 e  xpreamp\n")
+    with pytest.raises(BadInput):
+        block_shares("by block, depth 1:\n  2102 e  xpreamp\n  lots of noise\n")
+
+
+def test_slope_of_a_known_line():
+    capacitances = numpy.arange(0, 201, 25)
+    enc = 1500 + 12.5 * capacitances
+    # A flat start below the fit's range must not bend the slope
+    enc[:2] = 1700
+    slope, intercept = fit_slope(capacitances, enc)
+    assert slope == pytest.approx(12.5)
+    assert intercept == pytest.approx(1500)
+    steeper, _ = fit_slope(capacitances, 1500 + 25 * capacitances)
+    assert steeper == pytest.approx(2 * slope)
+
+
+def test_slope_refuses_bad_input():
+    with pytest.raises(BadInput):
+        fit_slope([0, 25, 50, 75], [1, 2, 3, 4])
+    with pytest.raises(BadInput):
+        fit_slope([50, 100, 150], [1, 2])
+    with pytest.raises(BadInput):
+        fit_slope([50, 100, 150, 200], [1, float("nan"), 3, 4])
+
+
+def test_worst_corner_in_either_order():
+    assert worst_corner({"tt": 2290, "slow_cold": 2400, "fast_hot": 2528}) == "fast_hot"
+    assert worst_corner({"fast_hot": 2290, "slow_cold": 2400, "tt": 2528}) == "tt"
+    with pytest.raises(BadInput):
+        worst_corner({})
