@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: test signoff pending pytest demo probes gds extract layout-image crossings long_runs enc_sweep clean
+.PHONY: test signoff pending pytest demo probes gds extract layout-image crossings long_runs enc_sweep tail_setting clean
 
 test: signoff pending pytest
 
@@ -59,6 +59,10 @@ long_runs: extract
 # Run the enc bench from 0 to 200 pF at three corners and write doc/enc_sweep.rst (outside CI)
 enc_sweep: extract
 	$(PYTHON) -m scripts.enc_sweep run $(JOBS)
+
+# Run the tail bench over the tail setting at three corners and write doc/tail_setting.rst (outside CI)
+tail_setting: extract
+	$(PYTHON) -m scripts.tail_setting run $(JOBS)
 
 clean:
 	rm -rf build

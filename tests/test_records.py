@@ -3,9 +3,11 @@
 import numpy
 import pytest
 
+from scripts import tail_setting
 from scripts.enc_sweep import block_shares, fit_slope, worst_corner
 from scripts.figures import BadInput
 from scripts.records import deck_parameter, run_folder, run_values, spice_number
+from scripts.tail_setting import choose_setting, local_slope, signed_residual
 
 SHARES = """reading noise_spectra.raw
 359 devices, 2291 e in quadrature, onoise_total 2290 e, onoise_spectrum 2291 e
@@ -112,3 +114,62 @@ def test_worst_corner_in_either_order():
     assert worst_corner({"fast_hot": 2290, "slow_cold": 2400, "tt": 2528}) == "tt"
     with pytest.raises(BadInput):
         worst_corner({})
+
+
+def chamber_pulse(time, start, height, leftover):
+    """A pulse that peaks 100 ns after start, falls by 300 ns and then stays at leftover times its height."""
+    shifted = numpy.clip(time - start, 0, None)
+    shape = numpy.interp(shifted, [0, 100e-9, 300e-9, 1], [0, 1, leftover, leftover])
+    return 0.8 + height * shape
+
+
+def test_signed_residual_keeps_its_sign():
+    time = numpy.arange(0, 5e-6, 1e-9)
+    assert signed_residual(time, chamber_pulse(time, 1e-6, 0.2, 0.03), 1e-6) == pytest.approx(3.0, abs=1e-6)
+    assert signed_residual(time, chamber_pulse(time, 1e-6, 0.2, -0.03), 1e-6) == pytest.approx(-3.0, abs=1e-6)
+    # The residual is a share of the peak, so the pulse's height does not change it
+    assert signed_residual(time, chamber_pulse(time, 1e-6, 0.5, 0.03), 1e-6) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_signed_residual_refuses_a_short_record():
+    time = numpy.arange(0, 1.5e-6, 1e-9)
+    with pytest.raises(BadInput):
+        signed_residual(time, chamber_pulse(time, 1e-6, 0.2, 0.04), 1e-6)
+    with pytest.raises(BadInput):
+        signed_residual(time, numpy.full_like(time, 0.8), 0.5e-6)
+
+
+def test_setting_of_the_smallest_worst_residual():
+    assert choose_setting({0.40: 2.1, 0.45: 0.8, 0.50: 1.3}) == 0.45
+    assert choose_setting({0.40: 0.8, 0.45: 2.1, 0.50: 1.3}) == 0.40
+    # A setting that lacks a corner is not judged
+    assert choose_setting({0.40: None, 0.45: 2.1, 0.50: 1.3}) == 0.50
+    with pytest.raises(BadInput):
+        choose_setting({0.40: None, 0.45: float("nan")})
+
+
+def test_worst_over_corners_takes_the_largest():
+    points = {}
+    for fraction in tail_setting.FRACTIONS:
+        for corner, range_hi, _ in tail_setting.CASES:
+            points[(corner, range_hi, fraction)] = {"resid_pct": 1.0}
+    points[("slow_cold", 1, 0.45)] = {"resid_pct": 3.0}
+    points[("fast_hot", 1, 0.5)] = None
+    # The low range at tt is not one of the three corners that choose the setting
+    points[("tt", 0, 0.3)] = {"resid_pct": 9.0}
+    worst = tail_setting.worst_over_corners(points)
+    assert worst[0.45] == 3.0
+    assert worst[0.5] is None
+    assert worst[0.3] == 1.0
+
+
+def test_local_slope_of_a_known_line():
+    volts = numpy.linspace(0.99, 1.98, 13)
+    residual = 40 * (volts - 1.485)
+    assert local_slope(volts, residual, 1.485, 0.165) == pytest.approx(40)
+    # Far points with another slope must not count
+    bent = residual.copy()
+    bent[volts > 1.7] += 50 * (volts[volts > 1.7] - 1.7)
+    assert local_slope(volts, bent, 1.485, 0.165) == pytest.approx(40)
+    with pytest.raises(BadInput):
+        local_slope(volts, residual, 5.0, 0.1)
