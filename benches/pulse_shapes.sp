@@ -30,7 +30,7 @@ cfast    fast in {ctail}
 rslow    ch slow {1u/ctail}
 cslow    slow in {ctail}
 
-* Keep only the last 11 us, on a 1 ns grid
+* Save from 1 us before the delta charge, on a 1 ns grid
 .control
 let stop = tchamber + 5u
 let keep = tdelta - 1u
