@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 
 from scripts.figures import BadInput, need
-from scripts.records import CONFIG, deck_parameter, read_stamp, run_all, run_folder, run_values
+from scripts.records import CONFIG, deck_parameter, read_stamp, rewritten_note, run_all, run_folder, run_values
 from scripts.vce_probes import netlist_words
 
 DOC = Path("doc/enc_sweep.rst")
@@ -242,7 +242,8 @@ def write_doc():
         f"(commit {made_at}), which took {minutes} minutes. It runs ``signoff sim {CONFIG} enc --corner CORNER "
         "--samples 0 --at cstrip=VALUE`` for each corner and capacitance, checks in each run's deck that "
         "``cstrip`` reached it, and writes this page and ``enc_vs_strip.png`` with ``scripts/enc_sweep.py``. "
-        "To rewrite them from the runs under ``build/enc_sweep``, use ``python3 -m scripts.enc_sweep doc``.",
+        "To rewrite them from the runs under ``build/enc_sweep``, use ``python3 -m scripts.enc_sweep doc``."
+        + rewritten_note(made_at),
         "",
     ]
     if missing:

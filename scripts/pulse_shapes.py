@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 
 from scripts.figures import BadInput, need, read_values, read_wave
-from scripts.records import CONFIG, deck_parameter, read_stamp, run_all, run_folder, run_values
+from scripts.records import CONFIG, deck_parameter, read_stamp, rewritten_note, run_all, run_folder, run_values
 from scripts.vce_probes import netlist_words
 
 DOC = Path("doc/pulse_shapes.rst")
@@ -207,7 +207,7 @@ def write_doc():
         "(``python3 -m scripts.pulse_shapes figures``) prints the figures, and ``scripts/pulse_shapes.py`` "
         "writes this page and ``pulse_shapes.png``. To rewrite them from the runs under ``build/pulse_shapes``, "
         "use ``python3 -m scripts.pulse_shapes doc``. "
-        f"Every figure comes from runs {netlist_words(CONFIG)}, without mismatch.",
+        f"Every figure comes from runs {netlist_words(CONFIG)}, without mismatch." + rewritten_note(made_at),
         "",
     ]
     if missing:

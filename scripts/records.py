@@ -80,6 +80,14 @@ def read_stamp(out):
     return started, made_at, jobs, minutes
 
 
+def rewritten_note(made_at):
+    """Say at which commit a page was rewritten, when that is not the commit of its runs."""
+    now = commit()
+    if now.split()[0] == made_at.split()[0] and "uncommitted" not in now:
+        return ""
+    return f" This page was written again from the same runs at commit {now}."
+
+
 def run_one(name, bench, corner, settings, out):
     """Run one bench at one corner and setting with signoff sim on one core; return its exit code."""
     folder = out / name
@@ -97,14 +105,18 @@ def run_one(name, bench, corner, settings, out):
     return done.returncode
 
 
-def run_all(runs, out, jobs):
-    """Run (name, bench, corner, settings) entries, jobs at a time, and record the total time."""
-    write_stamp(out, jobs)
+def run_all(runs, out, jobs, stage="minutes"):
+    """Run (name, bench, corner, settings) entries, jobs at a time, and record their time in out/stage.
+
+    The first stage of a record writes its stamp, and a later stage adds only its own time.
+    """
+    if stage == "minutes":
+        write_stamp(out, jobs)
     begun = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         codes = [future.result() for future in [pool.submit(run_one, *run, out) for run in runs]]
     minutes = (time.monotonic() - begun) / 60
-    (out / "minutes").write_text(f"{minutes:.1f}\n")
+    (out / stage).write_text(f"{minutes:.1f}\n")
     failed = sum(code != 0 for code in codes)
     print(f"{len(runs)} runs in {minutes:.1f} minutes, {failed} failed", flush=True)
     return failed

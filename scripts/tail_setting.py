@@ -1,5 +1,6 @@
 """Tail residual against the tail setting, its make target and doc/tail_setting.rst."""
 
+import datetime
 import math
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy
 
 from scripts.figures import BadInput, need, read_wave, tail_figures
-from scripts.records import CONFIG, deck_parameter, read_stamp, run_all, run_folder, run_values
+from scripts.records import CONFIG, commit, deck_parameter, read_stamp, rewritten_note, run_all, run_folder, run_values
 from scripts.vce_probes import netlist_words
 
 DOC = Path("doc/tail_setting.rst")
@@ -33,6 +34,10 @@ def run_name(corner, range_hi, fraction):
     return f"{corner}_{'high' if range_hi else 'low'}_{fraction:.3f}"
 
 
+def refine_name(corner):
+    return f"{corner}_high_refine"
+
+
 def signed_residual(time, value, start, settle=SETTLE):
     """Return shp less its baseline at settle after the peak, in percent of the peak height, with its sign."""
     found = tail_figures(time, value, start, settle)
@@ -49,6 +54,28 @@ def choose_setting(worst):
     return min(judged, key=lambda setting: (judged[setting], setting))
 
 
+def interpolated_best(fractions, residuals):
+    """Return (setting, worst residual) of the smallest worst residual on straight lines between the settings.
+
+    residuals is {corner: [residual at each setting]}, with every corner at every setting.
+    """
+    fractions = numpy.asarray(fractions, float)
+    if fractions.size < 2 or numpy.any(numpy.diff(fractions) <= 0):
+        raise BadInput("the settings must rise, two or more of them")
+    curves = []
+    for corner, values in residuals.items():
+        values = numpy.asarray(values, float)
+        if values.shape != fractions.shape or not numpy.all(numpy.isfinite(values)):
+            raise BadInput(f"{corner} lacks a residual at some setting")
+        curves.append(values)
+    if not curves:
+        raise BadInput("no corner to judge")
+    fine = numpy.linspace(fractions[0], fractions[-1], 20 * (fractions.size - 1) + 1)
+    worst = numpy.max([numpy.interp(fine, fractions, values) for values in curves], axis=0)
+    best = int(numpy.argmin(worst))
+    return float(fine[best]), float(worst[best])
+
+
 def local_slope(volts, residuals, centre, half_width):
     """Return the slope of the residual in percent per volt, fitted within half_width of centre."""
     volts, residuals = numpy.asarray(volts, float), numpy.asarray(residuals, float)
@@ -59,9 +86,9 @@ def local_slope(volts, residuals, centre, half_width):
     return float(slope)
 
 
-def read_point(corner, range_hi, fraction):
+def read_point(corner, range_hi, fraction, name=None):
     """Return the figures of one run, after checking that its deck carries the setting and the range."""
-    folder = run_folder(OUT / run_name(corner, range_hi, fraction))
+    folder = run_folder(OUT / (name or run_name(corner, range_hi, fraction)))
     if not folder.name.startswith(f"{corner}_"):
         raise BadInput(f"{folder} is not a run at {corner}")
     deck = (folder / "run.sp").read_text()
@@ -86,6 +113,40 @@ def collect():
                 points[(corner, range_hi, fraction)] = None
                 missing.append(f"{case_name(corner, range_hi)} at vtail_frac {fraction:.3f}: {problem}")
     return points, missing
+
+
+def grid_estimate(points):
+    """Return (setting, worst residual) between the steps of the grid, or None when a run is missing."""
+    try:
+        return interpolated_best(FRACTIONS, {corner: [points[(corner, 1, fraction)]["resid_pct"]
+                                                      for fraction in FRACTIONS] for corner in CHOSEN_FROM})
+    except (BadInput, TypeError):
+        return None
+
+
+def refine_setting(estimate):
+    """Round an estimated setting to the 0.0025 step of the check runs."""
+    return round(round(estimate / 0.0025) * 0.0025, 4)
+
+
+def read_refine():
+    """Return (setting, {corner: figures or None}) of the check runs, or None if there are none."""
+    folders = [OUT / refine_name(corner) for corner in CHOSEN_FROM]
+    if not any(folder.exists() for folder in folders):
+        return None
+    setting, found = None, {}
+    for corner in CHOSEN_FROM:
+        try:
+            folder = run_folder(OUT / refine_name(corner))
+            reached = deck_parameter((folder / "run.sp").read_text(), "vtail_frac")
+            if setting is not None and not math.isclose(reached, setting):
+                raise BadInput(f"{folder} ran at vtail_frac {reached:g}, the others at {setting:g}")
+            setting = reached
+            found[corner] = read_point(corner, 1, reached, refine_name(corner))
+        except BadInput as problem:
+            print(f"error: no figure for the check run at {corner}: {problem}")
+            found[corner] = None
+    return setting, found
 
 
 def worst_over_corners(points):
@@ -119,9 +180,9 @@ def plot(points, chosen, caption):
                  label=f"chosen {chosen:g} vdd ({chosen * 3.3:.3f} V at tt, stars at each corner)")
     axes.set_xlabel("vtail (V)")
     axes.set_ylabel("residual from 600 ns after the peak (% of peak)")
-    axes.set_ylim(bottom=0)
+    axes.set_ylim(0, 7)
     axes.grid(linewidth=0.3)
-    axes.legend(fontsize=8, loc="upper center")
+    axes.legend(fontsize=8, loc="upper center", ncol=2)
     axes.set_title("Tail residual against vtail, chamber input, extracted preamplifier and schematic shaper",
                    fontsize=10)
     figure.text(0.01, 0.01, caption, fontsize=7, color="gray")
@@ -181,7 +242,27 @@ def write_doc():
              cell(points[(corner, range_hi, fraction)], "peak_mv", 1)]
             for fraction in FRACTIONS]
 
+    estimate = grid_estimate(points)
+    refine = read_refine()
+    if estimate is None:
+        estimate_words = " A setting between the steps is not estimated, because a run is missing."
+    else:
+        estimate_words = (f" Straight lines between the steps put the smallest worst residual near "
+                          f"{estimate[0]:.3f} ({estimate[1]:.2f} percent).")
+        if refine is None:
+            estimate_words += " No run has checked that estimate."
+        elif None in refine[1].values():
+            estimate_words += f" The check runs at {refine[0]:g} did not all give a figure."
+        else:
+            checked = {corner: point["resid_pct"] for corner, point in refine[1].items()}
+            estimate_words += (f" Check runs at {refine[0]:g} gave " + ", ".join(
+                f"{value:.2f} percent at {corner}" for corner, value in checked.items())
+                + f", so a worst residual of {max(checked.values()):.2f} percent there.")
     expected = len(FRACTIONS) * len(CASES) * SECONDS_PER_RUN / int(jobs) / 60 if jobs.isdigit() else float("nan")
+    refine_file = OUT / "refine_minutes"
+    refine_minutes = refine_file.read_text().strip() if refine_file.exists() else "?"
+    refine_stamp = OUT / "refine_stamp"
+    refine_when = (refine_stamp.read_text().split("\n") + ["?", "?"])[:2] if refine_stamp.exists() else None
     tt_slope = slopes[("tt", 1)]
     text = [
         "Setting the tail pin",
@@ -226,7 +307,8 @@ def write_doc():
         (f"This is the setting that the benches already use." if math.isclose(chosen, PRESENT)
          else f"The benches use {PRESENT:g}, which gives {worst[PRESENT]:.2f} percent."
          if worst.get(PRESENT) is not None else f"The benches use {PRESENT:g}, which gave no figure."),
-        f"The grid steps by 0.025 of vdd ({0.025 * 3.3 * 1e3:.1f} mV at tt), so the setting is known to that step.",
+        f"The grid steps by 0.025 of vdd ({0.025 * 3.3 * 1e3:.1f} mV at tt), so the setting is known to that step."
+        + estimate_words,
         "",
         "At the chosen setting:",
         "",
@@ -257,20 +339,25 @@ def write_doc():
         "---",
         "",
         f"The figures and the plot come from ``make tail_setting JOBS={jobs}`` started on {started} "
-        f"(commit {made_at}), which took {minutes} minutes. For each corner, range and setting it runs "
+        f"(commit {made_at}). The grid took {minutes} minutes"
+        + (f" and the check runs {refine_minutes} minutes. " if refine_when else ", and no check run was made. ")
+        + "For each corner, range and setting it runs "
         f"``signoff sim {CONFIG} tail --corner CORNER --samples 0 --at range_hi=R --at vtail_frac=F``, whose post "
-        "script (``scripts.tail``) prints the residual, undershoot and peak, checks in each run's deck that both "
-        "settings reached it, and reads the signed value at 600 ns from the run's ``shp``. "
-        "``scripts/tail_setting.py`` writes this page and ``tail_residual_vs_vtail.png``. "
-        "To rewrite them from the runs under ``build/tail_setting``, use ``python3 -m scripts.tail_setting doc``.",
+        "script (``scripts.tail``) prints the residual, undershoot and peak. The script checks in each run's deck "
+        "that both settings reached it, reads the signed value at 600 ns from the run's ``shp``, and then runs "
+        "the three corners once more at the estimated setting between the steps, rounded to 0.0025 "
+        "(``python3 -m scripts.tail_setting refine`` runs these alone)"
+        + (f", here started on {refine_when[0]} (commit {refine_when[1]}). " if refine_when else ". ")
+        + "``scripts/tail_setting.py`` writes this page and ``tail_residual_vs_vtail.png``. "
+        "To rewrite them from the runs under ``build/tail_setting``, use ``python3 -m scripts.tail_setting doc``."
+        + rewritten_note(made_at),
         "",
         f"Every figure comes from runs {netlist_words(CONFIG)}. Mismatch is left out, so these are the "
         "nominal circuit's figures, while the sign-off's tail row adds 10 mismatch samples at each corner.",
         "",
         f"One tail run at tt took {SECONDS_PER_RUN} s on one core before the sweep was sized, so the "
         f"{len(FRACTIONS) * len(CASES)} runs of {len(FRACTIONS)} settings at {len(CASES)} corners and ranges were "
-        f"expected to take about {expected:.0f} minutes at {jobs} jobs, within the {BUDGET_MINUTES} minutes "
-        "allowed, and the grid was not thinned.",
+        f"expected to take about {expected:.0f} minutes at {jobs} jobs, and the grid was not thinned.",
         "",
     ]
     if missing:
@@ -281,6 +368,22 @@ def write_doc():
     DOC.write_text("\n".join(text))
     print(f"wrote {DOC}")
     return len(missing)
+
+
+def refine(jobs):
+    """Run the three corners at the setting that the grid's straight lines give; return 1 if none is found."""
+    points, _ = collect()
+    estimate = grid_estimate(points)
+    if estimate is None:
+        print("error: a grid run is missing, so no setting between the steps is estimated")
+        return 1
+    setting = refine_setting(estimate[0])
+    print(f"estimate {estimate[0]:.4f} ({estimate[1]:.3f} % of peak), check runs at {setting:g}")
+    runs = [(refine_name(corner), "tail", corner, ["range_hi=1", f"vtail_frac={setting}"]) for corner in CHOSEN_FROM]
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    (OUT / "refine_stamp").write_text(f"{started}\n{commit()}\n")
+    run_all(runs, OUT, jobs, stage="refine_minutes")
+    return 0
 
 
 def main(arguments):
@@ -298,13 +401,15 @@ def main(arguments):
                     for corner, range_hi, _ in CASES for fraction in FRACTIONS]
             OUT.mkdir(parents=True, exist_ok=True)
             run_all(runs, OUT, jobs)
-            return 1 if write_doc() else 0
+            return refine(jobs) or (1 if write_doc() else 0)
+        if action == "refine":
+            return refine(int(arguments[1]) if len(arguments) > 1 else 2) or (1 if write_doc() else 0)
         if action == "doc":
             return 1 if write_doc() else 0
     except BadInput as problem:
         print(f"error: {problem}")
         return 1
-    print("usage: tail_setting run [JOBS] | doc")
+    print("usage: tail_setting run [JOBS] | refine [JOBS] | doc")
     return 2
 
 

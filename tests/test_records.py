@@ -173,3 +173,19 @@ def test_local_slope_of_a_known_line():
     assert local_slope(volts, bent, 1.485, 0.165) == pytest.approx(40)
     with pytest.raises(BadInput):
         local_slope(volts, residual, 5.0, 0.1)
+
+
+def test_interpolated_best_between_the_steps():
+    fractions = [0.40, 0.45, 0.50]
+    # One corner falls and the other rises, so the worst is smallest where their lines cross
+    setting, worst = tail_setting.interpolated_best(fractions, {"slow": [2.0, 1.0, 0.0], "fast": [0.0, 0.0, 2.0]})
+    # 1 - 20 x meets 40 x at x = 1/60 above 0.45, on the fine grid of 0.0025
+    assert setting == pytest.approx(0.45 + 1 / 60, abs=0.0025)
+    assert worst == pytest.approx(2 / 3, abs=0.05)
+    swapped, _ = tail_setting.interpolated_best(fractions, {"fast": [0.0, 1.0, 2.0], "slow": [2.0, 0.0, 0.0]})
+    assert swapped == pytest.approx(0.40 + 1 / 30, abs=0.0025)
+    with pytest.raises(BadInput):
+        tail_setting.interpolated_best(fractions, {"slow": [2.0, float("nan"), 0.0]})
+    with pytest.raises(BadInput):
+        tail_setting.interpolated_best([0.45, 0.40], {"slow": [1.0, 2.0]})
+    assert tail_setting.refine_setting(0.4631) == pytest.approx(0.4625)
