@@ -258,6 +258,10 @@ def write_doc():
             estimate_words += (f" Check runs at {refine[0]:g} gave " + ", ".join(
                 f"{value:.2f} percent at {corner}" for corner, value in checked.items())
                 + f", so a worst residual of {max(checked.values()):.2f} percent there.")
+            if max(checked.values()) < worst[chosen]:
+                estimate_words += (f" That setting lowers the worst residual by "
+                                   f"{worst[chosen] - max(checked.values()):.2f} percent of the peak, which is small "
+                                   "against the specification's 5 percent.")
     expected = len(FRACTIONS) * len(CASES) * SECONDS_PER_RUN / int(jobs) / 60 if jobs.isdigit() else float("nan")
     refine_file = OUT / "refine_minutes"
     refine_minutes = refine_file.read_text().strip() if refine_file.exists() else "?"
