@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: test signoff pending pytest demo probes gds extract layout-image crossings long_runs enc_sweep tail_setting clean
+.PHONY: test signoff pending pytest demo probes gds extract layout-image crossings long_runs enc_sweep tail_setting pulse_shapes clean
 
 test: signoff pending pytest
 
@@ -63,6 +63,10 @@ enc_sweep: extract
 # Run the tail bench over the tail setting at three corners and write doc/tail_setting.rst (outside CI)
 tail_setting: extract
 	$(PYTHON) -m scripts.tail_setting run $(JOBS)
+
+# Plot shp for a delta charge and the chamber current at tt in both ranges into doc/pulse_shapes.png (outside CI)
+pulse_shapes: extract
+	$(PYTHON) -m scripts.pulse_shapes run $(JOBS)
 
 clean:
 	rm -rf build
