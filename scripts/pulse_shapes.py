@@ -120,7 +120,7 @@ def plot(found, caption):
                               label=f"{label}, {charge}")
             peak_ns, peak_mv = figures[name]["tpeak_ns"], figures[name]["peak_mv"]
             axes.plot([peak_ns], [peak_mv], marker="v", color=line.get_color(), linestyle="none")
-            axes.annotate(f"{peak_ns:.1f} ns", (peak_ns, peak_mv), textcoords="offset points", xytext=(6, -2),
+            axes.annotate(f"{peak_ns:.1f} ns", (peak_ns, peak_mv), textcoords="offset points", xytext=(8, 4),
                           fontsize=8, color=line.get_color())
         axes.axhline(0, color="gray", linewidth=0.5)
         axes.set_xlim(-100, 1000)
@@ -191,6 +191,16 @@ def write_doc():
     for row in rows:
         text.append(f"   * - {row[0]}")
         text += [f"     - {cell}" for cell in row[1:]]
+    if 1 in found:
+        delta = found[1][1]["delta"]
+        text += [
+            "",
+            f"A delta charge undershoots by {delta['undershoot_pct']:.1f} percent of its peak in the high range and "
+            f"is back within 1 percent only {delta['back_1pct_ns']:.0f} ns after the input, because the tail stage "
+            "subtracts a slow tail that a delta charge does not have. A test pulse without the chamber's tail "
+            f"will therefore show that undershoot, while the chamber current is back within 1 percent after "
+            f"{found[1][1]['chamber']['back_1pct_ns']:.0f} ns.",
+        ]
     text += [
         "",
         "The deck ``benches/pulse_shapes.sp`` keeps both inputs on ``in`` for the whole run, so the injection "
