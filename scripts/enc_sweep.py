@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 
 from scripts.figures import BadInput, need
-from scripts.records import CONFIG, deck_parameter, read_stamp, rewritten_note, run_all, run_folder, run_values
+from scripts.records import CONFIG, deck_parameter, list_table, read_stamp, rewritten_note, run_all, run_folder, run_values
 from scripts.vce_probes import netlist_words
 
 DOC = Path("doc/enc_sweep.rst")
@@ -122,17 +122,6 @@ def plot(points, worst, caption):
     figure.savefig(PICTURE, dpi=100)
     pyplot.close(figure)
     print(f"wrote {PICTURE}")
-
-
-def list_table(header, rows, widths=None):
-    text = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        text.append(f"   :widths: {' '.join(str(width) for width in widths)}")
-    text.append("")
-    for row in [header] + rows:
-        text.append(f"   * - {row[0]}")
-        text += [f"     - {cell}" for cell in row[1:]]
-    return text + [""]
 
 
 def write_doc():

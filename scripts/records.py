@@ -57,6 +57,15 @@ def run_values(folder):
     return read_values(text)
 
 
+def list_table(header, rows):
+    """Return the lines of an RST list-table with a header row."""
+    text = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        text.append(f"   * - {row[0]}")
+        text += [f"     - {cell}" for cell in row[1:]]
+    return text + [""]
+
+
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 
 from scripts.figures import BadInput, need, read_wave, tail_figures
-from scripts.records import CONFIG, commit, deck_parameter, read_stamp, rewritten_note, run_all, run_folder, run_values
+from scripts.records import CONFIG, commit, deck_parameter, list_table, read_stamp, rewritten_note, run_all, run_folder, run_values
 from scripts.vce_probes import netlist_words
 
 DOC = Path("doc/tail_setting.rst")
@@ -190,14 +190,6 @@ def plot(points, chosen, caption):
     figure.savefig(PICTURE, dpi=100)
     pyplot.close(figure)
     print(f"wrote {PICTURE}")
-
-
-def list_table(header, rows):
-    text = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        text.append(f"   * - {row[0]}")
-        text += [f"     - {cell}" for cell in row[1:]]
-    return text + [""]
 
 
 def write_doc():
