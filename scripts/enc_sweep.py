@@ -193,7 +193,9 @@ def write_doc():
     text += [
         f"The worst corner at {LIMIT_PF} pF is {worst} with {at_limit[worst]:.0f} e, against the specification's "
         f"limit of {LIMIT_E} e. The slopes below are straight lines fitted from {FIT_PF[0]} to {FIT_PF[1]} pF "
-        "at tt and at the worst corner. The curves flatten below 50 pF, so the lines do not hold there.",
+        "at tt and at the worst corner. The curves flatten below 50 pF, so the lines do not hold there. "
+        "Note that the preamplifier's loop stability is shown at 150 pF only (the ``loop`` bench), and this page "
+        "does not show that the loop stays stable on a much smaller strip capacitance.",
         "",
     ]
     text += list_table(["Corner", "Slope (e/pF)", "Line at 0 pF (e)"], slope_rows)
