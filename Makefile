@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: test signoff pending pytest demo probes gds extract layout-image crossings long_runs enc_sweep tail_setting pulse_shapes clean
+.PHONY: test signoff pending pytest demo probes gds extract layout-image crossings long_runs enc_sweep tail_setting pulse_shapes model_records clean
 
 test: signoff pending pytest
 
@@ -67,6 +67,10 @@ tail_setting: extract
 # Plot shp for a delta charge and the chamber current at tt in both ranges into doc/pulse_shapes.png (outside CI)
 pulse_shapes: extract
 	$(PYTHON) -m scripts.pulse_shapes run $(JOBS)
+
+# Run the model bench at every corner and the model's linearity sweep, and write doc/model.rst (outside CI)
+model_records: extract
+	$(PYTHON) -m scripts.model_records run $(JOBS)
 
 clean:
 	rm -rf build

@@ -260,6 +260,27 @@ Headroom of the baseline
 
    The static window is optimistic at fast_hot. In the ten mismatch samples of ``linearity`` at fast_hot in the low range (before the first integrator's sources were reverted), the nonlinearity grew with the baseline and passed 1 percent of full scale at a baseline of about 0.755 V, against 0.82 V from the ramp, because at the peak the first integrator's outputs move the second integrator's input PMOS toward triode as well, which a ramp into ``shp`` does not do. A window from the pulse itself would be narrower still, and the headroom at the top of the low range at fast_hot is the limit that the mismatch rows miss.
 
+Channel model
+-------------
+
+Preamplifier fitted with one rise pole
+   The first model had the preamplifier as its feedback pole and one rise pole. Its fit to the AC transfer between ``in`` and ``pout``, ``pref`` left errors of 4 to 6.5 percent over 20 kHz to 20 MHz, and the model's peak missed the transistors' by 2.0 percent at fast_hot in the high range (``signoff sim signoff/klostrip.toml model --corner fast_hot``). The loop's finite gain takes about 5 percent of the charge once the strip capacitance takes over from Rf, which is a doublet near 500 ns, and the closed loop rises with two poles (near 5 ns and 1 ns). The preamplifier model now carries both, and the fit error is below 1 percent at tt and fast_hot.
+
+Output stage that expands with level
+   At fast_hot the transistors' peak at ``shp`` was 2.7 percent (high range) and 2.9 percent (low range) above the AC response's own pulse, while every earlier stage was within 0.5 percent of its small-signal pulse. The second integrator's output stage gains about 3 percent from its rest point to 0.3 V above it, as a DC sweep of the input current shows at ``shp`` against the first integrator's outputs. A cubic fitted to that sweep up to 1.1 times full scale gave 4.2 percent of expansion at 0.4 V where the sweep gives 3.0, so the model now bends ``shp`` by the swept curve itself, read as a table, which ends where the preamplifier clamps.
+
+Fits weighted by the channel's band
+   Weighting each block's fit by how much the channel passes at each frequency moved the product's peak from 1.5 percent above the AC response to 1 percent below it at fast_hot in the low range, because the weighted fits settled on other minima. The fits are unweighted again, and the richer preamplifier model removed the bias instead.
+
+Operating points of the block runs
+   The enc bench's hints for the sampling switch stalled the operating point at fast_hot in the low range. Without them the operating point finds the switch on at every corner, but at other tail settings (0.30, 0.55 and 0.60 of vdd) it failed again at that corner, and the DC sweep stalled at its first point. These runs now start from every node voltage of the nominal operating point. A fresh operating point in the pulse run found the boost capacitor empty at tt in the high range, which left the hold capacitor off ``shp``, and the transistor peak read 483 mV at 68 ns (22 percent off the model). The pulse run now starts from the nominal operating point held by ``.ic``, and each AC run and the pulse run fail unless the switch has at least 1.5 V of gate drive.
+
+Held level read before ``out`` had settled
+   The first pulse run read the track-and-hold's pedestal 0.5 us after the strobe and its droop over the next 4.5 us. The follower takes about 2 us to charge the 50 pF on ``out`` from its track level, so the droop read 163 kV/s. The held level is now read 3.5 us after the strobe and the droop over the 5 us after that (-0.6 V/s at tt).
+
+Baseline shift at 100 kHz
+   The model's pile-up record with full-scale chamber hits at 100 kHz gives a baseline shift of PILEUP_TT percent of full scale at tt against the stretch row's 1 percent. A DC-coupled chain sits on average at the rate times the area of its pulse, and the tail stage's DC gain is about half of pair A's, so the shift follows the mean hit amplitude. A baseline restorer, or a tail weight that takes the DC gain towards zero, would be the mode that lowers it. The row gates nothing, and the figure is listed.
+
 Open points
 -----------
 

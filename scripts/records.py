@@ -97,10 +97,10 @@ def rewritten_note(made_at):
     return f" This page was written again from the same runs at commit {now}."
 
 
-def run_one(name, bench, corner, settings, out):
+def run_one(name, bench, corner, settings, out, config=CONFIG):
     """Run one bench at one corner and setting with signoff sim on one core; return its exit code."""
     folder = out / name
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(folder)]
     for setting in settings:
         command += ["--at", setting]
@@ -114,7 +114,7 @@ def run_one(name, bench, corner, settings, out):
     return done.returncode
 
 
-def run_all(runs, out, jobs, stage="minutes"):
+def run_all(runs, out, jobs, stage="minutes", config=CONFIG):
     """Run (name, bench, corner, settings) entries, jobs at a time, and record their time in out/stage.
 
     The first stage of a record writes its stamp, and a later stage adds only its own time.
@@ -123,7 +123,7 @@ def run_all(runs, out, jobs, stage="minutes"):
         write_stamp(out, jobs)
     begun = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        codes = [future.result() for future in [pool.submit(run_one, *run, out) for run in runs]]
+        codes = [future.result() for future in [pool.submit(run_one, *run, out, config) for run in runs]]
     minutes = (time.monotonic() - begun) / 60
     (out / stage).write_text(f"{minutes:.1f}\n")
     failed = sum(code != 0 for code in codes)

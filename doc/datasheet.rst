@@ -1,0 +1,182 @@
+Klostrip datasheet
+==================
+
+Klostrip reads one cathode strip of a wire chamber. A positive charge on up to 150 pF of strip capacitance gives a semigaussian pulse of 100 ns peaking at ``shp`` and a held sample of its peak at ``out``. The channel runs from one 3.3 V supply (3.0 to 3.6 V) over -20 to 85 C on IHP SG13G2, draws 7.1 mW, and has two gain ranges, 5.0 mV/fC (750 mV full scale, 150 fC) and 2.0 mV/fC (800 mV full scale, 400 fC). The slow ion tail of the chamber signal and the preamplifier's own feedback pole are removed by a weighted subtraction of two emitter-coupled npn13G2 pairs, whose weight you set with the analog pin ``vtail``. The chain is DC coupled from ``in`` to ``out``, and its reference ``pref`` comes from a filtered replica of the input stage, so the baseline does not move with the hit rate through any coupling capacitor.
+
+Block diagram
+-------------
+
+::
+
+              range_hi                      vtail                                     strobe
+                 |                            |                                          |
+   in --+--[ preamp            ]--pout--[ tailcancel          ]--[ integrator ]--[ integrator_se ]--shp--[ trackhold          ]-- out
+        |  [ npn13G2 input,    ]        [ pair A - w * pair B ]    first pole     second pole,          [ bootstrapped switch ]  50 pF
+      Cd   [ cascode, Cf Rf by ]--pref--[                     ]                   single-ended          [ 2 pF, PMOS follower ]
+    150 pF [ range, replica    ]
+                         ibias --[ bias: mirrors and cascode rails for every block ]
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+     - Levels
+   * - ``in``
+     - input
+     - Strip input. Positive charge gives a positive pulse at ``shp`` and ``out``.
+     - DC at one Vbe, 0.65 V (fast_hot) to 0.79 V (slow_cold). Do not couple a DC current into it.
+   * - ``shp``
+     - output
+     - Shaper output, loaded only by the track-and-hold.
+     - Baseline 0.74 V (fast_hot) to 0.87 V (slow_cold), full scale +750 mV (high range) or +800 mV (low range)
+   * - ``out``
+     - output
+     - Track-and-hold output. It changes only while ``strobe`` is high and keeps the last sample in track.
+     - ``shp`` plus the follower's level shift, about 0.87 V at tt. Drives up to 50 pF.
+   * - ``range_hi``
+     - input
+     - Gain range, static.
+     - vdd selects 5.0 mV/fC, 0 V selects 2.0 mV/fC
+   * - ``vtail``
+     - input
+     - Tail setting. It sets the weight of the subtracted pair.
+     - Analog, 0 V to vdd, 0.45 times vdd for the specified chamber
+   * - ``strobe``
+     - input
+     - Low tracks, high holds.
+     - CMOS levels of vdd
+   * - ``ibias``
+     - input
+     - Reference current for every bias of the channel.
+     - 10 uA into the pin
+   * - ``vdd``, ``vss``
+     - supply
+     - Supply and ground.
+     - 3.3 V nominal, 3.0 to 3.6 V
+
+The top subcircuit is ``channel`` in ``circuits/channel.spice``, with the ports ``in shp out range_hi vtail strobe ibias vdd vss``.
+
+Operation
+---------
+
+Set ``vtail`` to 0.45 times vdd for the specified chamber, or by the procedure below for another one. After power-up the baseline settles within 0.1 percent of full scale in about 72 us at slow_cold, so wait 80 us before the first measurement, and discard the first strobe after power-up, whose pedestal differs from later ones. After a change of ``range_hi``, wait 30 us. Take the pedestal of ``out`` from a strobe on the quiet baseline and subtract it from each held sample. Keep at least 150 ns from the end of a hold to the peak of the next hit, because the track-start kick on ``shp`` takes that long to settle.
+
+Results
+-------
+
+Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The transistor figures come from ``signoff run signoff/klostrip.toml`` in ``.ci/run`` on a clean clone (commit e1434fa, 2026-12-23), with the preamplifier extracted from its layout and the other blocks as schematics with estimated wire loads; the stability figures are from ``signoff sim signoff/klostrip.toml loop`` at every corner after the fix of that bench (commit 1f917e9). Rows with samples include 10 fixed mismatch samples at each of their corners. The model figures come from ``make model_records`` (page "Channel model"), and the records from the make targets named in the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value over corners
+     - Source
+   * - ENC, 150 pF, high range
+     - at most 4500 e (stretch 3500)
+     - 2166 to 2528 e
+     - extracted preamplifier, ``.noise``
+   * - Gain, high range, with mismatch
+     - 4.0 to 6.0 mV/fC
+     - 4.80 to 5.10 mV/fC
+     - extracted preamplifier
+   * - Gain, low range, with mismatch
+     - 1.6 to 2.4 mV/fC
+     - 1.94 to 2.06 mV/fC
+     - extracted preamplifier
+   * - Peaking time, both ranges
+     - 80 to 120 ns
+     - 85.4 to 115.4 ns
+     - extracted preamplifier
+   * - Nonlinearity, six charges to full scale
+     - at most 1 % FS
+     - 0.10 to 0.57 % FS
+     - extracted preamplifier
+   * - Nonlinearity with mismatch, low range
+     - at most 1 % FS (own row)
+     - 0.10 to 1.92 % FS, missed at fast_hot
+     - extracted preamplifier
+   * - Tail residual from 600 ns after the peak, with mismatch
+     - at most 5 % of peak
+     - 0.08 to 3.82 %
+     - extracted preamplifier
+   * - Held step against the shaper peak after 10 us
+     - at most 1 % FS
+     - 0.049 to 0.097 % FS
+     - extracted preamplifier
+   * - Power at tt, either range
+     - at most 8 mW
+     - 7.03 to 7.10 mW
+     - extracted preamplifier
+   * - Largest npn13G2 Vce at 3.6 V
+     - at most 1.5 V
+     - 1.20 to 1.42 V
+     - extracted preamplifier
+   * - Loop phase margin, main and replica loop
+     - at least 60 deg
+     - 69.5 to 82.3 deg
+     - schematic sub-blocks of the preamplifier
+   * - Channel from power-up, 75 fC, held step
+     - 300 to 450 mV
+     - 355 to 378 mV
+     - extracted preamplifier
+   * - Model against transistors, pulse peak
+     - at most 3 %
+     - MODEL_ERRORS
+     - model against the extracted preamplifier
+   * - Baseline shift at 100 kHz, full-scale hits
+     - at most 1 % FS (stretch)
+     - PILEUP_SHIFTS
+     - model
+   * - ENC slope, 50 to 200 pF
+     -
+     - 6.6 e/pF (tt), 9.4 e/pF (fast_hot)
+     - extracted preamplifier, ``make enc_sweep``
+   * - Preamplifier area
+     - at most 40000 um2 (stretch)
+     - 94482 um2
+     - layout
+
+ENC against strip capacitance
+-----------------------------
+
+The ENC grows with the strip capacitance through the input transistor's series noise. Between 50 and 200 pF it rises by 6.6 e/pF at tt (1329 e extrapolated to 0 pF) and by 9.4 e/pF at fast_hot, the worst corner. The figure is the ``enc`` bench with its strip capacitance set, in the high range, from ``make enc_sweep`` (page "ENC against strip capacitance", which gives the table). Every point is far inside the 4500 e limit, which is set at 150 pF.
+
+.. image:: enc_vs_strip.png
+
+Setting the tail pin
+--------------------
+
+Measure the pulse at ``shp`` in track for the chamber's signal (or a pulser with the chamber's tail), take the residual as the largest distance from the baseline from 600 ns after the peak on in percent of the peak, step ``vtail`` from 0.30 to 0.60 times vdd, and choose the setting with the smallest worst residual over the shaping scaled by 0.8 and 1.2 (in simulation, the fast_hot and slow_cold corners), then hold it at every corner. For the specified input (10 ns and 1 us parts of equal charge) that is 0.45 times vdd, with a worst residual of 0.81 percent of the peak. The residual falls by about 0.056 percent of the peak per 10 mV of ``vtail`` near that setting at tt, and a setting too high turns the tail into an undershoot. The plot comes from ``make tail_setting`` (page "Setting the tail pin", with the full procedure and table).
+
+.. image:: tail_residual_vs_vtail.png
+
+Pulse shapes
+------------
+
+A half-scale delta charge peaks 100.5 ns (high range) or 98.5 ns (low range) after the input, with a width of 145 ns at half maximum. The chamber current peaks about 14 ns later and returns within 1 percent of its peak 466 ns after the input. A delta charge, which lacks the chamber's tail, undershoots by 8.6 percent and returns within 1 percent only after 1.6 us, so a test pulse without the tail shows that undershoot. The figures come from ``make pulse_shapes`` at tt (page "Pulse shapes").
+
+.. image:: pulse_shapes.png
+
+Range change and overload
+-------------------------
+
+After a change from the high to the low range the baseline is back within 0.1 percent of full scale by 26 us at slow_cold, and 400 fC pulses at 20, 50 and 200 us after the change agree within 0.05 percent of full scale. After an overload of 1.5 pC (ten times full scale) the baseline is 55 mV (tt) to 92 mV (slow_cold) low 2 us later, where a 75 fC hit reads 4.6 (tt) to 7.2 percent (slow_cold) high, and back within 0.2 percent of full scale by 5 us, where the same hit reads within 0.03 (tt) and 0.14 percent (slow_cold). After 1 ms in track at fast_hot the boost of the sampling switch has sagged by 136 mV, and a full-scale sample holds within 0.085 percent of full scale of one taken after a short track. These figures come from ``make long_runs`` (page "Long runs", with its plots).
+
+Layout
+------
+
+The preamplifier, the drawn core, is placed from the kit's PCells by ``layout/preamp.py`` in seven rows, with the eight input fingers and the replica finger in the bottom row and the feedback of both ranges directly above them. It measures 272.6 um by 346.6 um (94482 um2), has no DRC error in the kit's KLayout deck, and LVS matches its schematic (``signoff run signoff/preamp.toml``). The other blocks are not drawn yet.
+
+.. image:: preamp_layout.png
+
+Channel model
+-------------
+
+The real-number SystemVerilog model in ``model/`` runs in Icarus Verilog. It covers the preamplifier's charge gain, feedback pole, loop doublet, rise and clamp, the tail stage's pair A and weighted pair B with their zero and poles, the two integrators and the output stage's static curve, the ``shp`` pedestal, the track-and-hold's pedestal and droop, and the noise. Its parameters come from block runs at the same corner on the netlists that the sign-off simulates, and the sign-off's ``model`` bench compares its peak with the same half-scale pulse on the transistors. MODEL_AGREEMENT It leaves out power-up, range change, mismatch, the strobe kicks, 1/f noise and recovery from overload beyond the two clamps. The page "Channel model" gives the parameters, the linearity sweep to twice full scale and the pile-up record.

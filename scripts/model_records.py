@@ -1,0 +1,230 @@
+"""Records of the channel model: agreement at every corner, linearity sweep and pile-up, into doc/model.rst."""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+from scripts.figures import BadInput, need, nonlinearity, numbered, read_values
+from scripts.model import full_scale, full_scale_charge
+from scripts.records import list_table, read_stamp, rewritten_note, run_all, run_folder, run_values
+
+CONFIG = "signoff/klostrip.toml"
+OUT = Path("build/model_records")
+DOC = Path("doc/model.rst")
+PICTURE = Path("doc/model_linearity.png")
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+RANGES = [(1, "high"), (0, "low")]
+# Steps of the sweep from zero to twice full scale, so that 30 lie up to full scale
+STEPS = 60
+
+RUNS = [(f"model_{corner}", "model", corner, []) for corner in CORNERS] + [
+    (f"linearity_{name}", "linearity", "tt", [f"range_hi={range_hi}"]) for range_hi, name in RANGES]
+
+
+def model_folder(corner, range_hi=None):
+    """The run folder of the model bench at a corner, for a range or for the pile-up run."""
+    base = OUT / f"model_{corner}" / "spec" / "model"
+    folder = base / (corner if range_hi is None else f"{corner}_range_hi_{range_hi}")
+    if not (folder / "command.log").exists():
+        raise BadInput(f"{folder} holds no command.log, so the model bench did not run there")
+    return folder
+
+
+def model_record(folder):
+    path = folder / "model_record.json"
+    if not path.exists():
+        raise BadInput(f"{path} is missing, so the model bench failed there (see its command.log)")
+    return json.loads(path.read_text())
+
+
+def sweep(folder, range_hi):
+    """Run the model's linearity sweep in a model bench folder and return (charges, amplitudes)."""
+    binary = folder / "klostrip_model.vvp"
+    if not binary.exists():
+        raise BadInput(f"{binary} is missing")
+    charge = 2 * full_scale_charge(range_hi)
+    print(f"running the model's sweep in {folder}", flush=True)
+    done = subprocess.run(["vvp", "-n", str(binary), "+linearity", f"+charge={charge:g}", f"+count={STEPS}"],
+                          capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    if done.returncode != 0 or "$finish called" not in output or "FATAL" in output.upper():
+        raise BadInput(f"the model's sweep failed in {folder}: {output.strip()[-300:]}")
+    values = read_values(output)
+    charges = [values[f"lin_q_{k}"] for k in range(STEPS + 1) if f"lin_q_{k}" in values]
+    amplitudes = [values[f"lin_a_{k}"] for k in range(STEPS + 1) if f"lin_a_{k}" in values]
+    if len(charges) != STEPS + 1 or len(amplitudes) != STEPS + 1:
+        raise BadInput(f"the model's sweep printed {len(charges)} charges, not {STEPS + 1}")
+    return numpy.array(charges), numpy.array(amplitudes)
+
+
+def transistor_points(range_hi, name):
+    values = run_values(run_folder(OUT / f"linearity_{name}"))
+    return numpy.array(numbered(values, "lin_q")), numpy.array(numbered(values, "lin_a"))
+
+
+def plot(curves, points):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(8, 6.5), dpi=100, sharex=False)
+    for (range_hi, name), (charges, amplitudes) in curves.items():
+        scale = full_scale_charge(range_hi)
+        line, = top.plot(charges / scale, amplitudes * 1e3, label=f"model, {name} range")
+        points_q, points_a = points[range_hi]
+        top.plot(points_q / scale, points_a * 1e3, "o", color=line.get_color(),
+                 label=f"transistors, {name} range")
+        inside = charges <= scale * 1.0001
+        slope, offset = numpy.polyfit(charges[inside], amplitudes[inside], 1)
+        bottom.plot(charges[inside] / scale, (amplitudes[inside] - slope * charges[inside] - offset)
+                    / full_scale(range_hi) * 100, color=line.get_color(), label=f"model, {name} range")
+        deviation = points_a - numpy.polyval(numpy.polyfit(points_q, points_a, 1), points_q)
+        bottom.plot(points_q / scale, deviation / full_scale(range_hi) * 100, "o", color=line.get_color(),
+                    label=f"transistors, {name} range")
+    top.set_ylabel("peak at shp (mV)")
+    top.set_xlabel("charge / full-scale charge")
+    top.grid(True, alpha=0.3)
+    top.legend(fontsize=8)
+    bottom.axhline(1.0, color="grey", linestyle=":")
+    bottom.axhline(-1.0, color="grey", linestyle=":")
+    bottom.set_ylabel("deviation from the line (% FS)")
+    bottom.set_xlabel("charge / full-scale charge, up to full scale")
+    bottom.grid(True, alpha=0.3)
+    bottom.legend(fontsize=8)
+    top.set_title("Klostrip linearity at tt, model (make model_records) and transistors", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(PICTURE)
+    pyplot.close(figure)
+
+
+def write():
+    started, made_at, jobs, minutes = read_stamp(OUT)
+    agreement, parameters_rows, pileup_rows = [], [], []
+    for corner in CORNERS:
+        for range_hi, name in RANGES:
+            folder = model_folder(corner, range_hi)
+            record = model_record(folder)
+            values = read_values((folder / "command.log").read_text())
+            error, model_enc = need(values, "peak_err_pct", "model_enc_e")
+            transistor = record["transistor"]
+            agreement.append([corner, name, f"{transistor['peak_v'] * 1e3:.1f}",
+                              f"{record['model']['model_peak_v'] * 1e3:.1f}", f"{error:.2f}",
+                              f"{transistor['enc_e']:.0f}", f"{model_enc:.0f}"])
+            p = record["parameters"]
+            parameters_rows.append([
+                corner, name, f"{p['PRE_RF'] / p['PRE_TAU_F'] * 1e-12:.3f}", f"{p['PRE_TAU_F'] * 1e9:.1f}",
+                f"{p['TAIL_WEIGHT']:.3f}", f"{p['TAIL_TAU_ZERO'] * 1e9:.0f} / {p['TAIL_TAU_POLE'] * 1e9:.0f}",
+                f"{p['TAIL_TAU_B'] * 1e9:.0f}", f"{p['INT1_GAIN']:.3f} / {p['INT1_TAU'] * 1e9:.1f}",
+                f"{p['INT2_GAIN']:.3f} / {p['INT2_TAU'] * 1e9:.1f}", f"{p['SHP_BASE']:.3f}",
+                f"{p['HOLD_PEDESTAL'] * 1e3:.0f}", f"{p['PRE_CLAMP'] * 1e3:.0f}"])
+        folder = model_folder(corner)
+        values = read_values((folder / "command.log").read_text())
+        shift, held_shift, spread = need(values, "pileup_shift_pct", "pileup_held_shift_pct",
+                                         "pileup_held_spread_pct")
+        pileup_rows.append([corner, f"{shift:.2f}", f"{held_shift:.2f}", f"{spread:.2f}"])
+
+    weights = model_record(model_folder("tt", 1))["tail_weight"]
+
+    curves, points, linearity_rows = {}, {}, []
+    for range_hi, name in RANGES:
+        charges, amplitudes = sweep(model_folder("tt", range_hi), range_hi)
+        curves[(range_hi, name)] = (charges, amplitudes)
+        points[range_hi] = transistor_points(range_hi, name)
+        inside = charges <= full_scale_charge(range_hi) * 1.0001
+        model_nonlin, model_gain = nonlinearity(charges[inside], amplitudes[inside], full_scale(range_hi))
+        transistor_nonlin, transistor_gain = nonlinearity(*points[range_hi], full_scale(range_hi))
+        at_points = numpy.interp(points[range_hi][0], charges, amplitudes)
+        worst = float(numpy.max(numpy.abs(at_points - points[range_hi][1]) / full_scale(range_hi) * 100))
+        top = amplitudes.max()
+        clamp_at = charges[numpy.argmax(amplitudes >= 0.99 * top)] / full_scale_charge(range_hi)
+        linearity_rows.append([name, f"{int(inside.sum())}", f"{model_gain * 1e-12:.3f}",
+                               f"{transistor_gain * 1e-12:.3f}", f"{model_nonlin:.2f}", f"{transistor_nonlin:.2f}",
+                               f"{worst:.2f}", f"{top * 1e3:.0f} mV from {clamp_at:.2f} FS"])
+    plot(curves, points)
+
+    text = ["Channel model", "=============", "",
+            "The channel model is a real-number SystemVerilog model in ``model/`` that runs in Icarus Verilog. "
+            "One module stands for each block: the preamplifier's charge gain with its feedback pole, the "
+            "doublet of its loop's finite gain, two rise poles and the clamp of its feedback node; the tail "
+            "stage as pair A's lead-lag less the weight times pair B behind its filter, through the collector "
+            "pole; the two integrators with their output poles, the second bent by the output stage's static "
+            "curve at the ``shp`` baseline; and the track-and-hold with its pedestal and droop. The noise is a "
+            "seeded white current and a white series voltage at the input. Time advances in 1 ns steps, and in "
+            "20 ns steps on the tails of the pile-up record.", "",
+            "``scripts/model.py`` is the sign-off's ``model`` bench. At each corner and range it runs the "
+            "blocks as the sign-off simulates them (the extracted preamplifier with its fingers joined, the "
+            "other blocks as schematics) inside the biased channel: AC at five tail settings, ``.noise``, a DC "
+            "sweep of the input current, and a transient with a half-scale charge and a strobe on the baseline. "
+            "It fits each block's transfer between its own nodes from 20 kHz to 20 MHz, refers the output "
+            "noise to the input, writes the parameters, runs the model and compares the peak with the same "
+            "pulse on the transistors.", "",
+            "Agreement", "---------", "",
+            "Peak at ``shp`` of a half-scale delta charge (75 fC high range, 200 fC low range) and ENC with "
+            "150 pF (model noise over 500 us of output).", ""]
+    text += list_table(["Corner", "Range", "Transistors (mV)", "Model (mV)", "peak_err_pct (%)",
+                        "ENC, .noise (e)", "ENC, model (e)"], agreement)
+    text += ["Parameters", "----------", ""]
+    text += list_table(["Corner", "Range", "Charge gain (mV/fC)", "Decay (ns)", "Tail weight",
+                        "Pair A zero / pole (ns)", "Pair B filter (ns)", "Integrator gain / tau (ns)",
+                        "Second integrator gain / tau (ns)", "shp base (V)", "Pedestal (mV)",
+                        "Preamplifier clamp (mV)"], parameters_rows)
+    text += ["The tail weight against the tail pin at tt in the high range: " + ", ".join(
+        f"{float(frac):.3f} of vdd gives {weight:.3f}" for frac, weight in weights.items()) + ".", "",
+             "Linearity", "---------", "",
+             f"The model's sweep runs {STEPS + 1} delta charges from zero to twice the full-scale charge at tt "
+             "(150 fC high range, 400 fC low range), with the parameters of the model bench at tt. The "
+             "transistor points are the six charges of the linearity bench at tt. Nonlinearity is the "
+             "largest deviation from the least-squares line up to full scale.", ""]
+    text += list_table(["Range", "Model points to full scale", "Model gain (mV/fC)", "Transistor gain (mV/fC)",
+                        "Model nonlinearity (% FS)", "Transistor nonlinearity (% FS)",
+                        "Model less transistors, worst of six (% FS)", "Model top"], linearity_rows)
+    text += [f".. image:: {PICTURE.name}", "", "Pile-up", "-------", "",
+             "The pile-up record runs 10,000 chamber hits (10 ns and 1 us parts of equal charge) at 100 kHz "
+             "Poisson arrivals with a fixed seed, each hit's charge set so that an isolated hit peaks at full "
+             "scale (750 mV, high range), with the noise off. The baseline shift is the mean of ``shp`` just "
+             "before each hit less the quiet baseline. A strobe at the isolated hit's peak time follows every "
+             "hit that finds the track-and-hold in track, and its held step gives the shift and spread of the "
+             "held amplitude. All in percent of full scale.", ""]
+    text += list_table(["Corner", "Baseline shift (% FS)", "Held amplitude shift (% FS)",
+                        "Held amplitude spread, rms (% FS)"], pileup_rows)
+    text += ["The stretch row ``pileup`` bounds the baseline shift at 1 % of full scale. A chain that is DC "
+             "coupled sits, on average, at the rate times the area of its pulse, so a full-scale hit at every "
+             "arrival is the worst case, and the shift falls in proportion to the mean hit amplitude.", "",
+             "Coverage", "--------", "",
+             "The model covers gain, shaping, the tail weight, the ``shp`` pedestal, the output stage's static "
+             "curve and the preamplifier's clamp, the track-and-hold's pedestal and droop, and the noise. It "
+             "leaves out the power-up and the replica's 5 us filter (it starts settled), the range change, "
+             "mismatch, the strobe kicks on ``shp``, the noise's 1/f part and the track-and-hold's own noise, "
+             "and any recovery from overload beyond the two clamps. Its peak comes 3 to 5 ns later than the "
+             "transistors' because each block adds one step.", "",
+             "Runs", "----", "",
+             f"``make model_records`` (``python3 -m scripts.model_records run {jobs}``), started {started} at "
+             f"commit {made_at}, took {minutes} minutes. It ran ``signoff sim {CONFIG} model`` at each corner "
+             f"and the linearity bench at tt in both ranges, then the model's sweeps. This page and "
+             f"``{PICTURE.name}`` are written by ``scripts/model_records.py``." + rewritten_note(made_at), ""]
+    DOC.write_text("\n".join(text))
+    print(f"wrote {DOC} and {PICTURE}")
+
+
+def main():
+    arguments = sys.argv[1:]
+    try:
+        if arguments[:1] == ["run"]:
+            jobs = int(arguments[1]) if len(arguments) > 1 else 2
+            OUT.mkdir(parents=True, exist_ok=True)
+            failed = run_all(RUNS, OUT, jobs, config=CONFIG)
+            if failed:
+                print(f"error: {failed} runs failed; see {OUT}")
+                return 1
+        write()
+    except BadInput as error:
+        print(f"error: model records: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
