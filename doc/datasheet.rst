@@ -69,7 +69,7 @@ Set ``vtail`` to 0.45 times vdd for the specified chamber, or by the procedure b
 Results
 -------
 
-Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The transistor figures come from ``signoff run signoff/klostrip.toml`` in ``.ci/run`` on a clean clone (commit e1434fa, 2026-12-23), with the preamplifier extracted from its layout and the other blocks as schematics with estimated wire loads; the stability figures are from ``signoff sim signoff/klostrip.toml loop`` at every corner after the fix of that bench (commit 1f917e9). Rows with samples include 10 fixed mismatch samples at each of their corners. The model figures come from ``make model_records`` (page "Channel model"), and the records from the make targets named in the last column.
+Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The transistor figures come from ``signoff run signoff/klostrip.toml`` in ``.ci/run`` on a clean clone (commit e1434fa, 2026-12-23), with the preamplifier extracted from its layout and the other blocks as schematics with estimated wire loads; the stability figures are from ``signoff sim signoff/klostrip.toml loop`` at every corner after the fix of that bench (commit 1f917e9). Rows with samples include 10 fixed mismatch samples at each of their corners. The model figures come from ``make model_records`` started on 2026-12-23 21:39 UTC at commit 09bba2d, before its own script was committed (page "Channel model"), and the records from the make targets named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -128,11 +128,11 @@ Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3
      - extracted preamplifier
    * - Model against transistors, pulse peak
      - at most 3 %
-     - MODEL_ERRORS
+     - 0.03 to 0.38 %
      - model against the extracted preamplifier
    * - Baseline shift at 100 kHz, full-scale hits
      - at most 1 % FS (stretch)
-     - PILEUP_SHIFTS
+     - 1.40 to 1.99 % FS, missed
      - model
    * - ENC slope, 50 to 200 pF
      -
@@ -140,7 +140,7 @@ Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3
      - extracted preamplifier, ``make enc_sweep``
    * - Preamplifier area
      - at most 40000 um2 (stretch)
-     - 94482 um2
+     - 94482 um2, missed
      - layout
 
 ENC against strip capacitance
@@ -179,4 +179,4 @@ The preamplifier, the drawn core, is placed from the kit's PCells by ``layout/pr
 Channel model
 -------------
 
-The real-number SystemVerilog model in ``model/`` runs in Icarus Verilog. It covers the preamplifier's charge gain, feedback pole, loop doublet, rise and clamp, the tail stage's pair A and weighted pair B with their zero and poles, the two integrators and the output stage's static curve, the ``shp`` pedestal, the track-and-hold's pedestal and droop, and the noise. Its parameters come from block runs at the same corner on the netlists that the sign-off simulates, and the sign-off's ``model`` bench compares its peak with the same half-scale pulse on the transistors. MODEL_AGREEMENT It leaves out power-up, range change, mismatch, the strobe kicks, 1/f noise and recovery from overload beyond the two clamps. The page "Channel model" gives the parameters, the linearity sweep to twice full scale and the pile-up record.
+The real-number SystemVerilog model in ``model/`` runs in Icarus Verilog. It covers the preamplifier's charge gain, feedback pole, loop doublet, rise and clamp, the tail stage's pair A and weighted pair B with their zero and poles, the two integrators and the output stage's static curve, the ``shp`` pedestal, the track-and-hold's pedestal and droop, and the noise. Its parameters come from block runs at the same corner on the netlists that the sign-off simulates, and the sign-off's ``model`` bench compares its peak with the same half-scale pulse on the transistors. At every corner and range its half-scale peak lies within 0.4 percent of the transistors' (the limit is 3 percent) and its ENC within 2.3 percent, and at tt its linearity sweep lies within 0.16 percent of full scale of the six transistor points of the linearity bench. With a full-scale chamber hit at every arrival of a 100 kHz Poisson train the baseline shifts by 1.40 to 1.99 percent of full scale, which misses the 1 percent stretch row, and the held amplitude spreads by 1.9 to 4.8 percent of full scale rms. It leaves out power-up, range change, mismatch, the strobe kicks, 1/f noise and recovery from overload beyond the two clamps. The page "Channel model" gives the parameters, the linearity sweep to twice full scale and the pile-up record.

@@ -279,7 +279,7 @@ Held level read before ``out`` had settled
    The first pulse run read the track-and-hold's pedestal 0.5 us after the strobe and its droop over the next 4.5 us. The follower takes about 2 us to charge the 50 pF on ``out`` from its track level, so the droop read 163 kV/s. The held level is now read 3.5 us after the strobe and the droop over the 5 us after that (-0.6 V/s at tt).
 
 Baseline shift at 100 kHz
-   The model's pile-up record with full-scale chamber hits at 100 kHz gives a baseline shift of PILEUP_TT percent of full scale at tt against the stretch row's 1 percent. A DC-coupled chain sits on average at the rate times the area of its pulse, and the tail stage's DC gain is about half of pair A's, so the shift follows the mean hit amplitude. A baseline restorer, or a tail weight that takes the DC gain towards zero, would be the mode that lowers it. The row gates nothing, and the figure is listed.
+   The model's pile-up record with full-scale chamber hits at 100 kHz gives a baseline shift of 1.67 percent of full scale at tt (1.40 to 1.99 over the corners, ``make model_records``) against the stretch row's 1 percent. A DC-coupled chain sits on average at the rate times the area of its pulse, and the tail stage's DC gain is about half of pair A's, so the shift follows the mean hit amplitude. A baseline restorer, or a tail weight that takes the DC gain towards zero, would be the mode that lowers it. The row gates nothing, and the figure is listed.
 
 Open points
 -----------

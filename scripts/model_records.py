@@ -61,8 +61,9 @@ def sweep(folder, range_hi):
 
 
 def transistor_points(range_hi, name):
+    """The six charges (printed in fC) and peaks of the linearity bench in one range."""
     values = run_values(run_folder(OUT / f"linearity_{name}"))
-    return numpy.array(numbered(values, "lin_q")), numpy.array(numbered(values, "lin_a"))
+    return numpy.array(numbered(values, "lin_q")) * 1e-15, numpy.array(numbered(values, "lin_a"))
 
 
 def plot(curves, points):

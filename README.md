@@ -36,7 +36,11 @@ The figures below come from one run of `.ci/run` on a clean clone on 2026-12-23 
 | Hold error with 10 mismatch samples, low range (own row) | at most 1 % FS | 0.044 to 0.181 | slow_cold, sample 2 | met |
 | `shp` baseline, mean and 3 sigma of 10 samples, fast_hot (own rows) | 0.58 to 0.865 V (high), 0.57 to 0.82 V (low) | 0.659 to 0.816 V | fast_hot, low range | met |
 | `shp` baseline at tt and slow_cold (own rows) | windows of the design notes | 0.721 to 0.954 V | | met |
-| Model against transistors | at most 3 % | | | not built, listed |
+| Model against transistors, half-scale pulse peak (model) | at most 3 % | 0.03 to 0.38 % | fast_hot, high range | met |
+| Baseline shift at 100 kHz, full-scale hits (model, stretch) | at most 1 % FS | 1.40 to 1.99 % FS | slow_cold | missed, listed |
+| Preamplifier area (layout, stretch) | at most 40000 um2 | 94482 um2 | | missed, listed |
+
+The model rows come from `make model_records` (page "Channel model" in `doc/model.rst`), which runs the sign-off's `model` bench at each corner on the same netlists. The model matches the transistors' half-scale peak within 0.4 percent and their ENC within 2 percent at every corner and range.
 
 The baseline rows bound the spread of the `shp` baseline by the headroom that the second integrator and the track-and-hold leave for a full-scale pulse at each corner. The design notes give how the windows were derived, and the low range at fast_hot is the tightest (4 mV to spare).
 
@@ -104,17 +108,33 @@ Note that `benches/vce_probes.inc` names the nets of the extracted preamplifier 
 
 ## Running it
 
-You need ngspice, KLayout with Python, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `signoff` is installed on the design machines; it is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+You need ngspice, KLayout with Python, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `signoff` is installed on the design machines; it is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 ```
 make demo    # the channel bench at typical, and doc/channel_tt.png of shp and out
 make test        # the GDS, signoff run on every configuration in signoff/, the pending list, and the pytest tests
 make crossings   # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst (outside CI)
 make long_runs   # range change, overload recovery and a 1 ms track, into doc/long_runs.rst (outside CI)
+make enc_sweep   # ENC at 0 to 200 pF at three corners, into doc/enc_sweep.rst (outside CI)
+make tail_setting  # tail residual over vtail at three corners, into doc/tail_setting.rst (outside CI)
+make pulse_shapes  # shp for a delta charge and the chamber current at tt, into doc/pulse_shapes.rst (outside CI)
+make model_records # the model bench at every corner, the model's linearity sweep and pile-up, into doc/model.rst (outside CI)
 make probes      # regenerate benches/vce_probes.inc after a circuit or a layout key changes
 ```
 
-`.ci/run` installs what the checks need and calls `make test`.
+`.ci/run` installs what the checks need and calls `make test`. It installs Debian's `iverilog` package; where the machine has a newer Icarus Verilog earlier on `PATH` (version 13 on the design machines), that one runs the model.
+
+The datasheet is `doc/datasheet.rst`. It gathers the pins, the results, ENC against strip capacitance, the procedure for setting the tail pin, the pulse shapes, the range change and overload behaviour, the layout and the model's coverage.
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, and the row that it names must fail there:
+
+| Fault | Configuration | Slip | Caught by |
+| --- | --- | --- | --- |
+| `tests/faults/hold_capacitor_decimal.patch` | `signoff/klostrip.toml` | hold capacitor drawn at a tenth of its side | `spec:function_tt` (held step 1114 mV) |
+| `tests/faults/feedback_capacitor_size.patch` | `signoff/klostrip.toml` | high-range feedback capacitor sized with the low range's side, in schematic and layout, so LVS matches | `spec:function_tt` (held step 286 mV); it moves the model's decay from 101 to 155 ns and its peak by 24 % |
+| `tests/faults/floating_emitter.patch` | `signoff/preamp.toml` | an input finger's emitter left off its net in the layout | `lvs` |
 
 ## Repository
 
@@ -122,9 +142,10 @@ make probes      # regenerate benches/vce_probes.inc after a circuit or a layout
 | --- | --- |
 | `circuits/` | One subcircuit a file, with the reason for each size beside the device |
 | `benches/` | Plain ngspice decks, one for each bench of the sign-off configuration |
-| `scripts/` | Python figures that ngspice cannot compute (linearity fit, tail residual, noise shares) |
+| `model/` | Real-number SystemVerilog model of the channel, one module a block, and its testbench |
+| `scripts/` | Python figures that ngspice cannot compute (linearity fit, tail residual, noise shares), the model's parameter extraction and the records |
 | `tests/` | pytest tests of the scripts, and of the kit's resistor noise |
 | `layout/` | KLayout scripts of the drawn preamplifier and its picture |
-| `crossings/`, `long_runs/` | Configurations of the runs that stay outside CI, and their analysis |
+| `crossings/`, `long_runs/`, `records/` | Configurations of the runs that stay outside CI, and their analysis |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
-| `doc/` | Design review table, design notes, crossing and long-run records, and plots |
+| `doc/` | Datasheet, design review table, design notes, the records of the runs outside CI, and plots |
