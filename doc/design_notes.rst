@@ -281,6 +281,12 @@ Held level read before ``out`` had settled
 Baseline shift at 100 kHz
    The model's pile-up record with full-scale chamber hits at 100 kHz gives a baseline shift of 1.67 percent of full scale at tt (1.40 to 1.99 over the corners, ``make model_records``) against the stretch row's 1 percent. A DC-coupled chain sits on average at the rate times the area of its pulse, and the tail stage's DC gain is about half of pair A's, so the shift follows the mean hit amplitude. A baseline restorer, or a tail weight that takes the DC gain towards zero, would be the mode that lowers it. The row gates nothing, and the figure is listed.
 
+Planted faults
+--------------
+
+Feedback capacitor fault drawn in the layout only
+   The first version of the planted feedback capacitor slip changed only the layout (the high range's Cf drawn with the low range's 31.6 um side). LVS compares the capacitor's area, so ``signoff extract`` stopped with a mismatch of 665.64 against 998.56 um2 and wrote no netlist, and the fault's build would have crashed. A designer who copies the wrong side carries it into the schematic too, so the patch now changes both. Both views then match, the extracted Cf grows to about 1.5 pF, the model's decay moves from 101 to 155 ns and its peak by 24 percent, and the held step at tt falls from 378 to 286 mV, below the 300 mV of ``function_tt`` (``signoff sim signoff/klostrip.toml channel --corner tt`` and ``model --corner tt --at range_hi=1`` on a patched copy, commit 388c457).
+
 Open points
 -----------
 
@@ -290,3 +296,6 @@ These were seen on the way and are not rows of the specification. They are kept 
 * The ``shp`` baseline is 743 mV at fast_hot and 868 mV at slow_cold. Its mismatch spread over the ten samples of ``pulse`` at tt fell from 64 to 35 mV (one sigma), but at fast_hot in the low range the baseline still leaves too little room for a full-scale pulse in some samples (see Headroom of the baseline). The corner part comes from the bench current times rppd. Lowering the fast_hot baseline, or raising the first integrator's output level so that the second integrator's input pair keeps out of triode, would widen the window.
 * The tail stage takes 228 uA against 200 uA in the plan's budget, and its noise share is about 680 e against 500 e.
 * After a 1.5 pC hit in the high range the baseline is 55 mV (tt) and 92 mV (slow_cold) low 2 us later, and a 75 fC hit there reads 4.6 to 7.2 percent high against its own baseline. From 5 us on the error is below 0.15 percent (``doc/long_runs.rst``).
+* The gain per electron rises with the strip capacitance, by 3.5 percent at tt, 2.5 percent at slow_cold and 4.1 percent at fast_hot from 0 to 200 pF (``make enc_sweep``). The cause is not found yet.
+* The loop's stability is shown at 150 pF only, because the loop bench holds that capacitance. A shorter strip raises the loop's feedback factor.
+* A delta charge undershoots by 8.6 percent of its peak and is back within 1 percent only 1.6 us after the input (``make pulse_shapes``), because the tail stage subtracts a tail that a delta charge does not have. The plan's first-order estimate was about 20 percent.
