@@ -67,13 +67,15 @@ module klostrip_bench;
     while (now < stop - 0.5 * FINE) advance(FINE, 0.0);
   endtask
 
-  // Peak of shp above its baseline within a window after a delta charge, and its time
-  task automatic delta_pulse(input real q, input real window, output real height, output real peak_time);
+  // Peak of shp above its baseline within a window after a delta charge or a chamber hit, and its time
+  task automatic pulse_peak(input real q, input logic chamber, input real window,
+                            output real height, output real peak_time);
     real start, top;
     start = now;
     top = shp;
     peak_time = 0.0;
-    advance(FINE, q);
+    if (chamber) chamber_hit(q);
+    else advance(FINE, q);
     while (now < start + window) begin
       advance(FINE, 0.0);
       if (shp > top) begin
@@ -96,7 +98,7 @@ module klostrip_bench;
 
     if ($test$plusargs("pulse")) begin
       if (!$value$plusargs("charge=%f", charge)) $fatal(1, "+charge= is missing");
-      delta_pulse(charge, 3.0e-6, height, peak_time);
+      pulse_peak(charge, 1'b0, 3.0e-6, height, peak_time);
       $display("model_peak_v = %.6g", height);
       $display("model_peak_ns = %.4g", peak_time * 1e9);
       $display("model_gain_mv_fc = %.6g", height * 1e3 / (charge * 1e15));
@@ -129,7 +131,7 @@ module klostrip_bench;
       if (!$value$plusargs("count=%d", count)) count = 30;
       for (k = 0; k <= count; k = k + 1) begin
         charge = q_max * k / count;
-        delta_pulse(charge, 3.0e-6, height, peak_time);
+        pulse_peak(charge, 1'b0, 3.0e-6, height, peak_time);
         $display("lin_q_%0d = %.6g", k, charge);
         $display("lin_a_%0d = %.6g", k, height);
         idle(12.0e-6);
@@ -141,7 +143,7 @@ module klostrip_bench;
       integer samples;
       if (!$value$plusargs("charge=%f", charge)) $fatal(1, "+charge= is missing");
       if (!$value$plusargs("length=%f", length)) length = 500.0e-6;
-      delta_pulse(charge, 3.0e-6, height, peak_time);
+      pulse_peak(charge, 1'b0, 3.0e-6, height, peak_time);
       volts_per_e = height * ELECTRON / charge;
       idle(10.0e-6);
 
@@ -163,7 +165,7 @@ module klostrip_bench;
     end
 
     if ($test$plusargs("pileup")) begin
-      real rate, next_hit, start, strobe_at, release_at, top, isolated, prior;
+      real rate, next_hit, start, strobe_at, release_at, isolated, prior;
       real shift_sum, held_sum, held_sq, spread;
       integer hits, held_count, state;
       if (!$value$plusargs("charge=%f", charge)) $fatal(1, "+charge= is missing");
@@ -172,18 +174,7 @@ module klostrip_bench;
       state = SEED;
 
       // Isolated chamber hit: its peak time and held step
-      start = now;
-      chamber_hit(charge);
-      top = shp;
-      peak_time = 0.0;
-      while (now < start + 3.0e-6) begin
-        advance(FINE, 0.0);
-        if (shp > top) begin
-          top = shp;
-          peak_time = now - start;
-        end
-      end
-      isolated = top - SHP_BASE;
+      pulse_peak(charge, 1'b1, 3.0e-6, isolated, peak_time);
 
       // Scale the charge so that an isolated hit peaks at full scale
       if ($test$plusargs("full")) begin

@@ -16,7 +16,6 @@ from pathlib import Path
 import numpy
 
 from .figures import BadInput, need, read_values
-from .noise_shares import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -231,8 +230,8 @@ def run_spice(deck, folder, name):
     return log
 
 
-def read_columns(path, complex_pairs):
-    """Read a wrdata file with one scale column and complex_pairs (re, im) pairs."""
+def read_sweep(path, columns):
+    """Read a wrdata file of a sweep: a scale column and columns - 1 finite values, 20 rows or more."""
     path = Path(path)
     if not path.exists():
         raise BadInput(f"{path} is missing")
@@ -240,11 +239,17 @@ def read_columns(path, complex_pairs):
         table = numpy.loadtxt(path, ndmin=2)
     except ValueError:
         raise BadInput(f"{path} holds a value that is not a number") from None
-    if table.shape[1] != 1 + 2 * complex_pairs or table.shape[0] < 20:
+    if table.shape[1] != columns or table.shape[0] < 20:
         raise BadInput(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, "
-                       f"not 1 + {2 * complex_pairs} columns of a sweep")
+                       f"not {columns} columns of a sweep")
     if not numpy.all(numpy.isfinite(table)):
         raise BadInput(f"{path} holds values that are not finite")
+    return table
+
+
+def read_columns(path, complex_pairs):
+    """Read a wrdata file with one scale column and complex_pairs (re, im) pairs."""
+    table = read_sweep(path, 1 + 2 * complex_pairs)
     return table[:, 0], table[:, 1::2] + 1j * table[:, 2::2]
 
 
@@ -380,12 +385,7 @@ def dc_limits(path, base, full_scale):
     the excursion that shp really makes, up to the end of the sweep. It must reach 1.1 times full
     scale.
     """
-    path = Path(path)
-    if not path.exists():
-        raise BadInput(f"{path} is missing")
-    table = numpy.loadtxt(path, ndmin=2)
-    if table.shape[1] != 4 or table.shape[0] < 20 or not numpy.all(numpy.isfinite(table)):
-        raise BadInput(f"{path} is not a DC sweep of three finite vectors")
+    table = read_sweep(path, 4)
     pre, integrated, shp = table[:, 1] - table[0, 1], table[:, 2] - table[0, 2], table[:, 3] - table[0, 3]
     if abs(table[0, 3] - base) > 0.01:
         raise BadInput(f"the DC sweep starts shp at {table[0, 3]:.3f} V, not at the baseline {base:.3f} V")
@@ -483,7 +483,8 @@ def extract(folder, header, netlist, range_hi, vdd):
             {"gain": measured[0].real, "tau": first_guess_pole(frequency, measured), "tau_out": 2e-9})
 
     # Noise at the input, from the output spectrum and the channel's transimpedance
-    noise_frequency, noise_values = read_columns_real(folder / "noise.txt")
+    noise = read_sweep(folder / "noise.txt", 2)
+    noise_frequency, noise_values = noise[:, 0], noise[:, 1]
     current_noise, voltage_noise = noise_densities(noise_frequency, noise_values,
                                                    numpy.interp(noise_frequency, frequency, nominal["channel"].real)
                                                    + 1j * numpy.interp(noise_frequency, frequency,
@@ -516,17 +517,6 @@ def extract(folder, header, netlist, range_hi, vdd):
                        "enc_e": onoise_total / (peak_v / (charge / ELECTRON))},
     }
     return record
-
-
-def read_columns_real(path):
-    """Read a wrdata file of one real vector."""
-    path = Path(path)
-    if not path.exists():
-        raise BadInput(f"{path} is missing")
-    table = numpy.loadtxt(path, ndmin=2)
-    if table.shape[1] != 2 or table.shape[0] < 20 or not numpy.all(numpy.isfinite(table)):
-        raise BadInput(f"{path} is not a sweep of one finite vector")
-    return table[:, 0], table[:, 1]
 
 
 def main():
