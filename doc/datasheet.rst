@@ -69,7 +69,7 @@ Set ``vtail`` to 0.45 times vdd for the specified chamber, or by the procedure b
 Results
 -------
 
-Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The transistor figures come from ``signoff run signoff/klostrip.toml`` in ``.ci/run`` on a clean clone (commit e1434fa, 2026-12-23), with the preamplifier extracted from its layout and the other blocks as schematics with estimated wire loads; the stability figures are from ``signoff sim signoff/klostrip.toml loop`` at every corner after the fix of that bench (commit 1f917e9). Rows with samples include 10 fixed mismatch samples at each of their corners. The model figures come from ``make model_records`` started on 2026-12-23 21:39 UTC at commit 09bba2d, before its own script was committed (page "Channel model"), and the records from the make targets named in the last column.
+Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The transistor and model figures come from ``signoff run signoff/klostrip.toml`` in ``.ci/run`` on a clean clone (commit b216a9b, 2026-12-23), with the preamplifier extracted from its layout and the other blocks as schematics with estimated wire loads. Rows with samples include 10 fixed mismatch samples at each of their corners. The same model figures, with the linearity sweep and the pile-up record, come from ``make model_records`` started on 2026-12-23 21:39 UTC at commit 09bba2d, before its own script was committed (page "Channel model"), and the records from the make targets named in the last column.
 
 .. list-table::
    :header-rows: 1

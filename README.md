@@ -14,7 +14,7 @@ Klostrip is a readout channel for cathode strip chambers, delivered as analog IP
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone on 2026-12-23 (commit "Simulate the extracted preamplifier with each MOS's fingers joined ..."), with the drawn preamplifier extracted and the other blocks as schematics with estimated wire loads of 10 fF a net. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). Gain, tail, the baseline rows and the mismatch rows include 10 fixed mismatch samples at each of their corners. In that run one `loop` run (fast_hot, low range) gave no value, because its operating point stalled. The stability figures are therefore from `signoff sim signoff/klostrip.toml loop` at every corner after the fix of that bench, on the same netlists.
+The figures below come from one run of `.ci/run` on a clean clone on 2026-12-23 (commit b216a9b, 52.4 minutes on 8 cores), with the drawn preamplifier extracted and the other blocks as schematics with estimated wire loads of 10 fF a net. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). Gain, tail, the baseline rows and the mismatch rows include 10 fixed mismatch samples at each of their corners. The transistor figures are the same as in the clean-clone run before the model was added (commit e1434fa).
 
 | Row | Limit | Over corners and samples | Worst at | Status |
 | --- | --- | --- | --- | --- |
@@ -40,7 +40,7 @@ The figures below come from one run of `.ci/run` on a clean clone on 2026-12-23 
 | Baseline shift at 100 kHz, full-scale hits (model, stretch) | at most 1 % FS | 1.40 to 1.99 % FS | slow_cold | missed, listed |
 | Preamplifier area (layout, stretch) | at most 40000 um2 | 94482 um2 | | missed, listed |
 
-The model rows come from `make model_records` (page "Channel model" in `doc/model.rst`), which runs the sign-off's `model` bench at each corner on the same netlists. The model matches the transistors' half-scale peak within 0.4 percent and their ENC within 2 percent at every corner and range.
+The model rows come from the sign-off's `model` bench in the same run, which gave the same figures as `make model_records` (page "Channel model" in `doc/model.rst`). The model matches the transistors' half-scale peak within 0.4 percent and their ENC within 2 percent at every corner and range.
 
 The baseline rows bound the spread of the `shp` baseline by the headroom that the second integrator and the track-and-hold leave for a full-scale pulse at each corner. The design notes give how the windows were derived, and the low range at fast_hot is the tightest (4 mV to spare).
 
