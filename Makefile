@@ -1,10 +1,16 @@
 # Klostrip build and checks
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/klostrip.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 2
+
+# Python environment of the scripts and the sign-off's post scripts and command benches
+BASE_PYTHON ?= /usr/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYENV := $(VENV)/.installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
@@ -14,6 +20,12 @@ KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -
 
 test: signoff pending pytest
 
+# Build the Python environment from requirements.txt
+$(PYENV): requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
 # Run every check of every sign-off configuration; SIGNOFF OPEN passes, so read the pending list too
 signoff: extract
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
@@ -22,7 +34,7 @@ pending:
 	@echo "signoff/pending: rows not met yet and parts not built yet"
 	@cat signoff/pending
 
-pytest:
+pytest: $(PYENV)
 	$(PYTHON) -m pytest -v tests
 
 # Draw the preamplifier from the kit's PCells
@@ -31,7 +43,7 @@ gds:
 
 # Extract the preamplifier by its own configuration, which simulates Magic's netlist as it is,
 # and join each MOS's fingers as the schematic has them for the channel's configurations
-extract: gds
+extract: gds $(PYENV)
 	$(SIGNOFF) extract signoff/preamp.toml preamp
 	$(PYTHON) -m scripts.merge_fingers build/extracted/preamp.spice build/extracted/preamp_joined.spice
 
@@ -40,11 +52,11 @@ layout-image: gds
 	$(KLAYOUT_RUN) layout/snapshot.py
 
 # Regenerate the vce bench's probes after a circuit changes
-probes:
+probes: $(PYENV)
 	$(PYTHON) -m scripts.vce_probes circuits benches/vce_probes.inc
 
-# Run the channel bench at typical and plot shp and out
-demo:
+# Run the channel bench at typical on the extracted preamplifier and plot shp and out
+demo: extract
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --out build/demo
 	$(PYTHON) -m scripts.plot_channel build/demo doc/channel_tt.png
 
