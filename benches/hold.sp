@@ -2,49 +2,63 @@ Klostrip hold: held step against the shaper peak after 10 us
 
 .include ../circuits/channel.spice
 .include setup.inc
-.include fixture.inc
+.include steady.inc
 
 * A full-scale pulse in track for the first pass, then 10, 50 and 100 percent of full scale
 .param qfull = {range_hi*150f + (1-range_hi)*400f}
 .param vunit = {qfull/1p}
 .param fs = {range_hi*0.75 + (1-range_hi)*0.8}
-.param t0 = {tsettle}
+.param tfirst = 12u
+.param t0 = {tfirst+6u}
 .csparam fs = {fs}
-.csparam tsettle = {tsettle}
+.csparam tfirst = {tfirst}
+.csparam t0 = {t0}
 
 * Strobe delay after each injection, found by the first pass
 .param tpk = 100n
 
-* Strobes: first, pedestal, repeated pedestal, then one at the peak of each pulse
+* Strobes: first after the operating point, pedestal, repeated pedestal, then one at the
+* peak of each pulse. The first also charges the boost capacitor before the first pass.
 vstrobe  strobe_src 0 pwl(0 0
-+  {t0-12u} 0 {t0-11.998u} {vdd} {t0-1.5u} {vdd} {t0-1.498u} 0
++  0.2u 0 0.202u {vdd} 10.7u {vdd} 10.702u 0
 +  {t0} 0 {t0+2n} {vdd} {t0+10.5u} {vdd} {t0+10.502u} 0
 +  {t0+12u} 0 {t0+12.002u} {vdd} {t0+22.5u} {vdd} {t0+22.502u} 0
 +  {t0+24u+tpk} 0 {t0+24.002u+tpk} {vdd} {t0+35.5u} {vdd} {t0+35.502u} 0
 +  {t0+37u+tpk} 0 {t0+37.002u+tpk} {vdd} {t0+48.5u} {vdd} {t0+48.502u} 0
 +  {t0+50u+tpk} 0 {t0+50.002u+tpk} {vdd} {t0+61.5u} {vdd} {t0+61.502u} 0)
 rstrobe  strobe_src strobe 50
-vinj     inj_src 0 pwl(0 0 {t0-16u} 0 {t0-15.999u} {vunit} {t0+24u} {vunit} {t0+24.001u} {1.1*vunit}
+vinj     inj_src 0 pwl(0 0 {tfirst} 0 {tfirst+1n} {vunit} {t0+24u} {vunit} {t0+24.001u} {1.1*vunit}
 +                      {t0+37u} {1.1*vunit} {t0+37.001u} {1.6*vunit} {t0+50u} {1.6*vunit} {t0+50.001u} {2.6*vunit})
 rinj     inj_src inj 50
 cinj     inj in 1p
 
+* Keep only what the figures read
+.save v(shp) v(out) v(vdd) v(xdut.xhold.gate)
+
+* Let the step grow to 20 ns while the channel holds in the second pass. The tighter
+* truncation error keeps the pulses and strobe edges as accurate as fixed 2 ns steps.
+.options trtol=0.3
+
 .control
-* First pass: the peak of a full-scale pulse, in track before the first strobe
-let first_from = tsettle - 16u
-let first_to = tsettle - 15u
-tran 2n $&first_to 0 uic
-meas tran first_top_at max_at v(shp) from=$&first_from to=$&first_to
-let delay = first_top_at - first_from - 0.5n
+* First pass: the peak of a full-scale pulse, in track after the first strobe, with fixed
+* 2 ns steps for the strobe delay
+let first_to = tfirst + 1u
+tran 2n $&first_to 0 2n
+let quiet_to = tfirst - 10n
+.include steady_check.inc
+meas tran first_top_at max_at v(shp) from=$&tfirst to=$&first_to
+let delay = first_top_at - tfirst - 0.5n
 set delay = "$&delay"
 alterparam tpk = $delay
 reset
 
-let stop = tsettle + 61.6u
-tran 2n $&stop 0 uic
-let at_first = tsettle - 2u
-let at_ped = tsettle + 10u
-let at_again = tsettle + 22u
+let stop = t0 + 61.6u
+tran 2n $&stop 0 20n
+let quiet_to = tfirst - 10n
+.include steady_check.inc
+let at_first = 10.2u
+let at_ped = t0 + 10u
+let at_again = t0 + 22u
 meas tran ped_first find v(out) at=$&at_first
 meas tran ped find v(out) at=$&at_ped
 meas tran ped_again find v(out) at=$&at_again
@@ -59,7 +73,7 @@ print ped_repeat_mv
 let worst = -1
 let pulse = 0
 while pulse < 3
-  let start = tsettle + 24u + pulse*13u
+  let start = t0 + 24u + pulse*13u
   let from = start - 200n
   let upto = start - 10n
   let until = start + 1u

@@ -2,18 +2,19 @@ Klostrip linearity: six charges to full scale
 
 .include ../circuits/channel.spice
 .include setup.inc
-.include fixture.inc
+.include steady.inc
 
 * Full-scale charge 150 fC (high) or 400 fC (low), in steps of one sixth, 3 us apart
 .param qfull = {range_hi*150f + (1-range_hi)*400f}
 .param vunit = {qfull/6/1p}
 .param fs = {range_hi*0.75 + (1-range_hi)*0.8}
-.param t0 = {tsettle}
+.param t0 = {tquiet}
 .csparam qfull = {qfull}
 .csparam fs = {fs}
-.csparam tsettle = {tsettle}
+.csparam tquiet = {tquiet}
 
-vstrobe  strobe_src 0 0
+* One strobe after the operating point charges the boost capacitor, as the first strobe after power-up does
+vstrobe  strobe_src 0 pwl(0 0 0.2u 0 0.202u {vdd} 1.2u {vdd} 1.202u 0)
 rstrobe  strobe_src strobe 50
 vinj     inj_src 0 pwl(0 0 {t0} 0 {t0+1n} {vunit} {t0+3u} {vunit} {t0+3.001u} {3*vunit}
 +                      {t0+6u} {3*vunit} {t0+6.001u} {6*vunit} {t0+9u} {6*vunit} {t0+9.001u} {10*vunit}
@@ -21,14 +22,23 @@ vinj     inj_src 0 pwl(0 0 {t0} 0 {t0+1n} {vunit} {t0+3u} {vunit} {t0+3.001u} {3
 rinj     inj_src inj 50
 cinj     inj in 1p
 
-.tran 2n {tsettle+16.5u} uic
+* Keep only what the figures read
+.save v(shp) v(vdd) v(xdut.xhold.gate)
+
+* Let the step grow to 20 ns between the pulses. The tighter truncation error keeps
+* the pulses as accurate as fixed 2 ns steps.
+.options trtol=0.3
+.tran 2n {tquiet+16.5u} 0 20n
 .control
 run
+let quiet_to = tquiet - 10n
+.include steady_check.inc
+
 let lin_fs = fs
 print lin_fs
 let step = 0
 while step < 6
-  let start = tsettle + step*3u
+  let start = tquiet + step*3u
   let from = start - 200n
   let upto = start - 10n
   let until = start + 1u

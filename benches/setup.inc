@@ -10,3 +10,6 @@
 * First signal after the supply ramp. The replica filter settles to 0.1 percent of full
 * scale in about 72 us at slow_cold, so earlier signals see the baseline drift.
 .param tsettle = 80u
+
+* First signal after a start from the operating point
+.param tquiet = 5u

@@ -218,6 +218,13 @@ Bench checks
 Run time of the extracted preamplifier
    Magic extracts every finger of a multi-finger PCell as a device of its own, so the extracted preamplifier held 147 MOS in place of the schematic's 25, and a ``pulse`` run at tt took 146 s of CPU against 78 s on the schematic (``signoff sim signoff/klostrip.toml pulse --corner tt --samples 0 --at range_hi=1 -j 1``). A whole sign-off would then have run for more than 90 minutes on 8 cores. ``make extract`` now joins the fingers of each MOS into one device with ``ng`` fingers and the summed junction areas of each net (``scripts/merge_fingers.py``), and the channel's configurations simulate that netlist (``extracted`` key). The same run then took 89 s and gave 5.041 mV/fC against 5.042 mV/fC with the fingers apart. The preamplifier's own configuration still simulates Magic's netlist as it is.
 
+Benches that waited for the power-up
+   Every transient bench simulated the supply ramp and 80 us of settling before its signal, which took most of the 52.4 minutes of a ``.ci/run`` on 8 cores. Only ``channel``, ``vce`` and ``power`` are about the power-up, so ``pulse``, ``linearity``, ``tail``, ``hold`` and the preamplifier's ``preamp_step`` now start from the operating point with steady supplies (``benches/steady.inc``). The operating point finds the boost capacitor at its DC level, which leaves the sampling switch 2.29 V of gate drive at tt in place of 3.06 V, so each bench gives one strobe before its signal, as the first strobe after power-up does. ``benches/steady_check.inc`` then voids the run when ``shp`` moves by more than 0.5 mV between 10 ns and the signal, or when the switch has less than vdd - 0.5 V of gate drive, because an operating point that missed the settled state or a switch without its boost would otherwise pass unseen. With the switch hints of the enc bench the operating point failed at fast_hot in the low range, so the steady fixture has none. ``preamp_step`` needs the loop bench's hints and gmin of 1e-11 at that corner, and its drift bound is 0.1 mV at ``pout``.
+
+   ``hold`` and ``linearity`` spend most of their time holding or waiting, so their steps may grow to 20 ns with ``trtol=0.3``. At tt in the high range the hold bench gave 0.0849 percent of full scale with fixed 0.5 ns steps, 0.0858 with fixed 2 ns and 0.0836 with the grown steps, in a third of the time of fixed 2 ns steps. The linearity bench gave 0.574 and 0.580 percent of full scale at fast_hot in the low range with fixed and grown steps (``signoff sim`` of copies of the benches, schematic, 2026-12-24). The strobe delay of the hold bench still comes from a first pass with fixed 2 ns steps, because the grown steps moved it by 1.7 ns.
+
+   The hold bench's first strobe now comes before its first pass, so that its pedestal is still the first after the operating point (3.5 mV from the pedestal at tt, R11). At slow_cold in the low range the hold error rose from 0.097 to 0.155 percent of full scale, and it stays at 0.158 with fixed 2 ns steps and with the old 16 us from the first pass to the pedestal. After the ramp the two pedestals 12 us apart differed by 0.355 mV, against 0.006 mV from the operating point, so the old figure carried the baseline's settling (``signoff sim`` of the old and new benches at slow_cold, schematic, 2026-12-24).
+
 Pedestal strobe before the chain is up
    The early strobe of the channel bench at 5 us found ``shp`` and ``out`` at 0 V, because the bias lines and the preamplifier take about 20 us to come up. It now comes at 30 us, and the bench prints the hold node against ``shp``.
 
@@ -292,7 +299,7 @@ Open points
 
 These were seen on the way and are not rows of the specification. They are kept here until a circuit change settles them.
 
-* The bias lines and the replica filter take about 72 us at slow_cold to settle within 0.1 percent of full scale after the supply ramp, against 60 us in the plan. Nothing starts for about 12 us, because the 2.5 us filters on ``vbn`` and ``vbp`` are in series and ``vcas`` is charged by 10 uA. The benches wait 80 us.
+* The bias lines and the replica filter take about 72 us at slow_cold to settle within 0.1 percent of full scale after the supply ramp, against 60 us in the plan. Nothing starts for about 12 us, because the 2.5 us filters on ``vbn`` and ``vbp`` are in series and ``vcas`` is charged by 10 uA. The power-up benches (``channel``, ``vce`` and ``power``) wait 80 us, and the others start from the operating point.
 * The ``shp`` baseline is 743 mV at fast_hot and 868 mV at slow_cold. Its mismatch spread over the ten samples of ``pulse`` at tt fell from 64 to 35 mV (one sigma), but at fast_hot in the low range the baseline still leaves too little room for a full-scale pulse in some samples (see Headroom of the baseline). The corner part comes from the bench current times rppd. Lowering the fast_hot baseline, or raising the first integrator's output level so that the second integrator's input pair keeps out of triode, would widen the window.
 * The tail stage takes 228 uA against 200 uA in the plan's budget, and its noise share is about 680 e against 500 e.
 * After a 1.5 pC hit in the high range the baseline is 55 mV (tt) and 92 mV (slow_cold) low 2 us later, and a 75 fC hit there reads 4.6 to 7.2 percent high against its own baseline. From 5 us on the error is below 0.15 percent (``doc/long_runs.rst``).

@@ -1,0 +1,12 @@
+* Klostrip bench fixture, started from the operating point
+
+* Steady supplies, reference current and static pins
+vdd      vdd 0 {vdd}
+ib       vdd ibias 10u
+vrange   range_hi 0 {range_hi*vdd}
+vtailpin vtail 0 {vtail_frac*vdd}
+
+* Strip, output load and the channel
+cdet     in 0 150p
+cout     out 0 50p
+xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
