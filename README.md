@@ -108,21 +108,23 @@ Note that `benches/vce_probes.inc` names the nets of the extracted preamplifier 
 
 ## Running it
 
-You need ngspice, KLayout with Python, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `signoff` is installed on the design machines; it is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+You need ngspice, KLayout with Python, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with its `venv` module, and `signoff`, the project's sign-off tool. `signoff` is installed on the design machines; it is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+
+On a fresh clone `make demo` and then `make test` are all the set-up you need. Every target that runs Python first builds `build/venv` from `requirements.txt` and puts it first on `PATH`, so the sign-off's post scripts and the model bench run in it too, and every target that simulates the channel first draws and extracts the preamplifier.
 
 ```
-make demo    # the channel bench at typical, and doc/channel_tt.png of shp and out
-make test        # the GDS, signoff run on every configuration in signoff/, the pending list, and the pytest tests
-make crossings   # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst (outside CI)
-make long_runs   # range change, overload recovery and a 1 ms track, into doc/long_runs.rst (outside CI)
-make enc_sweep   # ENC at 0 to 200 pF at three corners, into doc/enc_sweep.rst (outside CI)
+make demo          # the channel bench at typical, and doc/channel_tt.png of shp and out
+make test          # the GDS, signoff run on every configuration in signoff/, the pending list, and the pytest tests
+make crossings     # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst (outside CI)
+make long_runs     # range change, overload recovery and a 1 ms track, into doc/long_runs.rst (outside CI)
+make enc_sweep     # ENC at 0 to 200 pF at three corners, into doc/enc_sweep.rst (outside CI)
 make tail_setting  # tail residual over vtail at three corners, into doc/tail_setting.rst (outside CI)
 make pulse_shapes  # shp for a delta charge and the chamber current at tt, into doc/pulse_shapes.rst (outside CI)
 make model_records # the model bench at every corner, the model's linearity sweep and pile-up, into doc/model.rst (outside CI)
-make probes      # regenerate benches/vce_probes.inc after a circuit or a layout key changes
+make probes        # regenerate benches/vce_probes.inc after a circuit or a layout key changes
 ```
 
-`.ci/run` installs what the checks need and calls `make test`. It installs Debian's `iverilog` package; where the machine has a newer Icarus Verilog earlier on `PATH` (version 13 on the design machines), that one runs the model.
+`.ci/run` installs the system packages that the checks need (`make`, Python's `venv`, Debian's `iverilog`), checks the tools, and calls `make test`. Where the machine has a newer Icarus Verilog earlier on `PATH` (version 13 on the design machines), that one runs the model.
 
 The datasheet is `doc/datasheet.rst`. It gathers the pins, the results, ENC against strip capacitance, the procedure for setting the tail pin, the pulse shapes, the range change and overload behaviour, the layout and the model's coverage.
 
