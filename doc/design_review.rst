@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was drawn. Reviewers who had no part in the plan worked concrete cases through it (headroom, range, stability and start-up at the worst corner with real loads, the strobe sequence, and the budgets) and reported only faults that they could show with a failing case. The plan was then fixed. A second reading of the revised plan gave R10 to R13, a later reading of the plan against the requirements gave R14, and a reading of the first whole channel from its netlists, benches and the waveforms of a CI run gave R15 to R20.
+The plan of the channel was reviewed before any circuit was drawn. Reviewers who had no part in the plan worked concrete cases through it (headroom, range, stability and start-up at the worst corner with real loads, the strobe sequence, and the budgets) and reported only faults that they could show with a failing case. The plan was then fixed. A second reading of the revised plan gave R10 to R13, a later reading of the plan against the requirements gave R14, a reading of the first whole channel from its netlists, benches and the waveforms of a CI run gave R15 to R20, a reading of the drawn preamplifier and the model with a CI run on a clean clone gave R21 to R25 and R30, and a reading of the plan beyond the specification gave R26 to R29.
 
 Each row names the failing case, its severity, the fix that the circuits carry (or the reason for none), and the bench or test that covers it. The figures in the failing cases are hand and numpy estimates from the kit's model cards, not simulations.
 
@@ -114,3 +114,33 @@ Each row names the failing case, its severity, the fix that the circuits carry (
      - The noise shares printed 4.06 million e in quadrature against an ENC of 2298 e, because ngspice's integrated per-device totals are wrong for the kit's OSDI devices.
      - The enc bench writes the spectra of ``noise1``, and ``scripts/noise_shares.py`` integrates each device's spectrum, prints the shares by device and by block, and fails the run when they do not add up in quadrature to ``onoise_total`` within 1 percent.
      - ``enc`` post script at every corner, and ``tests/test_noise_shares.py``
+   * - R24
+     - medium
+     - ``.ci/run`` took 52.4 minutes on 8 cores against the 30-minute aim, most of it in the 80 us of settling after the supply ramp that every transient bench simulated before its signal.
+     - ``pulse``, ``linearity``, ``tail``, ``hold`` and ``preamp_step`` start from the operating point, with one strobe to charge the boost capacitor, and a check that voids the run when ``shp`` (or ``pout``) drifts or the switch has lost its boost. ``hold`` and ``linearity`` let their steps grow to 20 ns with a tighter truncation error. ``channel``, ``vce`` and ``power`` keep the supply ramp. The design notes give the comparison with fixed steps.
+     - ``.ci/run`` on a clean clone, whose time the README gives
+   * - R25
+     - high
+     - One channel holds 41351 um2 of cap_cmim (62 pF), 15048 um2 of it in the bias block's decoupling, so sixteen channels would hold 661617 um2, 3.8 times the 174800 um2 that the SG13G2 Layout Rules (section 6.11, rule MIM.gR) recommend for a chip.
+     - Not carried out yet. It goes with the next drawn blocks: cap_cmim stays on the signal path (feedback, shaping, hold, boost), and the bias decoupling and the DC filters become MOS capacitors, below 10000 um2 a channel.
+     - Not covered yet; the array's row stays in ``signoff/pending``
+   * - R26
+     - medium
+     - A sixteen-channel transistor run from the supply ramp costs at least 25 CPU minutes a corner, so it cannot fit a 30-minute CI.
+     - Not carried out yet. It goes with the array, whose CI benches will start from its settled operating point and simulate about 12 us, as the channel's benches now do (R24). The array's power-up becomes a make target with recorded results.
+     - Not covered yet; the array stays in ``signoff/pending``
+   * - R27
+     - medium
+     - After the pole-zero cancellation the tail stage's amplitude goes as the preamplifier's decay over its own pole, so a trim of the shaping capacitors alone scales the gain by the inverse of the step (1.12 at the fastest code, 0.81 at the slowest), which at slow_cold would take the low range's full scale at ``shp`` to 0.90 V.
+     - No trim is built, so the case cannot arise. A trim that keeps the gain must scale Rf of the main stage and the replica with the shaping.
+     - None, because the trim is not built; the crossings that miss the peaking window stay listed
+   * - R28
+     - low
+     - The second integrator's pole carries the 2 pF hold capacitor, so it cannot be scaled below about 0.88 by its own capacitors, and the slowest crossing would still peak at 107 to 110 ns after the best of four codes.
+     - No trim is built. Such a trim needs three pins and steps taken from crossing runs.
+     - None, because the trim is not built
+   * - R30
+     - low
+     - On a fresh clone with the tools and the kit installed, ``make demo`` stopped because it did not build the extracted preamplifier that the configuration names, and ``make test`` stopped at pytest, because only ``.ci/run`` made the Python environment.
+     - The Makefile builds ``build/venv`` from ``requirements.txt`` before every target that runs Python and puts it first on ``PATH``, and ``demo`` extracts the preamplifier first. ``.ci/run`` installs only system packages and calls ``make test``.
+     - ``make demo`` on a fresh clone with an empty ``HOME`` (3.8 minutes, 2026-12-24), and ``.ci/run``, which calls ``make test``
