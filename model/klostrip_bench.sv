@@ -165,35 +165,49 @@ module klostrip_bench;
     end
 
     if ($test$plusargs("pileup")) begin
-      real rate, next_hit, start, strobe_at, release_at, isolated, prior;
-      real shift_sum, held_sum, held_sq, spread;
-      integer hits, held_count, state;
+      string record;
+      real rate, next_hit, start, strobe_at, release_at, isolated, hit_at, strobed_at, level;
+      integer hits, state, file;
       if (!$value$plusargs("charge=%f", charge)) $fatal(1, "+charge= is missing");
+      if (!$value$plusargs("record=%s", record)) $fatal(1, "+record= is missing");
       if (!$value$plusargs("rate=%f", rate)) rate = 100.0e3;
       if (!$value$plusargs("hits=%d", hits)) hits = 10000;
       state = SEED;
-
-      // Isolated chamber hit: its peak time and held step
-      pulse_peak(charge, 1'b1, 3.0e-6, isolated, peak_time);
+      file = $fopen(record, "w");
+      if (file == 0) $fatal(1, "cannot write the pile-up record %0s", record);
 
       // Scale the charge so that an isolated hit peaks at full scale
-      if ($test$plusargs("full")) begin
-        charge = charge * full_scale / isolated;
-        isolated = full_scale;
-      end
+      pulse_peak(charge, 1'b1, 3.0e-6, isolated, peak_time);
+      if ($test$plusargs("full")) charge = charge * full_scale / isolated;
       idle(20.0e-6);
+
+      // Record the isolated hit every 5 ns for 10 us, and find its peak at the fine step
+      chamber_hit(charge);
+      start = now;
+      isolated = 0.0;
+      $fdisplay(file, "pulse 0 %.6e", shp - SHP_BASE);
+      for (k = 1; k <= 10000; k = k + 1) begin
+        advance(FINE, 0.0);
+        level = shp - SHP_BASE;
+        if (level > isolated) begin
+          isolated = level;
+          peak_time = now - start;
+        end
+        if (k % 5 == 0) $fdisplay(file, "pulse %.6e %.6e", now - start, level);
+      end
+      idle(10.0e-6);
       strobe = 1'b1;
       idle(1.0e-6);
       quiet_out = out;
       strobe = 1'b0;
+      $fdisplay(file, "full_scale %.6g", full_scale);
+      $fdisplay(file, "rate %.6g", rate);
+      $fdisplay(file, "isolated_v %.6g", isolated);
+      $fdisplay(file, "peak_ns %.4g", peak_time * 1e9);
       $display("pileup_isolated_v = %.6g", isolated);
       $display("pileup_peak_ns = %.4g", peak_time * 1e9);
 
       // Poisson hits at the fine step while a pulse shapes, coarse on the tails
-      shift_sum = 0.0;
-      held_sum = 0.0;
-      held_sq = 0.0;
-      held_count = 0;
       next_hit = now + 1.0e-6;
       strobe_at = -1.0;
       release_at = -1.0;
@@ -201,14 +215,12 @@ module klostrip_bench;
         while (now < next_hit - 0.5 * FINE) begin
           if (strobe_at > 0.0 && now >= strobe_at - 0.5 * FINE) begin
             strobe = 1'b1;
+            strobed_at = now;
             strobe_at = -1.0;
             release_at = now + 500.0e-9;
           end
           if (release_at > 0.0 && now >= release_at - 0.5 * FINE) begin
-            held = out - quiet_out;
-            held_sum = held_sum + held;
-            held_sq = held_sq + held * held;
-            held_count = held_count + 1;
+            $fdisplay(file, "held %.10e %.10e %.6e", hit_at, strobed_at, out - quiet_out);
             strobe = 1'b0;
             release_at = -1.0;
           end
@@ -217,20 +229,17 @@ module klostrip_bench;
           else
             advance(COARSE, 0.0);
         end
-        prior = shp - SHP_BASE;
-        shift_sum = shift_sum + prior;
+        $fdisplay(file, "hit %.10e %.6e", now, shp - SHP_BASE);
         start = now;
         chamber_hit(charge);
-        if (strobe_at < 0.0 && release_at < 0.0) strobe_at = now + peak_time;
+        if (strobe_at < 0.0 && release_at < 0.0) begin
+          strobe_at = now + peak_time;
+          hit_at = now;
+        end
         next_hit = now + FINE * $rtoi(-$ln(($unsigned($random(state)) + 1.0) / 4294967297.0) / rate / FINE + 1.0);
       end
-      held = held_sum / held_count;
-      spread = $sqrt(held_sq / held_count - held * held);
+      $fclose(file);
       $display("pileup_hits = %0d", hits);
-      $display("pileup_held = %0d", held_count);
-      $display("pileup_shift_pct = %.4g", shift_sum / hits * 100.0 / full_scale);
-      $display("pileup_held_shift_pct = %.4g", (held - isolated) * 100.0 / full_scale);
-      $display("pileup_held_spread_pct = %.4g", spread * 100.0 / full_scale);
     end
 
     $finish;

@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy
 
 from .figures import BadInput, need, read_values
+from .pileup import pileup_figures, printed, read_record
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -557,11 +558,15 @@ def main():
             print(f"model_enc_e = {noise['model_enc_e']:.5g}")
             print(f"peak_err_pct = {abs(error):.4g}")
         else:
-            figures, _ = run_model(folder, "+pileup", "+full", f"+charge={full_scale_charge(1):g}", "+hits=10000")
-            record["model"] = figures
-            for name in ("pileup_isolated_v", "pileup_held_shift_pct", "pileup_held_spread_pct"):
-                print(f"{name} = {need(figures, name)[0]:.5g}")
-            print(f"pileup_shift_pct = {need(figures, 'pileup_shift_pct')[0]:.4g}")
+            path = folder / "pileup_record.txt"
+            figures, _ = run_model(folder, "+pileup", "+full", f"+charge={full_scale_charge(1):g}", "+hits=10000",
+                                   f"+record={path}")
+            isolated, peak_ns = need(figures, "pileup_isolated_v", "pileup_peak_ns")
+            pileup = pileup_figures(read_record(path))
+            record["model"] = {**figures, **pileup}
+            print(f"pileup_isolated_v = {isolated:.5g}")
+            print(f"pileup_peak_ns = {peak_ns:.4g}")
+            print("\n".join(printed(pileup)))
         (folder / "model_record.json").write_text(json.dumps(record, indent=1))
     except BadInput as error:
         print(f"error: model: {error}")

@@ -20,6 +20,11 @@ RANGES = [(1, "high"), (0, "low")]
 # Steps of the sweep from zero to twice full scale, so that 30 lie up to full scale
 STEPS = 60
 
+PILEUP_FIGURES = ["pileup_shift_pct", "pileup_clean_level_pct", "pileup_mean_level_pct", "pileup_campbell_pct",
+                  "pileup_fraction_pct", "pileup_clean_held_spread_pct", "pileup_held_shift_pct",
+                  "pileup_held_spread_pct", "pileup_return_ns"]
+PILEUP_FORMATS = [".3f", "+.3f", ".2f", ".2f", ".1f", ".3f", ".2f", ".2f", ".0f"]
+
 RUNS = [(f"model_{corner}", "model", corner, []) for corner in CORNERS] + [
     (f"linearity_{name}", "linearity", "tt", [f"range_hi={range_hi}"]) for range_hi, name in RANGES]
 
@@ -123,9 +128,8 @@ def write():
                 f"{p['HOLD_PEDESTAL'] * 1e3:.0f}", f"{p['PRE_CLAMP'] * 1e3:.0f}"])
         folder = model_folder(corner)
         values = read_values((folder / "command.log").read_text())
-        shift, held_shift, spread = need(values, "pileup_shift_pct", "pileup_held_shift_pct",
-                                         "pileup_held_spread_pct")
-        pileup_rows.append([corner, f"{shift:.2f}", f"{held_shift:.2f}", f"{spread:.2f}"])
+        pileup = need(values, *PILEUP_FIGURES)
+        pileup_rows.append([corner, *(f"{value:{form}}" for value, form in zip(pileup, PILEUP_FORMATS))])
 
     weights = model_record(model_folder("tt", 1))["tail_weight"]
 
@@ -186,15 +190,38 @@ def write():
     text += [f".. image:: {PICTURE.name}", "", "Pile-up", "-------", "",
              "The pile-up record runs 10,000 chamber hits (10 ns and 1 us parts of equal charge) at 100 kHz "
              "Poisson arrivals with a fixed seed, each hit's charge set so that an isolated hit peaks at full "
-             "scale (750 mV, high range), with the noise off. The baseline shift is the mean of ``shp`` just "
-             "before each hit less the quiet baseline. A strobe at the isolated hit's peak time follows every "
-             "hit that finds the track-and-hold in track, and its held step gives the shift and spread of the "
-             "held amplitude. All in percent of full scale.", ""]
-    text += list_table(["Corner", "Baseline shift (% FS)", "Held amplitude shift (% FS)",
-                        "Held amplitude spread, rms (% FS)"], pileup_rows)
-    text += ["The stretch row ``pileup`` bounds the baseline shift at 1 % of full scale. A chain that is DC "
-             "coupled sits, on average, at the rate times the area of its pulse, so a full-scale hit at every "
-             "arrival is the worst case, and the shift falls in proportion to the mean hit amplitude.", "",
+             "scale (750 mV, high range), with the noise off. The model writes the level of ``shp`` less the "
+             "quiet baseline just before each hit, the held step of every hit that finds the track-and-hold in "
+             "track (strobed at the isolated hit's peak time and read 500 ns later), and the isolated hit's "
+             "response over 10 us. ``scripts/pileup.py`` computes the figures from that record, all in percent "
+             "of full scale.", "",
+             "A hit is in pile-up when another hit arrived in the 2 us before it. An isolated full-scale hit "
+             "is back within 0.01 % FS of the baseline about 2 us after it, so a hit outside pile-up finds the "
+             "baseline plus only the tails of older hits, whose mean is the rate times the response's area "
+             "beyond 2 us.", ""]
+    text += list_table(["Figure", "What it measures"], [
+        ["``pileup_shift_pct``", "Baseline shift, the size of the mean level that the hits outside pile-up find "
+                                 "(the stretch row ``pileup``, at most 1 % FS)"],
+        ["``pileup_clean_level_pct``", "The same mean level with its sign"],
+        ["``pileup_mean_level_pct``", "Mean level that every hit finds, pile-up included. For Poisson "
+                                      "arrivals it is the rate times the area of one hit's response "
+                                      "(Campbell's theorem), whatever the baseline does"],
+        ["``pileup_campbell_pct``", "The rate times the isolated hit's area, for comparison with the mean level"],
+        ["``pileup_fraction_pct``", "Hits in pile-up, in percent of all hits"],
+        ["``pileup_clean_held_spread_pct``", "Rms spread of the held step over the hits outside pile-up that "
+                                             "no other hit follows before their strobe"],
+        ["``pileup_held_shift_pct``, ``pileup_held_spread_pct``", "Mean and rms spread of the held step over "
+                                                                  "every strobed hit, less the isolated peak"],
+        ["``pileup_return_ns``", "Time after an isolated hit from which ``shp`` stays within 0.01 % FS of "
+                                 "the baseline"],
+    ])
+    text += list_table(["Corner", "Baseline shift (% FS)", "Level outside pile-up, signed (% FS)",
+                        "Mean level (% FS)", "Rate times area (% FS)", "Hits in pile-up (%)",
+                        "Held spread outside pile-up, rms (% FS)", "Held shift, all hits (% FS)",
+                        "Held spread, all hits, rms (% FS)", "Return to 0.01 % FS (ns)"], pileup_rows)
+    text += ["The mean level follows the mean hit amplitude, so a full-scale hit at every arrival is its worst "
+             "case. It is kept as a record, because it measures the rate of pile-up rather than a movement of "
+             "the baseline.", "",
              "Coverage", "--------", "",
              "The model covers gain, shaping, the tail weight, the ``shp`` pedestal, the output stage's static "
              "curve and the preamplifier's clamp, the track-and-hold's pedestal and droop, and the noise. It "

@@ -5,7 +5,7 @@ import math
 import numpy
 import pytest
 
-from scripts import model
+from scripts import model, pileup
 from scripts.figures import BadInput
 
 FREQUENCY = numpy.logspace(3, 9, 121)
@@ -195,3 +195,41 @@ def test_missing_iverilog_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BadInput, match="iverilog"):
         model.run_model(tmp_path, "+pulse", "+charge=75e-15")
+
+
+def chamber_area_ns(parameters):
+    """Area of the chain's response to a chamber hit over its peak, by inverse FFT of the block responses."""
+    step = 0.5e-9
+    count = 2 ** 16
+    s = 2j * math.pi * numpy.fft.rfftfreq(count, step)
+    p = parameters
+    chamber = 0.5 / (1 + s * 10e-9) + 0.5 / (1 + s * 1e-6)
+    response = (chamber
+                * model.preamp_response(s, p["PRE_RF"], p["PRE_TAU_F"], p["PRE_TAU_R"], p["PRE_TAU_R2"],
+                                        p["PRE_TAU_ZERO"], p["PRE_TAU_POLE"])
+                * model.tail_response(s, p["TAIL_GAIN"], p["TAIL_TAU_ZERO"], p["TAIL_TAU_POLE"],
+                                      p["TAIL_TAU_B"], p["TAIL_WEIGHT"], p["TAIL_TAU_OUT"])
+                * model.integrator_response(s, p["INT1_GAIN"], p["INT1_TAU"], p["INT1_TAU_OUT"])
+                * model.integrator_response(s, p["INT2_GAIN"], p["INT2_TAU"], p["INT2_TAU_OUT"]))
+    wave = numpy.fft.irfft(response / step, count)
+    return float(wave.sum() * step / wave.max() * 1e9)
+
+
+def test_model_writes_a_pileup_record(tmp_path):
+    model.write_parameters(tmp_path, PARAMETERS)
+    path = tmp_path / "pileup_record.txt"
+    figures, _ = model.run_model(tmp_path, "+pileup", "+full", "+charge=150e-15", "+hits=100", f"+record={path}")
+    record = pileup.read_record(path)
+    found = pileup.pileup_figures(record)
+    print(f"model pile-up over 100 hits: {found}")
+    assert figures["pileup_isolated_v"] == pytest.approx(0.75, rel=0.005)
+    assert len(record["hit"]) == 100
+    assert found["pileup_shift_pct"] < 0.05
+    assert 0 < found["pileup_fraction_pct"] < 50
+    assert found["pileup_area_ns"] == pytest.approx(chamber_area_ns(PARAMETERS), rel=0.01)
+
+
+def test_model_bench_fails_without_a_pileup_record(tmp_path):
+    model.write_parameters(tmp_path, PARAMETERS)
+    with pytest.raises(BadInput, match="record"):
+        model.run_model(tmp_path, "+pileup", "+charge=150e-15", "+hits=100")
