@@ -8,7 +8,7 @@ module klostrip_bench;
 
   localparam real ELECTRON = 1.602176634e-19;
   localparam real FINE = 1.0e-9;
-  localparam real COARSE = 20.0e-9;
+  localparam real COARSE = 5.0e-9;
   localparam real TAU_FAST = 10.0e-9;
   localparam real TAU_SLOW = 1.0e-6;
 

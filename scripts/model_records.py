@@ -22,8 +22,10 @@ STEPS = 60
 
 PILEUP_FIGURES = ["pileup_shift_pct", "pileup_clean_level_pct", "pileup_mean_level_pct", "pileup_campbell_pct",
                   "pileup_fraction_pct", "pileup_clean_held_spread_pct", "pileup_held_shift_pct",
-                  "pileup_held_spread_pct", "pileup_return_ns"]
-PILEUP_FORMATS = [".3f", "+.3f", ".2f", ".2f", ".1f", ".3f", ".2f", ".2f", ".0f"]
+                  "pileup_held_spread_pct"]
+PILEUP_FORMATS = [".4f", "+.4f", ".2f", ".2f", ".1f", ".3f", ".2f", ".2f"]
+PULSE_FIGURES = ["pileup_isolated_v", "pileup_peak_ns", "pileup_area_ns", "pileup_late_area_ns", "pileup_return_ns"]
+PULSE_FORMATS = [".4f", ".0f", ".1f", "+.2f", ".0f"]
 
 RUNS = [(f"model_{corner}", "model", corner, []) for corner in CORNERS] + [
     (f"linearity_{name}", "linearity", "tt", [f"range_hi={range_hi}"]) for range_hi, name in RANGES]
@@ -108,7 +110,7 @@ def plot(curves, points):
 
 def write():
     started, made_at, jobs, minutes = read_stamp(OUT)
-    agreement, parameters_rows, pileup_rows = [], [], []
+    agreement, parameters_rows, pileup_rows, pulse_rows = [], [], [], []
     for corner in CORNERS:
         for range_hi, name in RANGES:
             folder = model_folder(corner, range_hi)
@@ -130,6 +132,8 @@ def write():
         values = read_values((folder / "command.log").read_text())
         pileup = need(values, *PILEUP_FIGURES)
         pileup_rows.append([corner, *(f"{value:{form}}" for value, form in zip(pileup, PILEUP_FORMATS))])
+        pulse = need(values, *PULSE_FIGURES)
+        pulse_rows.append([corner, *(f"{value:{form}}" for value, form in zip(pulse, PULSE_FORMATS))])
 
     weights = model_record(model_folder("tt", 1))["tail_weight"]
 
@@ -159,7 +163,7 @@ def write():
             "pole; the two integrators with their output poles, the second bent by the output stage's static "
             "curve at the ``shp`` baseline; and the track-and-hold with its pedestal and droop. The noise is a "
             "seeded white current and a white series voltage at the input. Time advances in 1 ns steps, and in "
-            "20 ns steps on the tails of the pile-up record.", "",
+            "5 ns steps on the tails of the pile-up record.", "",
             "``scripts/model.py`` is the sign-off's ``model`` bench. At each corner and range it runs the "
             "blocks as the sign-off simulates them (the extracted preamplifier with its fingers joined, the "
             "other blocks as schematics) inside the biased channel: AC at five tail settings, ``.noise``, a DC "
@@ -195,10 +199,12 @@ def write():
              "track (strobed at the isolated hit's peak time and read 500 ns later), and the isolated hit's "
              "response over 10 us. ``scripts/pileup.py`` computes the figures from that record, all in percent "
              "of full scale.", "",
-             "A hit is in pile-up when another hit arrived in the 2 us before it. An isolated full-scale hit "
-             "is back within 0.01 % FS of the baseline about 2 us after it, so a hit outside pile-up finds the "
-             "baseline plus only the tails of older hits, whose mean is the rate times the response's area "
-             "beyond 2 us.", ""]
+             "A hit is in pile-up when another hit arrived in the 2 us before it. The window is about 17 "
+             "peaking times. An isolated full-scale hit is within 0.1 % FS of the baseline 2 us after it, and "
+             "the area of its response beyond 2 us is under 1 % of the whole, so the hits outside pile-up find "
+             "the baseline plus the tails of older hits, whose mean is only the rate times that late area "
+             "(-0.008 % FS at tt). The baseline shift is a size, so that a shift of either sign counts against "
+             "the row.", ""]
     text += list_table(["Figure", "What it measures"], [
         ["``pileup_shift_pct``", "Baseline shift, the size of the mean level that the hits outside pile-up find "
                                  "(the stretch row ``pileup``, at most 1 % FS)"],
@@ -212,16 +218,22 @@ def write():
                                              "no other hit follows before their strobe"],
         ["``pileup_held_shift_pct``, ``pileup_held_spread_pct``", "Mean and rms spread of the held step over "
                                                                   "every strobed hit, less the isolated peak"],
+        ["``pileup_area_ns``, ``pileup_late_area_ns``", "Area of the isolated hit's response over its peak, "
+                                                        "in all and beyond 2 us"],
         ["``pileup_return_ns``", "Time after an isolated hit from which ``shp`` stays within 0.01 % FS of "
                                  "the baseline"],
     ])
     text += list_table(["Corner", "Baseline shift (% FS)", "Level outside pile-up, signed (% FS)",
                         "Mean level (% FS)", "Rate times area (% FS)", "Hits in pile-up (%)",
                         "Held spread outside pile-up, rms (% FS)", "Held shift, all hits (% FS)",
-                        "Held spread, all hits, rms (% FS)", "Return to 0.01 % FS (ns)"], pileup_rows)
+                        "Held spread, all hits, rms (% FS)"], pileup_rows)
+    text += ["The isolated full-scale hit of each record:", ""]
+    text += list_table(["Corner", "Peak (V)", "Peak time (ns)", "Area over peak (ns)", "Area beyond 2 us (ns)",
+                        "Return to 0.01 % FS (ns)"], pulse_rows)
     text += ["The mean level follows the mean hit amplitude, so a full-scale hit at every arrival is its worst "
-             "case. It is kept as a record, because it measures the rate of pile-up rather than a movement of "
-             "the baseline.", "",
+             "case. Over 10,000 hits its statistical error is about 0.1 % FS (one sigma, from batches of 500 "
+             "hits at tt), which is why it differs from the rate times the area by up to that much. It is kept "
+             "as a record, because it measures the rate of pile-up rather than a movement of the baseline.", "",
              "Coverage", "--------", "",
              "The model covers gain, shaping, the tail weight, the ``shp`` pedestal, the output stage's static "
              "curve and the preamplifier's clamp, the track-and-hold's pedestal and droop, and the noise. It "
@@ -229,6 +241,12 @@ def write():
              "mismatch, the strobe kicks on ``shp``, the noise's 1/f part and the track-and-hold's own noise, "
              "and any recovery from overload beyond the two clamps. Its peak comes 3 to 5 ns later than the "
              "transistors' because each block adds one step.", "",
+             "Each block updates its state with the input of the same step, which is accurate at 1 ns but "
+             "biases the slow parts of the response at longer steps. At tt, on the 5 ns tails of the pile-up "
+             "record, a full-scale chamber hit reads 0.07 % FS high 1 us after it (0.41 % with the 20 ns steps "
+             "used before), so the level outside pile-up reads about 0.001 % FS high and the mean level about "
+             "0.01 % FS high. The isolated hit of the record runs at 1 ns and agrees with the product of the "
+             "block responses.", "",
              "Runs", "----", "",
              f"``make model_records`` (``python3 -m scripts.model_records run {jobs}``), started {started} at "
              f"commit {made_at}, took {minutes} minutes. It ran ``signoff sim {CONFIG} model`` at each corner "
