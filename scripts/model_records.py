@@ -199,12 +199,12 @@ def write():
              "track (strobed at the isolated hit's peak time and read 500 ns later), and the isolated hit's "
              "response over 10 us. ``scripts/pileup.py`` computes the figures from that record, all in percent "
              "of full scale.", "",
-             "A hit is in pile-up when another hit arrived in the 2 us before it. The window is about 17 "
-             "peaking times. An isolated full-scale hit is within 0.1 % FS of the baseline 2 us after it, and "
-             "the area of its response beyond 2 us is under 1 % of the whole, so the hits outside pile-up find "
-             "the baseline plus the tails of older hits, whose mean is only the rate times that late area "
-             "(-0.008 % FS at tt). The baseline shift is a size, so that a shift of either sign counts against "
-             "the row.", ""]
+             "A hit is in pile-up when another hit arrived in the 2 us before it, about 17 peaking times. By "
+             "then an isolated full-scale hit has spent its main lobe and lies on its slow tail, so the hits "
+             "outside pile-up find the baseline plus the tails of older hits, whose mean is the rate times the "
+             "area of the response beyond 2 us (second table). A longer window would take more of that tail "
+             "out of the figure, so 2 us is the conservative choice. The baseline shift is a size, so that a "
+             "shift of either sign counts against the row.", ""]
     text += list_table(["Figure", "What it measures"], [
         ["``pileup_shift_pct``", "Baseline shift, the size of the mean level that the hits outside pile-up find "
                                  "(the stretch row ``pileup``, at most 1 % FS)"],
@@ -243,10 +243,9 @@ def write():
              "transistors' because each block adds one step.", "",
              "Each block updates its state with the input of the same step, which is accurate at 1 ns but "
              "biases the slow parts of the response at longer steps. At tt, on the 5 ns tails of the pile-up "
-             "record, a full-scale chamber hit reads 0.07 % FS high 1 us after it (0.41 % with the 20 ns steps "
-             "used before), so the level outside pile-up reads about 0.001 % FS high and the mean level about "
-             "0.01 % FS high. The isolated hit of the record runs at 1 ns and agrees with the product of the "
-             "block responses.", "",
+             "record, a full-scale chamber hit reads 0.07 % FS high 1 us after it, so the level outside "
+             "pile-up reads about 0.001 % FS high and the mean level about 0.01 % FS high (design notes, "
+             "Baseline shift at 100 kHz). The isolated hit of the record runs at 1 ns.", "",
              "Runs", "----", "",
              f"``make model_records`` (``python3 -m scripts.model_records run {jobs}``), started {started} at "
              f"commit {made_at}, took {minutes} minutes. It ran ``signoff sim {CONFIG} model`` at each corner "
