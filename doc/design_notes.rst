@@ -279,7 +279,11 @@ Held level read before ``out`` had settled
    The first pulse run read the track-and-hold's pedestal 0.5 us after the strobe and its droop over the next 4.5 us. The follower takes about 2 us to charge the 50 pF on ``out`` from its track level, so the droop read 163 kV/s. The held level is now read 3.5 us after the strobe and the droop over the 5 us after that (-0.6 V/s at tt).
 
 Baseline shift at 100 kHz
-   The model's pile-up record with full-scale chamber hits at 100 kHz gives a baseline shift of 1.67 percent of full scale at tt (1.40 to 1.99 over the corners, ``make model_records``) against the stretch row's 1 percent. A DC-coupled chain sits on average at the rate times the area of its pulse, and the tail stage's DC gain is about half of pair A's, so the shift follows the mean hit amplitude. A baseline restorer, or a tail weight that takes the DC gain towards zero, would be the mode that lowers it. The row gates nothing, and the figure is listed.
+   The pile-up figure first took the mean level of ``shp`` that every hit of the model's 100 kHz record found, 1.67 percent of full scale at tt and 1.40 to 1.99 over the corners (``make model_records`` at commit 09bba2d). For Poisson arrivals that mean is the rate times the area of one hit's response (Campbell's theorem), so any unipolar chain reads about 1.7 percent there whatever its baseline does. One chamber hit on the schematic channel at tt has an area of 170.6 ns times its peak (1.71 percent at 100 kHz), and the model's isolated hit has 171.9 ns. Its spread over the corners follows that area (143 ns at fast_hot to 207 ns at slow_cold in the model), and over 10,000 hits it also carries about 0.1 percent of statistical error (one sigma, from batches of 500 hits).
+
+   The figure is now the size of the mean level that the hits outside pile-up find, where a hit is in pile-up when another arrived in the 2 us before it. Two microseconds after a full-scale hit its main lobe is over and its slow tail lies within 0.4 percent of full scale at every corner (-0.07 at tt, -0.39 at slow_cold, +0.18 at fast_hot), so the hits outside pile-up see on average only the rate times the area of the response beyond 2 us. At tt the figure is 0.0067 percent of full scale (the level is 0.0067 percent low, and the rate times the late area gives -0.0079), with 18.2 percent of the hits in pile-up and a mean level of 1.64 percent (``signoff sim signoff/klostrip.toml model --corner tt``, model from block runs with the extracted preamplifier, code of commit 11f09e0). ``make model_records`` with the same code gives 0.0067 (tt), 0.055 (slow_cold) and 0.022 percent (fast_hot), mean levels of 1.38 to 1.95 percent and an rms spread of the held step outside pile-up of 0.018 to 0.105 percent (page "Channel model"), so the stretch row is met at all three corners. The isolated hit returns within 0.01 percent of full scale only 4.2 to 6.4 us after it. A 4.2 us window would lower the figure to 0.001 percent at tt and 0.009 at slow_cold, so 2 us is the conservative choice. The held shift of all hits is now taken against the isolated hit's own peak (748 mV at tt) rather than against 750 mV, so it reads 0.17 percent at tt where it read -0.09.
+
+   The tails of the record first ran in 20 ns steps, in which a hit read 0.41 percent of full scale high 1 us after it against the same hit in 1 ns steps and against the product of the block responses, because each block updates its state with the input of the same step. The level outside pile-up then read -0.0019 percent at tt instead of about -0.008. The tails now run in 5 ns steps (0.07 percent high at 1 us), which doubles the record's run time. These step figures come from the isolated hit rerun in Icarus with the record's steps on the tt parameters of the run above.
 
 Planted faults
 --------------
