@@ -7,8 +7,8 @@ import numpy
 
 from .figures import BadInput
 
-# A full-scale chamber hit is back within 0.01 % FS of the baseline about 2 us after it, so a hit
-# with no other in the 2 us before it finds the baseline and only the small tails of older hits
+# Two microseconds after a chamber hit only its slow tail is left, so a hit with no other in the
+# window before it finds the baseline plus, on average, the rate times the tail's area beyond it
 WINDOW = 2e-6
 RETURN_BAND = 1e-4
 HEADER = ("full_scale", "rate", "isolated_v", "peak_ns")
