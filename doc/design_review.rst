@@ -114,6 +114,11 @@ Each row names the failing case, its severity, the fix that the circuits carry (
      - The noise shares printed 4.06 million e in quadrature against an ENC of 2298 e, because ngspice's integrated per-device totals are wrong for the kit's OSDI devices.
      - The enc bench writes the spectra of ``noise1``, and ``scripts/noise_shares.py`` integrates each device's spectrum, prints the shares by device and by block, and fails the run when they do not add up in quadrature to ``onoise_total`` within 1 percent.
      - ``enc`` post script at every corner, and ``tests/test_noise_shares.py``
+   * - R21
+     - medium
+     - The model's ``pileup_shift_pct`` was the mean level that a hit finds, 1.40 to 1.99 percent of full scale. For Poisson arrivals that is the rate times the area of one hit's response (Campbell's theorem), about 1.7 percent at 100 kHz for any unipolar chain, so the row measured something other than its name.
+     - The figure is the size of the mean level that the hits outside pile-up find (no other hit in the 2 us before them), computed from the model's hit record by ``scripts/pileup.py``. The mean level, the fraction of hits in pile-up and the held spreads are printed beside it and kept in the model page and the datasheet. The record's tails run in 5 ns steps, because at 20 ns a hit read 0.41 percent of full scale high 1 us after it.
+     - The stretch row ``pileup`` at every corner (0.007 to 0.055 percent of full scale, ``make model_records``, model), and ``tests/test_pileup.py`` with a record of known shift, a train with pile-up and no shift, and garbled records
    * - R24
      - medium
      - ``.ci/run`` took 52.4 minutes on 8 cores against the 30-minute aim, most of it in the 80 us of settling after the supply ramp that every transient bench simulated before its signal.
