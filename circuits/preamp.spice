@@ -154,6 +154,17 @@ xc_pcas pcas vdd cap_cmim w=45u l=45u
 
 * Range select inverter
 .subckt preamp_range range_hi range_lo vdd vss
-xm_p range_lo range_hi vdd vdd sg13_hv_pmos w=2u l=0.45u
-xm_n range_lo range_hi vss vss sg13_hv_nmos w=1u l=0.45u
+
+* Scale the pin and the inverter's supply to 0.91 of vdd
+* The range switches' gates then stay within the supply while an overload kicks
+* their drains up to 70 mV below ground. One material keeps the ratio at every corner.
+xr_in_top range_hi range_in vss rhigh w=0.5u l=4.695u b=3         ; 55 k
+xr_in_bottom range_in vss vss rhigh w=0.5u l=18.78u b=7            ; 500 k
+xr_supply_top vdd range_supply vss rhigh w=0.5u l=4.695u b=3
+xr_supply_bottom range_supply vss vss rhigh w=0.5u l=18.78u b=7
+
+* Invert
+xm_p range_lo range_in range_supply range_supply sg13_hv_pmos w=2u l=0.45u
+xm_n range_lo range_in vss vss sg13_hv_nmos w=1u l=0.45u
+
 .ends preamp_range
