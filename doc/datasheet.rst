@@ -41,7 +41,7 @@ Pins
    * - ``range_hi``
      - input
      - Gain range, static.
-     - vdd selects 5.0 mV/fC, 0 V selects 2.0 mV/fC
+     - vdd selects 5.0 mV/fC, 0 V selects 2.0 mV/fC. About 555 k to ground.
    * - ``vtail``
      - input
      - Tail setting. It sets the weight of the subtracted pair.
@@ -49,7 +49,7 @@ Pins
    * - ``strobe``
      - input
      - Low tracks, high holds.
-     - CMOS levels of vdd
+     - CMOS levels of vdd. About 590 k to ground.
    * - ``ibias``
      - input
      - Reference current for every bias of the channel.

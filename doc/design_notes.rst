@@ -46,7 +46,7 @@ Decay constant at the process corners
    The preamplifier's own decay row (80 to 120 ns, the peaking row's band) fails at fast_hot with 78.1 ns in the low range and 79.6 ns in the high range on the extracted layout, and slow_cold comes close with 119.4 ns. The decay is Rf Cf, and the bcs and wcs corners move rppd and MIM by 10 percent in the same direction, so the corners alone use the whole band. It is not fixed, because a remedy (a trimmed or corner-tracking Rf) changes the design, and it is listed as open.
 
 Area
-   The stretch of 40000 um2 is missed. The first layout took 120261 um2 with rows of uneven width, balancing the rows brought it to 93341 um2, and the empty track and lane kept beside ``in`` made it 94482 um2. The MIM capacitors alone cover about 18000 um2, and each row has its own routing channel with every net on a Metal5 lane at the right.
+   The stretch of 40000 um2 is missed. The first layout took 120261 um2 with rows of uneven width, balancing the rows brought it to 93341 um2, the empty track and lane kept beside ``in`` made it 94482 um2, and the range inverter's two dividers made it 95027 um2. The MIM capacitors alone cover about 18000 um2, and each row has its own routing channel with every net on a Metal5 lane at the right.
 
 Tail cancellation and integrators
 ---------------------------------
@@ -208,6 +208,41 @@ Boost path overstressed at track start
         - ``xm_bot``'s gate-drain capacitance kicked ``late`` at hold start, so ``xm_l3n`` was widened to 2 um, which is the fix above
 
    With the fix the held step is 0.094 percent of full scale at tt, 0.082 at slow_cold and 0.068 at fast_hot (``signoff sim signoff/klostrip.toml hold --corner CORNER -j 2``, schematic, worst of both ranges), against 0.085 at tt and 0.160 at slow_cold before. The largest reverse base-emitter voltage of any npn13G2 is 0.117 V (fast_hot, high range), far from the 1.0 V of the process specification.
+
+Gates at the supply's top
+   With the fix above every gate of the track-and-hold's logic and boost path still swung from rail to rail, so each sat at exactly 3.6 V in one state, and every edge kick beyond a rail added to it. At hold start the ``hold`` node was kicked to -0.07 V by the falling ``strobe_b`` before it rose, the boost capacitor's top plate was lifted up to 0.1 V above vdd through ``xm_bot``'s gate-drain capacitance while ``xm_top``'s gate was already at ground, and at ten times full scale the top plate reached 5.6 V with ``pass_g`` at 1.9 V. In the preamplifier, the range switch ``xm_hz_switch`` (gate at vdd in the low range) saw its drain kicked to -64 mV by the overload through ``xc_hz_low``, and the range inverter, whose gate is the ``range_hi`` pin, saw its drain kicked by 4 mV. Edge kicks cannot be removed, so the fix gives every gate a margin below the supply instead:
+
+   * The track-and-hold's timing logic, the boost capacitor's charging device ``xm_top``, ``xm_pgp`` and the gate cascode ``xm_gcas`` run from ``vdd_logic``, 0.93 of vdd (3.35 V at a 3.6 V supply). It is taken from vdd by an rhigh divider (41 k and 545 k, 6 uA at 3.6 V) with a 10 pF MOS capacitor that carries the boost recharge, and one material keeps the ratio at every corner. The boost capacitor is then charged to 0.93 of vdd, and the switch keeps its constant gate drive at that level.
+   * The ``strobe`` pin reaches the logic through an rhigh divider of the same ratio, so no gate sees the pin's full level. The pin now has about 590 k to ground.
+   * The preamplifier's range inverter takes ``range_hi`` through an rhigh divider (55 k and 500 k) and runs from a divided supply of the same ratio, so ``range_lo`` swings from 0 to 0.91 of vdd. The layout carries the four resistors, and ``signoff run signoff/preamp.toml --only drc,lvs -j 2`` passes. The range pin now has about 555 k to ground.
+
+   The table gives the largest gate voltage at a 3.6 V supply (``signoff sim signoff/klostrip.toml vce --corner CORNER --at vdd=3.6 --samples 0 -j 2``, extracted preamplifier, the other blocks as schematics). The devices were found by running the same decks again with every MOS terminal written out and taking each device's largest gate-source and gate-drain voltage in the power-up and in each of the three pulses.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Before, high and low range
+        - Track-and-hold fixed
+        - Both fixed, high and low range
+      * - slow_cold
+        - 3.697 and 3.692 V (``xm_pass`` at ten times full scale, ``xm_top`` and ``xm_pgt`` at hold start)
+        - 3.604 and 3.661 V (range inverter, ``xm_hz_switch`` at ten times full scale)
+        - 3.572 and 3.570 V
+      * - tt
+        - 3.686 and 3.684 V (``xm_top`` and ``xm_pgt`` at hold start)
+        - not run
+        - 3.566 and 3.564 V
+      * - fast_hot
+        - 3.677 and 3.678 V (``xm_top`` and ``xm_pgt`` at hold start)
+        - not run
+        - 3.552 and 3.550 V
+
+   Before the fix about 30 devices at each corner passed 3.6 V, most by a few mV to 70 mV at the strobe edges, and the power-up alone took the range inverter and the strobe logic 0.1 to 2 mV above it. After the fix the largest figure is set at power-up by ``xm_base`` of the second integrator (3.572 V at slow_cold, its gate near vdd while its drain is still at ground), and in the overload by the preamplifier's ``xm_follower`` (3.569 V, ``hz`` down to 31 mV with the drain at vdd). Both are gates within the supply by about 30 mV. The track-and-hold's largest is 3.47 V (``xm_pass`` at ten times full scale). ``vce`` (1.424, 1.303 and 1.204 V at slow_cold, tt and fast_hot) and ``vbe_reverse`` (0.798, 0.736 and 0.660 V) did not change.
+
+   The held step is 0.059 and 0.076 percent of full scale at slow_cold, 0.067 and 0.064 at tt and 0.086 and 0.057 at fast_hot (high and low range, ``signoff sim signoff/klostrip.toml hold --corner CORNER --samples 0 -j 2``, extracted preamplifier), against 0.049 to 0.097 before. A run of the track-and-hold change alone at tt, with the former preamplifier, gave 0.078 and 0.119. The range divider changes only the drive of the range switches, so a shift of a few hundredths of a percent lies within what such small changes move, and the row keeps its margin.
+
+   The channel bench holds 377.8 mV at tt (``signoff sim signoff/klostrip.toml channel --corner tt --samples 0 -j 2``), and its early strobe still finds the switch conducting from power-up. The two dividers add about 40 uW, and the power at tt is 7.14 mW in the high range and 7.07 mW in the low range (``power`` bench, same command).
 
 Strobe kicks on the shaper
    Each strobe edge kicks ``shp`` through the sampling switch and the boost path. In the ``channel`` bench at tt (``signoff sim signoff/klostrip.toml channel --corner tt -j 2``, schematic, measured on its ``shp`` record against the mean of the 60 ns before each edge) the rising edge (hold start) pulls ``shp`` down by 88 mV for about 30 ns, and the falling edge (track start) by 133 mV, back within 1 mV of the baseline after about 150 ns. Before the fix above the two kicks were 95 and 148 mV. The part of the hold-start kick that comes before the switch has opened is sampled, but it does not depend on the signal, so it is part of the pedestal and drops out of the held step (the ``hold`` row's figures above include it). The track-start kick comes while the switch reconnects the hold capacitor, and a hit whose peak falls within about 150 ns of a track start reads low by up to the kick. In one channel this only sets the shortest time from a track start to the next usable strobe, which you must keep above 150 ns. In a sixteen-channel array with a shared strobe, every channel is kicked at the same instant, so sixteen times the charge flows through the ground and supply returns at each edge (about 0.3 pC a channel at track start, 133 mV on about 2.3 pF at ``shp``), and the multiplexer and any shared reference must be quiet again before the next conversion. The kick was not mended further, because the charge that lifts the bottom plate to ``shp`` at track start is the bootstrap's own and a cut would need a second boost path.
