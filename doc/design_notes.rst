@@ -43,7 +43,43 @@ Input coupled to pfb
    The first extraction put 25.5 fF between ``in`` and ``pfb``, mostly from their Metal4 tracks running side by side to the lanes, which adds 2.5 percent to Cf. ``in`` now keeps an empty track and lane beside it, which leaves 10.2 fF, and the step at ``pout`` is 0.872 mV/fC at tt against 0.892 mV/fC on the schematic.
 
 Decay constant at the process corners
-   The preamplifier's own decay row (80 to 120 ns, the peaking row's band) fails at fast_hot with 78.1 ns in the low range and 79.6 ns in the high range on the extracted layout, and slow_cold comes close with 119.4 ns. The decay is Rf Cf, and the bcs and wcs corners move rppd and MIM by 10 percent in the same direction, so the corners alone use the whole band. It is not fixed, because a remedy (a trimmed or corner-tracking Rf) changes the design, and it is listed as open.
+   The preamplifier's own decay row (80 to 120 ns in both ranges, the peaking row's band) fails at fast_hot with 78.2 ns in the low range and 79.7 ns in the high range on the extracted layout, while slow_cold gives 117.9 and 119.6 ns and tt 97.1 and 98.4 ns (``signoff sim signoff/preamp.toml preamp --corner CORNER -j 2``). The decay is Rf Cf, with Rf of rppd and Cf of cap_cmim, and the corners move both in the same direction. From the kit's figures, rppd is 234 ohm/sq at bcs and 286 at wcs against 260, with tc1 of 170 ppm/K and tc2 of 0.4 ppm/K2, and cap_cmim is 0.9 and 1.1 times typical with a negligible temperature coefficient. At fast_hot (bcs, 85 C) Rf is 0.910 of its typical value and Rf Cf 0.819, and at slow_cold (wcs, -20 C) Rf is 1.092 and Rf Cf 1.201. The joint spread is 1.467 (1.494 from the process alone), so Rf Cf at tt must lie between 80/0.819 = 97.7 ns and 120/1.201 = 99.9 ns, with the ideal centre at 98.8 ns, the geometric mean of the band's ends over the corners' factors.
+
+   The loop and the parasitics take the rest of the band. On the schematic (``signoff sim signoff/preamp.toml preamp --corner CORNER --schematic -j 2``), fast_hot gives 0.811 (high range) and 0.804 (low range) of the tt decay and slow_cold 1.219 and 1.216, so the spread is 1.504 and 1.512 against the band's 1.500. A centred tt decay would have to be at least 80/0.811 = 98.7 ns and at most 120/1.219 = 98.4 ns in the high range, and at least 99.5 ns and at most 98.7 ns in the low range, so no centring of Rf passes both corners. A decay that passes needs an element whose value moves against rppd and cap_cmim at the corners. The tail stage's zero is made of the same rppd and cap_cmim, so it tracks the decay at every corner, which is why ``tail_undershoot`` holds there while the decay itself leaves its band.
+
+   Three attempts were made on the schematic, each at the three corners with the same command (figures as high range and low range):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 12 12 12 36
+
+      * - Change
+        - tt
+        - slow_cold
+        - fast_hot
+        - Result
+      * - None (committed circuit, schematic)
+        - 96.6, 96.1 ns
+        - 117.8, 116.8 ns
+        - 78.3, 77.3 ns
+        - Missed at fast_hot
+      * - 1. Rf of main stage and replica centred in each range, by 2.0 percent (high) and 3.1 percent (low), the geometric centre of the runs above
+        - 98.6, 99.2 ns
+        - 120.3, 120.6 ns
+        - 80.0, 79.9 ns
+        - Missed at both corners in the low range and at slow_cold in the high range, as the analysis predicts
+      * - 2. 30 percent of every feedback resistor, main stage and replica, from rsil (7 ohm/sq, bcs 6.02 and wcs 7.98, tc1 +3100 ppm/K), whose temperature coefficient turns its corners against rppd's (1.016 at fast_hot, 0.975 at slow_cold)
+        - 95.1, 95.6 ns
+        - 112.8, 112.8 ns
+        - 79.5, 79.4 ns
+        - The spread fell to 1.419 and 1.421, but the tt decay fell by 1.5 percent instead of rising by 2.5, so it missed at fast_hot. Re-centred by 3.5 percent more, it gave 98.6 and 99.0 ns at tt, 116.9 and 116.8 ns at slow_cold and 82.5 and 82.4 ns at fast_hot, which meets the row. The replica's 800 k and 533 k would then hold 255 k and 170 k of rsil, about 60000 squares (30 mm of 0.5 um stripe), and the main stage's about 7600 squares, so this attempt was not taken further
+      * - 3. Cf scaled by 0.8 and 19.4 k from ``hz`` to the input stage's collector node (12.96 k more in the low range), so that the loop's finite gain adds Cd/A, which grows at hot as the input transistor's gm falls
+        - 75.1, 74.7 ns
+        - 92.6, 91.7 ns
+        - 59.8, 58.9 ns
+        - The resistor's current returns through the cascode, so the loop gain did not fall, and only the smaller Cf acted (charge gain 19 percent higher). With 19.4 k from ``hz`` to ground (155 k on the replica's ``hz``) in place of it, the decay was 103.9 and 98.8 ns at tt, 117.8 and 116.7 ns at slow_cold and 94.0 and 83.5 ns at fast_hot, which meets the row with spreads of 1.253 and 1.397. The charge gain at ``pout`` in the high range fell to 0.822 mV/fC at tt (from 0.892) and now spreads only from 0.807 to 0.822 over the corners. The low range gets a smaller share, because its Cf is 2.5 times larger
+
+   The committed circuit stays as it is, and the row stays listed. Attempt 3 with the resistor to ground is the one to take further, but it moves other rows. With it, the whole channel on the schematic gave 4.83 and 1.99 mV/fC and 102.1 and 98.9 ns of peaking at tt (``signoff sim signoff/klostrip.toml pulse --corner tt --schematic --samples 0 -j 2``, against 5.10 and 2.04 mV/fC and 99.0 and 98.0 ns from the same kind of run in the note "Collectors lifted at power-up"). At fast_hot the tail stage's zero, still rppd and cap_cmim, no longer tracks the longer decay, so the chamber pulse's peak fell from 189.9 to 169.7 mV in the high range and from 203.3 to 193.7 mV in the low range, while the undershoot fell from 1.08 and 0.86 to 0.57 and 0.65 percent and the residual stayed at 0.40 and 0.33 percent (``tail`` bench, same command at fast_hot, committed circuit and attempt 3). Cf must therefore be re-centred for the gain, the tail stage's zero may need the same loop share, and the gain, peaking, ENC, linearity, tail and loop rows must be run again at every corner with mismatch, before the layout takes the two resistors (19.4 k on the main stage, 155 k on the replica) and LVS is run. None of that was run.
 
 Area
    The stretch of 40000 um2 is missed. The first layout took 120261 um2 with rows of uneven width, balancing the rows brought it to 93341 um2, the empty track and lane kept beside ``in`` made it 94482 um2, and the range inverter's two dividers made it 95027 um2. The MIM capacitors alone cover about 18000 um2, and each row has its own routing channel with every net on a Metal5 lane at the right.
