@@ -92,8 +92,8 @@ Each row names the failing case, its severity, the fix that the circuits carry (
    * - R16
      - high
      - At fast_hot three devices of the track-and-hold's boost path saw up to 4.52 V for about 0.25 ns at each track start, while the switch gate undershot to -0.38 V, against 3.3 V of gate rating. No bench looked at gate voltages or at reverse base-emitter voltages (BVEBO at least 1.0 V).
-     - The track enable rises once ``hold`` has fallen while ``late`` still grounds the bottom plate, and ``hold`` falls slowly, so that the pull-down's channel charge drains to vss. The gate undershoot is 0.04 V and the largest gate voltage 3.69 V at a 3.6 V supply. The ``vce`` bench probes every npn13G2's reverse Vbe and every MOS's gate-source and gate-drain voltage.
-     - The configuration's own rows ``vbe_reverse`` (at most 1.0 V) and ``gate_voltage`` (at most 3.7 V) at every corner
+     - The track enable rises once ``hold`` has fallen while ``late`` still grounds the bottom plate, and ``hold`` falls slowly, so that the pull-down's channel charge drains to vss. The gate undershoot is 0.04 V. The track-and-hold's logic and boost path later moved to a rail at 0.93 of vdd and the preamplifier's range inverter to 0.91 of vdd, so the largest gate voltage at a 3.6 V supply is 3.57 V (design notes, Gates at the supply's top). The ``vce`` bench probes every npn13G2's reverse Vbe and every MOS's gate-source and gate-drain voltage.
+     - The configuration's own rows ``vbe_reverse`` (at most 1.0 V) and ``gate_voltage`` (at most 3.6 V, the supply's top) at every corner
    * - R17
      - high
      - The ``shp`` baseline spread by 64 mV (one sigma) over 10 mismatch samples at tt and reached 1.008 V at slow_cold and 0.682 V at fast_hot, a quarter of full scale at three sigma, while ``linearity`` and ``hold`` ran without mismatch.
