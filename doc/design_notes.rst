@@ -278,7 +278,7 @@ Gates at the supply's top
 
    The held step is 0.059 and 0.076 percent of full scale at slow_cold, 0.067 and 0.064 at tt and 0.086 and 0.057 at fast_hot (high and low range, ``signoff sim signoff/klostrip.toml hold --corner CORNER --samples 0 -j 2``, extracted preamplifier), against 0.049 to 0.097 before. A run of the track-and-hold change alone at tt, with the former preamplifier, gave 0.078 and 0.119. The range divider changes only the drive of the range switches, so a shift of a few hundredths of a percent lies within what such small changes move, and the row keeps its margin.
 
-   The channel bench holds 377.8 mV at tt (``signoff sim signoff/klostrip.toml channel --corner tt --samples 0 -j 2``), and its early strobe still finds the switch conducting from power-up. The two dividers add about 40 uW, and the power at tt is 7.14 mW in the high range and 7.07 mW in the low range (``power`` bench, same command).
+   The channel bench holds 377.8 mV at tt (``signoff sim signoff/klostrip.toml channel --corner tt --samples 0 -j 2``), and its early strobe still finds the switch conducting from power-up. The two dividers add about 40 uW, and the power at tt is 7.14 mW in the high range and 7.07 mW in the low range (``power`` bench, same command). With the range switches driven to 0.91 of vdd, the ``loop`` bench gives 82.3 and 75.7 deg of phase margin at slow_cold (high and low range, same command), within the spread of the other corners.
 
 Strobe kicks on the shaper
    Each strobe edge kicks ``shp`` through the sampling switch and the boost path. In the ``channel`` bench at tt (``signoff sim signoff/klostrip.toml channel --corner tt -j 2``, schematic, measured on its ``shp`` record against the mean of the 60 ns before each edge) the rising edge (hold start) pulls ``shp`` down by 88 mV for about 30 ns, and the falling edge (track start) by 133 mV, back within 1 mV of the baseline after about 150 ns. Before the fix above the two kicks were 95 and 148 mV. The part of the hold-start kick that comes before the switch has opened is sampled, but it does not depend on the signal, so it is part of the pedestal and drops out of the held step (the ``hold`` row's figures above include it). The track-start kick comes while the switch reconnects the hold capacitor, and a hit whose peak falls within about 150 ns of a track start reads low by up to the kick. In one channel this only sets the shortest time from a track start to the next usable strobe, which you must keep above 150 ns. In a sixteen-channel array with a shared strobe, every channel is kicked at the same instant, so sixteen times the charge flows through the ground and supply returns at each edge (about 0.3 pC a channel at track start, 133 mV on about 2.3 pF at ``shp``), and the multiplexer and any shared reference must be quiet again before the next conversion. The kick was not mended further, because the charge that lifts the bottom plate to ``shp`` at track start is the bootstrap's own and a cut would need a second boost path.
