@@ -119,6 +119,11 @@ Each row names the failing case, its severity, the fix that the circuits carry (
      - The model's ``pileup_shift_pct`` was the mean level that a hit finds, 1.40 to 1.99 percent of full scale. For Poisson arrivals that is the rate times the area of one hit's response (Campbell's theorem), about 1.7 percent at 100 kHz for any unipolar chain, so the row measured something other than its name.
      - The figure is the size of the mean level that the hits outside pile-up find (no other hit in the 2 us before them), computed from the model's hit record by ``scripts/pileup.py``. The mean level, the fraction of hits in pile-up and the held spreads are printed beside it and kept in the model page and the datasheet. The record's tails run in 5 ns steps, because at 20 ns a hit read 0.41 percent of full scale high 1 us after it.
      - The stretch row ``pileup`` at every corner (0.007 to 0.055 percent of full scale, ``make model_records``, model), and ``tests/test_pileup.py`` with a record of known shift, a train with pile-up and no shift, and garbled records
+   * - R23
+     - medium
+     - The largest MOS gate voltage was 3.697 V at slow_cold with a 3.6 V supply, 3 mV under the own row's 3.7 V. About 30 gates a corner passed 3.6 V: the boost path at hold start and in a 10 times full-scale overload, the strobe logic whose gates sit at vdd while edges kick their drains 40 to 90 mV beyond the rails, and the preamplifier's range switches and inverter.
+     - The track-and-hold's timing logic and boost path run from a rail at 0.93 of vdd made by an rhigh divider with a MOS capacitor, the ``strobe`` pin reaches the logic through a divider of the same ratio, and the preamplifier's range inverter takes ``range_hi`` and its supply through dividers at 0.91 of vdd. The layout carries the range dividers. The own row is now 3.6 V, and the largest gate voltage is 3.572 V (slow_cold).
+     - The own row ``gate_voltage`` (at most 3.6 V at a 3.6 V supply) at every corner, both ranges
    * - R24
      - medium
      - ``.ci/run`` took 52.4 minutes on 8 cores against the 30-minute aim, most of it in the 80 us of settling after the supply ramp that every transient bench simulated before its signal.
@@ -144,6 +149,11 @@ Each row names the failing case, its severity, the fix that the circuits carry (
      - The second integrator's pole carries the 2 pF hold capacitor, so it cannot be scaled below about 0.88 by its own capacitors, and the slowest crossing would still peak at 107 to 110 ns after the best of four codes.
      - No trim is built. Such a trim needs three pins and steps taken from crossing runs.
      - None, because the trim is not built
+   * - R29
+     - medium
+     - The own row ``preamp_decay`` (80 to 120 ns) is Rf Cf, whose joint spread at the corners (1.47 from the kit's figures, 1.50 to 1.51 with the loop on the schematic) equals or passes its band, so it misses at fast_hot (78.1 ns) whatever the shaper does.
+     - None taken into the circuit. The analysis and three attempts are in the design notes (centred Rf, part of Rf as rsil, and a resistor from the high-impedance node to ground). The second and third meet the row on the schematic, but the second needs about 60000 squares of rsil and the third moves the gain and the chamber pulse, so neither is drawn yet. The row stays pending with its figure.
+     - ``preamp_decay`` in ``signoff/preamp.toml``, listed in ``signoff/pending``
    * - R30
      - low
      - On a fresh clone with the tools and the kit installed, ``make demo`` stopped because it did not build the extracted preamplifier that the configuration names, and ``make test`` stopped at pytest, because only ``.ci/run`` made the Python environment.
