@@ -8,7 +8,7 @@ Klostrip hold: held step against the shaper peak after 10 us
 .param qfull = {range_hi*150f + (1-range_hi)*400f}
 .param vunit = {qfull/1p}
 .param fs = {range_hi*0.75 + (1-range_hi)*0.8}
-.param tfirst = 12u
+.param tfirst = 14u
 .param t0 = {tfirst+6u}
 .csparam fs = {fs}
 .csparam tfirst = {tfirst}

@@ -10,3 +10,7 @@ vtailpin vtail 0 {vtail_frac*vdd}
 cdet     in 0 150p
 cout     out 0 50p
 xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
+
+* Raise gmin tenfold, as the loop bench does, because Newton otherwise stalls at fast_hot
+* in the low range
+.options gmin=1e-11

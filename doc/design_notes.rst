@@ -290,11 +290,11 @@ Run time of the extracted preamplifier
    Magic extracts every finger of a multi-finger PCell as a device of its own, so the extracted preamplifier held 147 MOS in place of the schematic's 25, and a ``pulse`` run at tt took 146 s of CPU against 78 s on the schematic (``signoff sim signoff/klostrip.toml pulse --corner tt --samples 0 --at range_hi=1 -j 1``). A whole sign-off would then have run for more than 90 minutes on 8 cores. ``make extract`` now joins the fingers of each MOS into one device with ``ng`` fingers and the summed junction areas of each net (``scripts/merge_fingers.py``), and the channel's configurations simulate that netlist (``extracted`` key). The same run then took 89 s and gave 5.041 mV/fC against 5.042 mV/fC with the fingers apart. The preamplifier's own configuration still simulates Magic's netlist as it is.
 
 Benches that waited for the power-up
-   Every transient bench simulated the supply ramp and 80 us of settling before its signal, which took most of the 52.4 minutes of a ``.ci/run`` on 8 cores. Only ``channel``, ``vce`` and ``power`` are about the power-up, so ``pulse``, ``linearity``, ``tail``, ``hold`` and the preamplifier's ``preamp_step`` now start from the operating point with steady supplies (``benches/steady.inc``). The operating point finds the boost capacitor at its DC level, which leaves the sampling switch 2.29 V of gate drive at tt in place of 3.06 V, so each bench gives one strobe before its signal, as the first strobe after power-up does. ``benches/steady_check.inc`` then voids the run when ``shp`` moves by more than 0.5 mV between 10 ns and the signal, or when the switch has less than vdd - 0.5 V of gate drive, because an operating point that missed the settled state or a switch without its boost would otherwise pass unseen. With the switch hints of the enc bench the operating point failed at fast_hot in the low range, so the steady fixture has none. ``preamp_step`` needs the loop bench's hints and gmin of 1e-11 at that corner, and its drift bound is 0.1 mV at ``pout``.
+   Every transient bench simulated the supply ramp and 80 us of settling before its signal, which took most of the 52.4 minutes of a ``.ci/run`` on 8 cores. Only ``channel``, ``vce`` and ``power`` are about the power-up, so ``pulse``, ``linearity``, ``tail``, ``hold`` and the preamplifier's ``preamp_step`` now start from the operating point with steady supplies (``benches/steady.inc``). The operating point finds the boost capacitor at its DC level, which leaves the sampling switch 2.29 V of gate drive at tt in place of 3.06 V, so each bench gives one strobe before its signal, as the first strobe after power-up does. ``benches/steady_check.inc`` then voids the run when ``shp`` moves by more than 0.5 mV over the 2.5 us before the signal, or when the switch has less than 0.75 of vdd as gate drive (0.84 to 0.88 with its boost, 0.69 without), because an operating point that missed the settled state or a switch without its boost would otherwise pass unseen. The window starts after the first strobe, because the operating point leaves the boost path's floating nodes and the track-and-hold's divided logic rail at DC levels that the real circuit never holds. At slow_cold in the low range they put ``shp`` 14.7 mV above its settled level until the first strobe, and that strobe's pedestal 21 mV off the next one. With the switch hints of the enc bench the operating point failed at fast_hot in the low range, so the steady fixture has none and raises gmin to 1e-11, as the loop bench does. ``preamp_step`` needs the loop bench's hints too, and its drift bound is 0.1 mV at ``pout``.
 
    ``hold`` and ``linearity`` spend most of their time holding or waiting, so their steps may grow to 20 ns with ``trtol=0.3``. At tt in the high range the hold bench gave 0.0849 percent of full scale with fixed 0.5 ns steps, 0.0858 with fixed 2 ns and 0.0836 with the grown steps, in a third of the time of fixed 2 ns steps. The linearity bench gave 0.574 and 0.580 percent of full scale at fast_hot in the low range with fixed and grown steps (``signoff sim`` of copies of the benches, extracted preamplifier with the other blocks as schematics, 2026-12-24). The strobe delay of the hold bench still comes from a first pass with fixed 2 ns steps, because the grown steps moved it by 1.7 ns.
 
-   The hold bench's first strobe now comes before its first pass, so that its pedestal is still the first after the operating point (3.5 mV from the pedestal at tt, R11). At slow_cold in the low range the hold error rose from 0.097 to 0.155 percent of full scale, and it stays at 0.158 with fixed 2 ns steps and with the old 16 us from the first pass to the pedestal. After the ramp the two pedestals 12 us apart differed by 0.355 mV, against 0.006 mV from the operating point, so the old figure carried the baseline's settling (``signoff sim`` of the old and new benches at slow_cold, extracted preamplifier with the other blocks as schematics, 2026-12-24).
+   The hold bench's first strobe now comes before its first pass, so that its pedestal is still the first after the operating point (3.6 mV from the pedestal at tt, R11). At slow_cold in the low range the hold error rose from 0.097 to 0.155 percent of full scale, and it stays at 0.158 with fixed 2 ns steps and with the old 16 us from the first pass to the pedestal. After the ramp the two pedestals 12 us apart differed by 0.355 mV, against 0.006 mV from the operating point, so the old figure carried the baseline's settling (``signoff sim`` of the old and new benches at slow_cold, extracted preamplifier with the other blocks as schematics, 2026-12-24).
 
 Pedestal strobe before the chain is up
    The early strobe of the channel bench at 5 us found ``shp`` and ``out`` at 0 V, because the bias lines and the preamplifier take about 20 us to come up. It now comes at 30 us, and the bench prints the hold node against ``shp``.
