@@ -17,6 +17,6 @@ xr_s    sp sn vss rppd w=1u l=91.6u                       ; 23.8 k, gain near 1.
 * Integrate on the loads
 xr_l_p outp vss vss rppd w=1u l=115.4u                     ; 30.5 k, outputs near 1.2 V to keep the next pair out of triode at full scale
 xr_l_n outn vss vss rppd w=1u l=115.4u
-xc_l   outp outn cap_cmim w=18.7u l=18.7u                  ; 0.53 pF across the outputs, smaller since the wells left the sources
+xc_l   outp outn cap_cmim w=18.7u l=18.7u                  ; 0.53 pF across the outputs, sized for 100 ns peaking with the wells on vdd
 
 .ends integrator

@@ -97,8 +97,8 @@ Each row names the failing case, its severity, the fix that the circuits carry (
    * - R17
      - high
      - The ``shp`` baseline spread by 64 mV (one sigma) over 10 mismatch samples at tt and reached 1.008 V at slow_cold and 0.682 V at fast_hot, a quarter of full scale at three sigma, while ``linearity`` and ``hold`` ran without mismatch.
-     - The spread was split by device group, and the bias reference, pair B, the weight pair and the tail stage's resistors were made larger or degenerated, which took it to about 35 mV. At fast_hot in the low range a high baseline still leaves the second integrator too little room at the top of an 800 mV pulse, so ``linearity_mismatch`` and ``baseline_fast_hot_low`` are open and listed.
-     - The configuration's own rows ``linearity_mismatch`` and ``hold_mismatch`` (10 samples, low range, slow_cold and fast_hot) and ``baseline_CORNER_RANGE`` (mean and 3 sigma inside the headroom window of each corner and range)
+     - The spread was split by device group, and the bias reference, pair B, the weight pair and the tail stage's resistors were made larger or degenerated, which took it to about 35 mV. Both integrators' input pairs then moved onto wells at vdd, whose body effect lifts their sources by 0.2 to 0.5 V, so neither pair enters triode at the top of a full-scale pulse at any corner or with the mismatch of the levels that drive it (design notes, Headroom of the baseline).
+     - The configuration's own rows ``linearity_mismatch`` and ``hold_mismatch`` (10 samples, both ranges, every corner) and ``baseline_CORNER_RANGE`` (mean and 3 sigma inside the headroom window of each corner and range)
    * - R18
      - medium
      - Each strobe edge kicks ``shp`` by about 0.1 V, which a sixteen-channel array with a shared strobe would add up in its returns.
