@@ -231,34 +231,137 @@ Weight pair stalled in a coarse power-up
    A power-up transient of the whole channel with a 10 ns or 100 ns output step stopped at 0.58 us with "timestep too small" on a weight-pair npn13G2, whose self-heating network received NaN while the pair still carried no current (tt, one mismatch sample in ten). The benches use steps of 2 to 5 ns and did not stop. Own decks of the channel must use the same steps.
 
 Headroom of the baseline
-   The baseline rows (``baseline_CORNER_RANGE``) hold the mean and 3 sigma of the ``shp`` baseline over the mismatch samples inside the window that the stages after it allow. A current ramp from -40 to +100 uA into ``shp`` over 100 us, in track and 80 us after the supply ramp, gave the static curves of ``shp`` and of the track-and-hold follower's output (plain ngspice decks of the schematic, 2026-12-23). Six steps of one sixth of full scale from a baseline were read off both curves and fitted with the linearity bench's straight line. The table gives the baselines for which neither curve deviates by more than 0.3 percent of full scale, which is about what the linearity row leaves at fast_hot in the low range (0.62 percent measured). The lower edge is the second integrator's mirror output leaving saturation, and the upper edge is the second integrator's output at fast_hot and the follower's current source at slow_cold.
+   The baseline rows (``baseline_CORNER_RANGE``) hold the mean and 3 sigma of the ``shp`` baseline over the mismatch samples inside the window that the stages after it allow. The window comes from ``benches/headroom_ramp.sp``. In track and 80 us after the supply ramp, the deck ramps a current from -40 to +100 uA into ``shp`` over 100 us, which gives the static curves of ``shp`` and of the track-and-hold follower's output. It takes a step of one sixth of full scale from the slope at the nominal baseline, fits six such steps from every baseline on both curves with the linearity bench's straight line, and widens the window from the nominal baseline while neither curve deviates by more than 0.3 percent of full scale, which is about what the linearity row leaves. It prints ``window_lo_v`` and ``window_hi_v`` and lists the deviations every 20 mV of baseline. You can run it at every corner and range with::
+
+      signoff sim records/klostrip_records.toml headroom_ramp --corner tt,slow_cold,fast_hot --at range_hi=1,0 --samples 0 -j 3
+
+   On the circuits before attempt 2 the deck gave 0.566 to 0.781 V at fast_hot in the low range (extracted preamplifier). The first windows came from plain decks of the schematic with the same method and gave 0.570 to 0.820 V there, and the 1 percent point of the mismatch samples was near 0.755 V, so the deck's upper edge is the closer one.
+
+   ``benches/headroom_levels.sp`` gives each integrator device's least margin to saturation (Vds less the model's saturation voltage) over a full-scale pulse, from ``signoff sim records/klostrip_records.toml headroom_levels --corner CORNER --at range_hi=0 --samples 0``. The attempts below were judged by ``linearity_mismatch`` at fast_hot in the low range, where the first one missed.
 
    .. list-table::
       :header-rows: 1
-      :widths: 20 20 20 20 20
+      :widths: 5 40 30 25
+
+      * - Attempt
+        - Change
+        - Worst of 10 samples, fast_hot, low range
+        - Result
+      * - 1
+        - The baseline spread was cut at its sources, from 64 to 37 mV at tt (see Baseline spread from mismatch).
+        - 1.92 % FS (sample 7, 3 of 10 above 1 %, nominal 0.57 %), ``.ci/run`` on a clean clone, extracted preamplifier
+        - Kept. The miss was read as a baseline too high for the second integrator's input pair, whose margin to saturation at the top of a full-scale pulse was 13 mV at fast_hot.
+      * - 2
+        - The second integrator's input pair sits on wells at vdd. The body effect raises its threshold by 0.22 V (slow_cold) to 0.46 V (fast_hot), so its sources rise by as much, which is most where the supply is highest. Its degeneration went from 8.4 k to 6.13 k, because the source now moves against a fixed well and gmb (0.37 gm at tt) lowers the pair's transconductance.
+        - 1.67 % FS (sample 7, 1 of 10 above 1 %, nominal 0.21 %), ``signoff sim signoff/klostrip.toml linearity --corner fast_hot --samples 10 --at range_hi=0 -j 2``, extracted preamplifier
+        - Kept, with the margin of the second integrator's pair at fast_hot now 0.49 V. Sample 7 still missed (see below).
+      * - 3
+        - The first integrator's input pair sits on wells at vdd too, which lifts its sources by 0.21 V (slow_cold) to 0.5 V (fast_hot). Its degeneration went from 32.6 k to 23.8 k for the gain.
+        - 0.12 % FS (sample 10, none above 1 %, nominal 0.09 %), the same command with ``-j 3``, extracted preamplifier, commit bfc766f. With the capacitor below, 0.14 % FS (sample 10, nominal 0.11 %), commit b7d733e
+        - Kept. In sample 7 the first integrator's pair kept 0.45 V of margin (with the first sizing of its degeneration, see below).
+
+   Sample 7 of fast_hot was no baseline miss
+      Its baseline was 0.758 V, inside the window, but its gain fell at the top of the range (1.82 against 1.97 mV/fC). The tail stage's outputs sat at a common level of 0.785 V against 0.920 V nominal, because their level is the difference of the fold sources and pair A's currents on the loads, and the first integrator's pair, whose gates they drive, went down to 0.11 V of Vds against a saturation voltage of 0.19 V at the tail stage's peak. This was read with the levels deck's probes on that sample's own run deck. Attempt 3 gives the first integrator's pair the same body effect as the second.
+
+   Peaking time slowed by the wells on vdd
+      With attempt 3 the high range peaked at 102.38 ns at tt and 120.23 ns at slow_cold, against at most 120 ns and against 115.4 ns at most over the corners before (``signoff sim signoff/klostrip.toml pulse --corner slow_cold,tt,fast_hot --at range_hi=1,0 --samples 0``, extracted preamplifier, commit bfc766f). The first integrator's capacitor went from 0.6 to 0.53 pF, which gave 116.21 ns there on a copy of the circuits, and the figures below come from the circuits with it. The capacitor changes no level, so the ramp's windows and the baselines hold for both.
+
+   Degeneration sized with the body factor of a tied well
+      The first integrator's 23.8 k was first sized as 21.6 k from the gmb that the pair had with its wells on its sources (0.49 gm at tt). With the wells on vdd the body factor is lower (0.35 at tt), and the gain in the low range rose by 7.8 percent at tt (``headroom_levels`` at tt, schematic).
+
+   The least margin to saturation of each device over a 400 fC pulse, nominal, with attempt 3 and the capacitor below (``headroom_levels`` at each corner, low range, extracted preamplifier) is given here. Before attempt 2 the second integrator's pair had about 13 mV at fast_hot and the first integrator's pair about 16 mV (the same probes in a deck of the schematic). The tightest devices are now the second integrator's source at slow_cold, whose source the body effect lifts toward a 3.0 V supply, and the mirror output at fast_hot, which comes near the edge only in the undershoot after the pulse and sets the lower edge of the window.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Device
+        - tt
+        - slow_cold
+        - fast_hot
+      * - First integrator, source (``xm_src_p``)
+        - 501 mV
+        - 157 mV
+        - 856 mV
+      * - First integrator, input pair (``xm_in_n``)
+        - 596 mV
+        - 620 mV
+        - 565 mV
+      * - Second integrator, source (``xm_src_p``)
+        - 380 mV
+        - 62 mV
+        - 714 mV
+      * - Second integrator, input pair (``xm_in_n``)
+        - 491 mV
+        - 531 mV
+        - 443 mV
+      * - Second integrator, mirror output (``xm_mir_out``)
+        - 81 mV
+        - 151 mV
+        - 9 mV
+      * - Second integrator, baseline source (``xm_base``)
+        - 1282 mV
+        - 970 mV
+        - 1601 mV
+
+   With attempt 3 the ramp gives the windows below (``headroom_ramp``, extracted preamplifier, commit bfc766f). The nominal baseline is the ramp's ``shp`` at zero current, and the room is its distance to the nearer edge, against an aim of 1.5 times the 3 sigma. The 3 sigma comes from the baselines of the ten samples of the ``linearity_mismatch`` runs above and below (the same seeds and settling as ``pulse``). No such run was made at tt or in the high range at slow_cold, so the table gives there the 37 mV (one sigma) of ``pulse`` at tt from Baseline spread from mismatch and the low range's figure. The wells moved no DC gain, and the two ranges gave the same spread at fast_hot.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 14 14 18 18 18 18
 
       * - Corner
         - Nominal baseline
         - High range (750 mV)
         - Low range (800 mV)
-        - Room for 3 sigma
+        - 3 sigma, high and low
+        - Room, high and low
       * - tt
-        - 0.805 V
-        - 0.570 to 1.085 V
-        - 0.560 to 1.035 V
-        - 235 and 230 mV
+        - 0.806 V
+        - 0.570 to 1.390 V
+        - 0.560 to 1.345 V
+        - 111 and 111 mV
+        - 236 and 246 mV
       * - slow_cold
-        - 0.868 V
-        - 0.565 to 1.115 V
-        - 0.560 to 1.070 V
-        - 247 and 202 mV
+        - 0.872 V
+        - 0.570 to 1.105 V
+        - 0.560 to 1.060 V
+        - 81 and 81 mV
+        - 233 and 188 mV
       * - fast_hot
-        - 0.743 V
-        - 0.580 to 0.865 V
-        - 0.570 to 0.820 V
-        - 122 and 77 mV
+        - 0.740 V
+        - 0.580 to 1.275 V
+        - 0.570 to 1.225 V
+        - 81 and 81 mV
+        - 160 and 170 mV
 
-   The static window is optimistic at fast_hot. In the ten mismatch samples of ``linearity`` at fast_hot in the low range (before the first integrator's sources were reverted), the nonlinearity grew with the baseline and passed 1 percent of full scale at a baseline of about 0.755 V, against 0.82 V from the ramp, because at the peak the first integrator's outputs move the second integrator's input PMOS toward triode as well, which a ramp into ``shp`` does not do. A window from the pulse itself would be narrower still, and the headroom at the top of the low range at fast_hot is the limit that the mismatch rows miss.
+   The lower edge is the second integrator's mirror output leaving saturation at every corner. The upper edge is the track-and-hold follower's current source at slow_cold and the second integrator's input pair at tt and fast_hot, where the ramp moves its drain but not its gate.
+
+   The other rows were run on the circuits of commit b7d733e with ``signoff sim signoff/klostrip.toml`` and the extracted preamplifier:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 35 35
+
+      * - Row
+        - Figure
+        - Run
+      * - ``peaking``, ``gain_high``, ``gain_low``
+        - 85.87 to 116.21 ns, 4.95 to 5.13 and 1.99 to 2.07 mV/fC (nominal)
+        - ``pulse`` at every corner, both ranges, ``--samples 0``
+      * - ``linearity``
+        - 0.11 % FS at fast_hot and 0.07 % FS at slow_cold in the low range (nominal)
+        - ``linearity`` with 10 samples, low range, fast_hot and slow_cold
+      * - ``linearity_mismatch``
+        - 0.14 % FS at fast_hot and 0.08 % FS at slow_cold in the low range, none above 1 %
+        - the same runs. The high range at fast_hot gave 0.10 % FS on commit bfc766f, and tt and the high range at slow_cold were not run.
+      * - ``enc``, ``power``, ``hold``
+        - 2290 e, 7.03 and 7.10 mW, 0.078 and 0.090 % FS
+        - ``enc power hold --corner tt --samples 0``
+      * - ``tail``, ``tail_undershoot``
+        - 3.49 % of peak (sample 7) and 0.31 % of undershoot in the low range
+        - ``tail --corner slow_cold --at range_hi=0 --samples 10``. The high range was not run.
+
 
 Channel model
 -------------
@@ -293,7 +396,8 @@ Open points
 These were seen on the way and are not rows of the specification. They are kept here until a circuit change settles them.
 
 * The bias lines and the replica filter take about 72 us at slow_cold to settle within 0.1 percent of full scale after the supply ramp, against 60 us in the plan. Nothing starts for about 12 us, because the 2.5 us filters on ``vbn`` and ``vbp`` are in series and ``vcas`` is charged by 10 uA. The benches wait 80 us.
-* The ``shp`` baseline is 743 mV at fast_hot and 868 mV at slow_cold. Its mismatch spread over the ten samples of ``pulse`` at tt fell from 64 to 35 mV (one sigma), but at fast_hot in the low range the baseline still leaves too little room for a full-scale pulse in some samples (see Headroom of the baseline). The corner part comes from the bench current times rppd. Lowering the fast_hot baseline, or raising the first integrator's output level so that the second integrator's input pair keeps out of triode, would widen the window.
+* The ``shp`` baseline is 740 mV at fast_hot and 872 mV at slow_cold, and its corner part comes from the bench current times rppd. The room left for its spread is smallest at slow_cold in the low range, where the track-and-hold follower's current source sets the top of the window (see Headroom of the baseline).
+* The common level of the tail stage's outputs follows the difference of the fold sources and pair A's currents on the loads, so mismatch moves it far (135 mV low in one of ten samples at fast_hot). The integrators' wells on vdd leave room for it, but it also sets the first integrator's source headroom at slow_cold.
 * The tail stage takes 228 uA against 200 uA in the plan's budget, and its noise share is about 680 e against 500 e.
 * After a 1.5 pC hit in the high range the baseline is 55 mV (tt) and 92 mV (slow_cold) low 2 us later, and a 75 fC hit there reads 4.6 to 7.2 percent high against its own baseline. From 5 us on the error is below 0.15 percent (``doc/long_runs.rst``).
 * The gain per electron rises with the strip capacitance, by 3.5 percent at tt, 2.5 percent at slow_cold and 4.1 percent at fast_hot from 0 to 200 pF (``make enc_sweep``). The cause is not found yet.
