@@ -304,7 +304,7 @@ Headroom of the baseline
         - 970 mV
         - 1601 mV
 
-   With attempt 3 the ramp gives the windows below (``headroom_ramp``, extracted preamplifier, commit bfc766f). The nominal baseline is the ramp's ``shp`` at zero current, and the room is its distance to the nearer edge, against an aim of 1.5 times the 3 sigma. The 3 sigma comes from the baselines of the ten samples of the ``linearity_mismatch`` runs above and below (the same seeds and settling as ``pulse``). No such run was made at tt or in the high range at slow_cold, so the table gives there the 37 mV (one sigma) of ``pulse`` at tt from Baseline spread from mismatch and the low range's figure. The wells moved no DC gain, and the two ranges gave the same spread at fast_hot.
+   With attempt 3 the ramp gives the windows below (``headroom_ramp``, extracted preamplifier, commit bfc766f). The nominal baseline is the ramp's ``shp`` at zero current, and the room is its distance to the nearer edge, against an aim of 1.5 times the 3 sigma. The 3 sigma comes from the baselines of the ten samples of the ``linearity_mismatch`` runs above and below (the same seeds and settling as ``pulse``). No such run was made at tt, so the table gives there the 37 mV (one sigma) of ``pulse`` at tt from Baseline spread from mismatch. The wells moved no DC gain, and the two ranges gave the same spread at fast_hot.
 
    .. list-table::
       :header-rows: 1
@@ -326,7 +326,7 @@ Headroom of the baseline
         - 0.872 V
         - 0.570 to 1.105 V
         - 0.560 to 1.060 V
-        - 81 and 81 mV
+        - 83 and 81 mV
         - 233 and 188 mV
       * - fast_hot
         - 0.740 V
@@ -350,11 +350,11 @@ Headroom of the baseline
         - 85.87 to 116.21 ns, 4.95 to 5.13 and 1.99 to 2.07 mV/fC (nominal)
         - ``pulse`` at every corner, both ranges, ``--samples 0``
       * - ``linearity``
-        - 0.11 % FS at fast_hot and 0.07 % FS at slow_cold in the low range (nominal)
-        - ``linearity`` with 10 samples, low range, fast_hot and slow_cold
+        - 0.12 and 0.14 % FS at tt, 0.04 and 0.07 % FS at slow_cold, and 0.11 % FS at fast_hot in the low range (nominal, high and low range)
+        - ``linearity`` at tt with ``--samples 0``, and the nominal runs of the mismatch runs below
       * - ``linearity_mismatch``
-        - 0.14 % FS at fast_hot and 0.08 % FS at slow_cold in the low range, none above 1 %
-        - the same runs. The high range at fast_hot gave 0.10 % FS on commit bfc766f, and tt and the high range at slow_cold were not run.
+        - 0.14 % FS at fast_hot and 0.08 % FS at slow_cold in the low range, 0.06 % FS at slow_cold in the high range, none above 1 %
+        - ``linearity`` with 10 samples. The high range at fast_hot gave 0.10 % FS on commit bfc766f, and tt was not run with samples.
       * - ``enc``, ``power``, ``hold``
         - 2290 e, 7.03 and 7.10 mW, 0.078 and 0.090 % FS
         - ``enc power hold --corner tt --samples 0``
