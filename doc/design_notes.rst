@@ -464,7 +464,7 @@ Baseline shift at 100 kHz
 
    The figure is now the size of the mean level that the hits outside pile-up find, where a hit is in pile-up when another arrived in the 2 us before it. Two microseconds after a full-scale hit its main lobe is over and its slow tail lies within 0.4 percent of full scale at every corner (-0.07 at tt, -0.39 at slow_cold, +0.18 at fast_hot), so the hits outside pile-up see on average only the rate times the area of the response beyond 2 us. At tt the figure is 0.0067 percent of full scale (the level is 0.0067 percent low, and the rate times the late area gives -0.0079), with 18.2 percent of the hits in pile-up and a mean level of 1.64 percent (``signoff sim signoff/klostrip.toml model --corner tt``, model from block runs with the extracted preamplifier, code of commit 11f09e0). ``make model_records`` with the same code gives 0.0067 (tt), 0.055 (slow_cold) and 0.022 percent (fast_hot), mean levels of 1.38 to 1.95 percent and an rms spread of the held step outside pile-up of 0.018 to 0.105 percent (page "Channel model"), so the stretch row is met at all three corners. The isolated hit returns within 0.01 percent of full scale only 4.2 to 6.4 us after it. A 4.2 us window would lower the figure to 0.001 percent at tt and 0.009 at slow_cold, so 2 us is the conservative choice. The held shift of all hits is now taken against the isolated hit's own peak (748 mV at tt) rather than against 750 mV, so it reads 0.17 percent at tt where it read -0.09.
 
-   The tails of the record first ran in 20 ns steps, in which a hit read 0.41 percent of full scale high 1 us after it against the same hit in 1 ns steps and against the product of the block responses, because each block updates its state with the input of the same step. The level outside pile-up then read -0.0019 percent at tt instead of about -0.008. The tails now run in 5 ns steps (0.07 percent high at 1 us), which doubles the record's run time. These step figures come from the isolated hit rerun in Icarus with the record's steps on the tt parameters of the run above.
+   The tails of the record first ran in 20 ns steps, in which a hit read 0.41 percent of full scale high 1 us after it against the same hit in 1 ns steps and against the product of the block responses, because each block updates its state with the input of the same step. The level outside pile-up then read -0.0019 percent at tt instead of about -0.008. The tails now run in 5 ns steps (0.07 percent high at 1 us), which doubles the record's run time. These step figures come from the isolated hit rerun in Icarus with the record's steps on the tt parameters of the run above. From 3 us after a hit the tails then run in 20 ns steps, which halves the record's run time again. On 2000 hits with the tt parameters of the run above the level outside pile-up read -0.0042 percent with these steps, -0.0068 with 5 ns throughout and -0.0018 with 20 ns throughout, and the mean level 1.255, 1.253 and 1.281 percent (Icarus on the model bench alone, 105, 199 and 101 s).
 
 Planted faults
 --------------

@@ -117,7 +117,7 @@ Each row names the failing case, its severity, the fix that the circuits carry (
    * - R21
      - medium
      - The model's ``pileup_shift_pct`` was the mean level that a hit finds, 1.40 to 1.99 percent of full scale. For Poisson arrivals that is the rate times the area of one hit's response (Campbell's theorem), about 1.7 percent at 100 kHz for any unipolar chain, so the row measured something other than its name.
-     - The figure is the size of the mean level that the hits outside pile-up find (no other hit in the 2 us before them), computed from the model's hit record by ``scripts/pileup.py``. The mean level, the fraction of hits in pile-up and the held spreads are printed beside it and kept in the model page and the datasheet. The record's tails run in 5 ns steps, because at 20 ns a hit read 0.41 percent of full scale high 1 us after it.
+     - The figure is the size of the mean level that the hits outside pile-up find (no other hit in the 2 us before them), computed from the model's hit record by ``scripts/pileup.py``. The mean level, the fraction of hits in pile-up and the held spreads are printed beside it and kept in the model page and the datasheet. The record's tails run in 5 ns steps up to 3 us after a hit, because at 20 ns a hit read 0.41 percent of full scale high 1 us after it, and in 20 ns steps beyond.
      - The stretch row ``pileup`` at every corner (0.007 to 0.055 percent of full scale, ``make model_records``, model), and ``tests/test_pileup.py`` with a record of known shift, a train with pile-up and no shift, and garbled records
    * - R23
      - medium

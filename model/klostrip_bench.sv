@@ -9,6 +9,7 @@ module klostrip_bench;
   localparam real ELECTRON = 1.602176634e-19;
   localparam real FINE = 1.0e-9;
   localparam real COARSE = 5.0e-9;
+  localparam real SLOW = 20.0e-9;
   localparam real TAU_FAST = 10.0e-9;
   localparam real TAU_SLOW = 1.0e-6;
 
@@ -207,7 +208,7 @@ module klostrip_bench;
       $display("pileup_isolated_v = %.6g", isolated);
       $display("pileup_peak_ns = %.4g", peak_time * 1e9);
 
-      // Poisson hits at the fine step while a pulse shapes, coarse on the tails
+      // Poisson hits at the fine step while a pulse shapes, coarse on the tails, slow on their ends
       next_hit = now + 1.0e-6;
       strobe_at = -1.0;
       release_at = -1.0;
@@ -226,8 +227,10 @@ module klostrip_bench;
           end
           if (now - start < 0.6e-6 || next_hit - now < COARSE + FINE || strobe_at > 0.0 || release_at > 0.0)
             advance(FINE, 0.0);
-          else
+          else if (now - start < 3.0e-6 || next_hit - now < SLOW + COARSE)
             advance(COARSE, 0.0);
+          else
+            advance(SLOW, 0.0);
         end
         $fdisplay(file, "hit %.10e %.6e", now, shp - SHP_BASE);
         start = now;

@@ -162,8 +162,8 @@ def write():
             "stage as pair A's lead-lag less the weight times pair B behind its filter, through the collector "
             "pole; the two integrators with their output poles, the second bent by the output stage's static "
             "curve at the ``shp`` baseline; and the track-and-hold with its pedestal and droop. The noise is a "
-            "seeded white current and a white series voltage at the input. Time advances in 1 ns steps, and in "
-            "5 ns steps on the tails of the pile-up record.", "",
+            "seeded white current and a white series voltage at the input. Time advances in 1 ns steps, and on "
+            "the tails of the pile-up record in 5 ns steps up to 3 us after a hit and 20 ns steps beyond.", "",
             "``scripts/model.py`` is the sign-off's ``model`` bench. At each corner and range it runs the "
             "blocks as the sign-off simulates them (the extracted preamplifier with its fingers joined, the "
             "other blocks as schematics) inside the biased channel: AC at five tail settings, ``.noise``, a DC "
@@ -244,8 +244,9 @@ def write():
              "Each block updates its state with the input of the same step, which is accurate at 1 ns but "
              "biases the slow parts of the response at longer steps. At tt, on the 5 ns tails of the pile-up "
              "record, a full-scale chamber hit reads 0.07 % FS high 1 us after it, so the level outside "
-             "pile-up reads about 0.001 % FS high and the mean level about 0.01 % FS high (design notes, "
-             "Baseline shift at 100 kHz). The isolated hit of the record runs at 1 ns.", "",
+             "pile-up reads about 0.001 % FS high and the mean level about 0.01 % FS high. The 20 ns steps "
+             "from 3 us on move the level outside pile-up by a further 0.003 % FS (design notes, Baseline "
+             "shift at 100 kHz). The isolated hit of the record runs at 1 ns.", "",
              "Runs", "----", "",
              f"``make model_records`` (``python3 -m scripts.model_records run {jobs}``), started {started} at "
              f"commit {made_at}, took {minutes} minutes. It ran ``signoff sim {CONFIG} model`` at each corner "
