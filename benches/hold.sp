@@ -8,7 +8,7 @@ Klostrip hold: held step against the shaper peak after 10 us
 .param qfull = {range_hi*150f + (1-range_hi)*400f}
 .param vunit = {qfull/1p}
 .param fs = {range_hi*0.75 + (1-range_hi)*0.8}
-.param tfirst = 14u
+.param tfirst = {tquiet+9u}
 .param t0 = {tfirst+6u}
 .csparam fs = {fs}
 .csparam tfirst = {tfirst}
@@ -20,7 +20,7 @@ Klostrip hold: held step against the shaper peak after 10 us
 * Strobes: first after the operating point, pedestal, repeated pedestal, then one at the
 * peak of each pulse. The first also charges the boost capacitor before the first pass.
 vstrobe  strobe_src 0 pwl(0 0
-+  0.2u 0 0.202u {vdd} 10.7u {vdd} 10.702u 0
++  {tfirst-13.8u} 0 {tfirst-13.798u} {vdd} {tfirst-3.3u} {vdd} {tfirst-3.298u} 0
 +  {t0} 0 {t0+2n} {vdd} {t0+10.5u} {vdd} {t0+10.502u} 0
 +  {t0+12u} 0 {t0+12.002u} {vdd} {t0+22.5u} {vdd} {t0+22.502u} 0
 +  {t0+24u+tpk} 0 {t0+24.002u+tpk} {vdd} {t0+35.5u} {vdd} {t0+35.502u} 0
@@ -35,15 +35,14 @@ cinj     inj in 1p
 * Keep only what the figures read
 .save v(shp) v(out) v(vdd) v(xdut.xhold.gate)
 
-* Let the step grow to 20 ns while the channel holds in the second pass. The tighter
-* truncation error keeps the pulses and strobe edges as accurate as fixed 2 ns steps.
+* Let the step grow to 20 ns while the channel settles or holds. The tighter truncation
+* error keeps the pulses and strobe edges as accurate as fixed 2 ns steps.
 .options trtol=0.3
 
 .control
-* First pass: the peak of a full-scale pulse, in track after the first strobe, with fixed
-* 2 ns steps for the strobe delay
+* First pass: the peak of a full-scale pulse, in track after the first strobe
 let first_to = tfirst + 1u
-tran 2n $&first_to 0 2n
+tran 2n $&first_to 0 20n
 let quiet_to = tfirst - 10n
 .include steady_check.inc
 meas tran first_top_at max_at v(shp) from=$&tfirst to=$&first_to
@@ -56,7 +55,7 @@ let stop = t0 + 61.6u
 tran 2n $&stop 0 20n
 let quiet_to = tfirst - 10n
 .include steady_check.inc
-let at_first = 10.2u
+let at_first = tfirst - 3.8u
 let at_ped = t0 + 10u
 let at_again = t0 + 22u
 meas tran ped_first find v(out) at=$&at_first

@@ -16,7 +16,13 @@ vinj     inj_src 0 pwl(0 0 {tquiet} 0 {tquiet+1n} {qinj/1p})
 rinj     inj_src inj 50
 cinj     inj in 1p
 
-.tran 2n {tquiet+1.2u}
+* Keep only what the figures read
+.save v(shp) v(vdd) v(xdut.xhold.gate)
+
+* Let the step grow to 20 ns while the low range settles. The tighter truncation error
+* keeps the pulse as accurate as fixed 2 ns steps.
+.options trtol=0.3
+.tran 2n {tquiet+1.2u} 0 20n
 .control
 run
 let quiet_to = tquiet - 10n
@@ -29,7 +35,12 @@ meas tran base avg v(shp) from=$&from to=$&upto
 meas tran top max v(shp) from=$&tquiet to=$&until
 meas tran top_at max_at v(shp) from=$&tquiet to=$&until
 let gain_mv_fc = (top - base)*1e3/(qinj*1e15)
-let tpeak_ns = (top_at - tquiet - 0.5n)*1e9
+
+* Take the peak time where the slope crosses zero, interpolated between the steps
+let slope = deriv(v(shp))
+let near = top_at - 20n
+meas tran top_cross when slope=0 fall=1 from=$&near to=$&until
+let tpeak_ns = (top_cross - tquiet - 0.5n)*1e9
 print base
 print gain_mv_fc
 print tpeak_ns

@@ -11,5 +11,7 @@
 * scale in about 72 us at slow_cold, so earlier signals see the baseline drift.
 .param tsettle = 80u
 
-* First signal after a start from the operating point
-.param tquiet = 5u
+* First signal after a start from the operating point. The operating point is taken in the
+* high range, where it converges at every corner and sample, and the low range is then
+* switched in at once, so its runs wait 35 us more for the replica filter.
+.param tquiet = {5u + 35u*(1-range_hi)}

@@ -3,7 +3,7 @@
 * Steady supplies, reference current and static pins
 vdd      vdd 0 {vdd}
 ib       vdd ibias 10u
-vrange   range_hi 0 {range_hi*vdd}
+vrange   range_hi 0 pwl(0 {vdd} 100n {range_hi*vdd})
 vtailpin vtail 0 {vtail_frac*vdd}
 
 * Strip, output load and the channel
@@ -12,5 +12,5 @@ cout     out 0 50p
 xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
 
 * Raise gmin tenfold, as the loop bench does, because Newton otherwise stalls at fast_hot
-* in the low range
+* in the low range. Some mismatch samples still stall there, so the range pin starts high.
 .options gmin=1e-11

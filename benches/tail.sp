@@ -22,7 +22,13 @@ cfast    fast in {ctail}
 rslow    ch slow {1u/ctail}
 cslow    slow in {ctail}
 
-.tran 2n {tquiet+4u}
+* Keep only what the figures read
+.save v(shp) v(vdd) v(xdut.xhold.gate)
+
+* Let the step grow to 20 ns while the low range settles. The tighter truncation error
+* keeps the pulse as accurate as fixed 2 ns steps.
+.options trtol=0.3
+.tran 2n {tquiet+4u} 0 20n
 .control
 run
 let quiet_to = tquiet - 10n

@@ -86,7 +86,18 @@ cdet     in 0 {C_STRIP}
 cout     out 0 50p
 xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
 {extra}
+{switch_hints(vdd)}
 """
+
+
+# Start the operating point with the sampling switch on, as in track after power-up, because the
+# boost path's floating nodes otherwise settle at DC levels that leave the switch off at slow_cold
+# in the low range. The raised gmin lets Newton converge at fast_hot in the low range.
+def switch_hints(vdd):
+    """Operating point hints that start the sampling switch on, and the raised gmin."""
+    return f""".options gmin=1e-11
+.nodeset v(xdut.xhold.gate)={vdd + 0.5:g} v(xdut.xhold.boost_top)={vdd + 0.5:g} v(xdut.xhold.gate_x)={vdd - 0.6:g}
+.nodeset v(xdut.xhold.boost_bot)=0.8 v(xdut.xhold.pass_g)=0.8 v(xdut.xhold.held)=0.8"""
 
 
 SMALL_SIGNAL_PINS = """vstrobe  strobe_src 0 0
