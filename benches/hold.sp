@@ -46,7 +46,12 @@ tran 2n $&first_to 0 20n
 let quiet_to = tfirst - 10n
 .include steady_check.inc
 meas tran first_top_at max_at v(shp) from=$&tfirst to=$&first_to
-let delay = first_top_at - tfirst - 0.5n
+
+* Take the peak time where the slope crosses zero, interpolated between the steps
+let slope = deriv(v(shp))
+let near = first_top_at - 20n
+meas tran first_cross when slope=0 fall=1 from=$&near to=$&first_to
+let delay = first_cross - tfirst - 0.5n
 set delay = "$&delay"
 alterparam tpk = $delay
 reset

@@ -290,11 +290,15 @@ Run time of the extracted preamplifier
    Magic extracts every finger of a multi-finger PCell as a device of its own, so the extracted preamplifier held 147 MOS in place of the schematic's 25, and a ``pulse`` run at tt took 146 s of CPU against 78 s on the schematic (``signoff sim signoff/klostrip.toml pulse --corner tt --samples 0 --at range_hi=1 -j 1``). A whole sign-off would then have run for more than 90 minutes on 8 cores. ``make extract`` now joins the fingers of each MOS into one device with ``ng`` fingers and the summed junction areas of each net (``scripts/merge_fingers.py``), and the channel's configurations simulate that netlist (``extracted`` key). The same run then took 89 s and gave 5.041 mV/fC against 5.042 mV/fC with the fingers apart. The preamplifier's own configuration still simulates Magic's netlist as it is.
 
 Benches that waited for the power-up
-   Every transient bench simulated the supply ramp and 80 us of settling before its signal, which took most of the 52.4 minutes of a ``.ci/run`` on 8 cores. Only ``channel``, ``vce`` and ``power`` are about the power-up, so ``pulse``, ``linearity``, ``tail``, ``hold`` and the preamplifier's ``preamp_step`` now start from the operating point with steady supplies (``benches/steady.inc``). The operating point finds the boost capacitor at its DC level, which leaves the sampling switch 2.29 V of gate drive at tt in place of 3.06 V, so each bench gives one strobe before its signal, as the first strobe after power-up does. ``benches/steady_check.inc`` then voids the run when ``shp`` moves by more than 0.5 mV over the 2.5 us before the signal, or when the switch has less than 0.75 of vdd as gate drive (0.84 to 0.88 with its boost, 0.69 without), because an operating point that missed the settled state or a switch without its boost would otherwise pass unseen. The window starts after the first strobe, because the operating point leaves the boost path's floating nodes and the track-and-hold's divided logic rail at DC levels that the real circuit never holds. At slow_cold in the low range they put ``shp`` 14.7 mV above its settled level until the first strobe, and that strobe's pedestal 21 mV off the next one. With the switch hints of the enc bench the operating point failed at fast_hot in the low range, so the steady fixture has none and raises gmin to 1e-11, as the loop bench does. ``preamp_step`` needs the loop bench's hints too, and its drift bound is 0.1 mV at ``pout``.
+   Every transient bench simulated the supply ramp and 80 us of settling before its signal, which took most of the 52.4 minutes of a ``.ci/run`` on 8 cores. Only ``channel``, ``vce`` and ``power`` are about the power-up, so ``pulse``, ``linearity``, ``tail``, ``hold`` and the preamplifier's ``preamp_step`` now start from the operating point with steady supplies (``benches/steady.inc``).
 
-   ``hold`` and ``linearity`` spend most of their time holding or waiting, so their steps may grow to 20 ns with ``trtol=0.3``. At tt in the high range the hold bench gave 0.0849 percent of full scale with fixed 0.5 ns steps, 0.0858 with fixed 2 ns and 0.0836 with the grown steps, in a third of the time of fixed 2 ns steps. The linearity bench gave 0.574 and 0.580 percent of full scale at fast_hot in the low range with fixed and grown steps (``signoff sim`` of copies of the benches, extracted preamplifier with the other blocks as schematics, 2026-12-24). The strobe delay of the hold bench still comes from a first pass with fixed 2 ns steps, because the grown steps moved it by 1.7 ns.
+   The operating point failed at fast_hot in the low range, first at the nominal point and, with gmin raised to 1e-11 as in the loop bench, still in 3 of 10 mismatch samples, where the npn13G2's self-heating nodes went to NaN. Source stepping, more gmin steps, hints on the bias lines and the preamplifier, and ngspice's transient operating point with a supply ramp (which left ``shp`` drifting by 110 mV) did not help. In the high range the operating point converged in every sample, so the range pin now starts high and switches to the low range within 100 ns, and the low range's signal comes 35 us later, after the replica filter has settled (5 us in the high range). A range change is a normal operation of the channel, and the datasheet's wait after one is 30 us.
 
-   The hold bench's first strobe now comes before its first pass, so that its pedestal is still the first after the operating point (3.6 mV from the pedestal at tt, R11). At slow_cold in the low range the hold error rose from 0.097 to 0.155 percent of full scale, and it stays at 0.158 with fixed 2 ns steps and with the old 16 us from the first pass to the pedestal. After the ramp the two pedestals 12 us apart differed by 0.355 mV, against 0.006 mV from the operating point, so the old figure carried the baseline's settling (``signoff sim`` of the old and new benches at slow_cold, extracted preamplifier with the other blocks as schematics, 2026-12-24).
+   The operating point also finds the boost capacitor at its DC level, which leaves the sampling switch 2.29 V of gate drive at tt in place of 2.86 V, so each bench gives one strobe first, as the first strobe after power-up does. ``benches/steady_check.inc`` then voids the run when ``shp`` moves by more than 0.5 mV over the 2.5 us before the signal, or when the switch has less than 0.75 of vdd as gate drive (0.84 to 0.88 with its boost, 0.69 without). The window starts after the first strobe, because the operating point leaves the boost path's floating nodes and the track-and-hold's divided logic rail at DC levels that the real circuit never holds: at slow_cold in the low range they put ``shp`` 14.7 mV above its settled level until the first strobe, and that strobe's pedestal 21 mV off the next one. ``preamp_step`` needs the loop bench's hints too, and its drift bound is 0.1 mV at ``pout``.
+
+   The benches let their steps grow to 20 ns with ``trtol=0.3`` while the low range settles or the channel holds. At tt in the high range the hold bench gave 0.0849 percent of full scale with fixed 0.5 ns steps, 0.0858 with fixed 2 ns and 0.0836 with the grown steps, in a third of the time of fixed 2 ns steps, and the linearity bench gave 0.574 and 0.580 percent of full scale at fast_hot in the low range with fixed and grown steps. The grown steps moved the peak time taken at the largest sample by up to 1.7 ns, so ``pulse`` and the first pass of ``hold`` take it where the slope of ``shp`` crosses zero, interpolated between the steps. In the low range that gave 99.13, 114.91 and 85.70 ns at tt, slow_cold and fast_hot with the grown steps against 98.91, 114.58 and 85.54 ns with fixed 2 ns steps, and the gain agreed within 0.1 percent. The largest sample of the fixed 2 ns steps had read 97.96, 114.55 and 86.45 ns. (``signoff sim`` of copies of the benches, extracted preamplifier with the other blocks as schematics, 2026-12-24.)
+
+   The hold bench's first strobe now comes before its first pass, so that its pedestal is still the first after the operating point (3.6 mV from the pedestal at tt, R11). At slow_cold in the low range, before the integrators' wells were moved, the hold error rose from 0.097 to 0.155 percent of full scale against the power-up bench, and it stayed at 0.158 with fixed 2 ns steps and with the old 16 us from the first pass to the pedestal. After the ramp the two pedestals 12 us apart differed by 0.355 mV, against 0.006 mV from the operating point, so the old figure carried the baseline's settling.
 
 Pedestal strobe before the chain is up
    The early strobe of the channel bench at 5 us found ``shp`` and ``out`` at 0 V, because the bias lines and the preamplifier take about 20 us to come up. It now comes at 30 us, and the bench prints the hold node against ``shp``.
