@@ -86,13 +86,12 @@ cdet     in 0 {C_STRIP}
 cout     out 0 50p
 xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
 {extra}
-{switch_hints(vdd)}
 """
 
 
-# Start the operating point with the sampling switch on, as in track after power-up, because the
-# boost path's floating nodes otherwise settle at DC levels that leave the switch off at slow_cold
-# in the low range. The raised gmin lets Newton converge at fast_hot in the low range.
+# Start the nominal operating point with the sampling switch on, as in track after power-up, because
+# the boost path's floating nodes otherwise settle at DC levels that leave the switch off at slow_cold
+# in the low range. The other runs start from that operating point and take no hints of their own.
 def switch_hints(vdd):
     """Operating point hints that start the sampling switch on, and the raised gmin."""
     return f""".options gmin=1e-11
@@ -115,7 +114,7 @@ def small_signal_deck(header, netlist, range_hi, vdd):
     Every node voltage of the operating point is printed, so that the other tail settings can
     start from it.
     """
-    return fixture(header, netlist, range_hi, vdd, SMALL_SIGNAL_PINS) + f"""
+    return fixture(header, netlist, range_hi, vdd, SMALL_SIGNAL_PINS) + switch_hints(vdd) + f"""
 .control
 set wr_singlescale
 op
