@@ -458,7 +458,7 @@ Fits weighted by the channel's band
    Weighting each block's fit by how much the channel passes at each frequency moved the product's peak from 1.5 percent above the AC response to 1 percent below it at fast_hot in the low range, because the weighted fits settled on other minima. The fits are unweighted again, and the richer preamplifier model removed the bias instead.
 
 Operating points of the block runs
-   The enc bench's hints for the sampling switch stalled the operating point at fast_hot in the low range. Without them the operating point finds the switch on at every corner, but at other tail settings (0.30, 0.55 and 0.60 of vdd) it failed again at that corner, and the DC sweep stalled at its first point. These runs now start from every node voltage of the nominal operating point. A fresh operating point in the pulse run found the boost capacitor empty at tt in the high range, which left the hold capacitor off ``shp``, and the transistor peak read 483 mV at 68 ns (22 percent off the model). The pulse run now starts from the nominal operating point held by ``.ic``, and each AC run and the pulse run fail unless the switch has at least 1.5 V of gate drive.
+   The enc bench's hints for the sampling switch stalled the operating point at fast_hot in the low range. Without them the operating point finds the switch on at every corner, but at other tail settings (0.30, 0.55 and 0.60 of vdd) it failed again at that corner, and the DC sweep stalled at its first point. These runs now start from every node voltage of the nominal operating point. A fresh operating point in the pulse run found the boost capacitor empty at tt in the high range, which left the hold capacitor off ``shp``, and the transistor peak read 483 mV at 68 ns (22 percent off the model). The pulse run now starts from the nominal operating point held by ``.ic``, and each AC run and the pulse run fail unless the switch has at least 1.5 V of gate drive. With the track-and-hold's logic and boost path on the divided rail, the nominal operating point left the switch 0.87 V of gate drive at slow_cold in the low range, so the nominal run now takes the enc bench's switch hints with gmin raised to 1e-11. Given to every block run, the same hints put the switch at -0.77 V in the AC run at a tail setting of 0.375 at tt (``.ci/run`` on a clean clone, commit 82f4db5), because they fight the nominal point's own node voltages, so only the nominal run takes them. The model row then gave 0.03 to 0.41 percent at every corner and range (``signoff sim signoff/klostrip.toml model --at range_hi=1,0``, commit bce3e59).
 
 Held level read before ``out`` had settled
    The first pulse run read the track-and-hold's pedestal 0.5 us after the strobe and its droop over the next 4.5 us. The follower takes about 2 us to charge the 50 pF on ``out`` from its track level, so the droop read 163 kV/s. The held level is now read 3.5 us after the strobe and the droop over the 5 us after that (-0.6 V/s at tt).

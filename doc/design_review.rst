@@ -119,6 +119,11 @@ Each row names the failing case, its severity, the fix that the circuits carry (
      - The model's ``pileup_shift_pct`` was the mean level that a hit finds, 1.40 to 1.99 percent of full scale. For Poisson arrivals that is the rate times the area of one hit's response (Campbell's theorem), about 1.7 percent at 100 kHz for any unipolar chain, so the row measured something other than its name.
      - The figure is the size of the mean level that the hits outside pile-up find (no other hit in the 2 us before them), computed from the model's hit record by ``scripts/pileup.py``. The mean level, the fraction of hits in pile-up and the held spreads are printed beside it and kept in the model page and the datasheet. The record's tails run in 5 ns steps up to 3 us after a hit, because at 20 ns a hit read 0.41 percent of full scale high 1 us after it, and in 20 ns steps beyond.
      - The stretch row ``pileup`` at every corner (0.007 to 0.055 percent of full scale, ``make model_records``, model), and ``tests/test_pileup.py`` with a record of known shift, a train with pile-up and no shift, and garbled records
+   * - R22
+     - high
+     - At fast_hot in the low range the nominal baseline (0.743 V) lay 12 mV under the level where the nonlinearity passed 1 percent of full scale (0.755 V), against about 35 mV of mismatch spread (one sigma), and 3 of 10 samples missed (1.92 percent). The second integrator's input pair left saturation at the top of a low-range pulse, and in one sample a low common level of the tail stage's outputs put the first integrator's pair in triode too.
+     - Both integrators' input pairs sit on wells at vdd, so the body effect lifts their sources by 0.2 V at slow_cold and about 0.5 V at fast_hot, where the room was missing. Their degeneration was resized for the gain (23.8 k and 6.13 k) and the first integrator's capacitor trimmed to 0.53 pF for the peaking time at slow_cold. The baseline windows were derived again from the static ramp. Three attempts are recorded in the design notes.
+     - The own rows ``linearity_mismatch`` and ``hold_mismatch`` (10 samples, both ranges, every corner) and ``baseline_CORNER_RANGE``
    * - R23
      - medium
      - The largest MOS gate voltage was 3.697 V at slow_cold with a 3.6 V supply, 3 mV under the own row's 3.7 V. About 30 gates a corner passed 3.6 V: the boost path at hold start and in a 10 times full-scale overload, the strobe logic whose gates sit at vdd while edges kick their drains 40 to 90 mV beyond the rails, and the preamplifier's range switches and inverter.
