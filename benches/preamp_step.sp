@@ -6,7 +6,7 @@ Klostrip preamp step: charge gain at pout and decay constant
 * Charge of half full scale through the 1 pF injection capacitor, after a quiet
 * start from the operating point
 .param qinj = {range_hi*75f + (1-range_hi)*200f}
-.param tstep = {tquiet}
+.param tstep = 5u
 .csparam qinj = {qinj}
 .csparam tstep = {tstep}
 
