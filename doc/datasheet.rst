@@ -69,7 +69,7 @@ Set ``vtail`` to 0.45 times vdd for the specified chamber, or by the procedure b
 Results
 -------
 
-Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The transistor and model figures come from ``signoff run signoff/klostrip.toml`` in ``.ci/run`` on a clean clone (commit b216a9b, 2026-12-23), with the preamplifier extracted from its layout and the other blocks as schematics with estimated wire loads. Rows with samples include 10 fixed mismatch samples at each of their corners. The same model figures, with the linearity sweep and the pile-up record, come from ``make model_records`` started on 2026-12-24 02:25 UTC at commit 11f09e0 (page "Channel model"), and the records from the make targets named in the last column. The pile-up rows come from that run alone, because the clean-clone run predates the pile-up figure's present definition.
+Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The transistor and model figures come from ``signoff run signoff/klostrip.toml`` in ``.ci/run`` on a clean clone (commit c9813d4, 2026-12-24), with the preamplifier extracted from its layout and the other blocks as schematics with estimated wire loads. Rows with samples include 10 fixed mismatch samples at each of their corners. The pile-up records (mean level, fraction in pile-up, held spread) come from ``make model_records`` started on 2026-12-24 02:25 UTC at commit 11f09e0 (page "Channel model"), before the integrators' and the track-and-hold's changes of that day, and the other records from the make targets named in the last column. The pile-up row itself (0.004 to 0.051 % FS) comes from the clean-clone run.
 
 .. list-table::
    :header-rows: 1
@@ -80,39 +80,47 @@ Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3
      - Source
    * - ENC, 150 pF, high range
      - at most 4500 e (stretch 3500)
-     - 2166 to 2528 e
+     - 2169 to 2527 e
      - extracted preamplifier, ``.noise``
    * - Gain, high range, with mismatch
      - 4.0 to 6.0 mV/fC
-     - 4.80 to 5.10 mV/fC
+     - 4.92 to 5.16 mV/fC
      - extracted preamplifier
    * - Gain, low range, with mismatch
      - 1.6 to 2.4 mV/fC
-     - 1.94 to 2.06 mV/fC
+     - 1.98 to 2.08 mV/fC
      - extracted preamplifier
    * - Peaking time, both ranges
      - 80 to 120 ns
-     - 85.4 to 115.4 ns
+     - 85.7 to 116.1 ns
      - extracted preamplifier
    * - Nonlinearity, six charges to full scale
      - at most 1 % FS
-     - 0.10 to 0.57 % FS
+     - 0.05 to 0.13 % FS
      - extracted preamplifier
-   * - Nonlinearity with mismatch, low range
+   * - Nonlinearity with mismatch, both ranges
      - at most 1 % FS (own row)
-     - 0.10 to 1.92 % FS, missed at fast_hot
+     - 0.01 to 0.17 % FS
      - extracted preamplifier
    * - Tail residual from 600 ns after the peak, with mismatch
      - at most 5 % of peak
-     - 0.08 to 3.82 %
+     - 0.07 to 2.60 %
      - extracted preamplifier
    * - Held step against the shaper peak after 10 us
      - at most 1 % FS
-     - 0.049 to 0.097 % FS
+     - 0.073 to 0.140 % FS
+     - extracted preamplifier
+   * - Held step with mismatch, both ranges
+     - at most 1 % FS (own row)
+     - 0.067 to 0.153 % FS
+     - extracted preamplifier
+   * - Largest MOS gate voltage at 3.6 V
+     - at most 3.6 V (own row)
+     - 3.552 to 3.573 V
      - extracted preamplifier
    * - Power at tt, either range
      - at most 8 mW
-     - 7.03 to 7.10 mW
+     - 7.07 to 7.14 mW
      - extracted preamplifier
    * - Largest npn13G2 Vce at 3.6 V
      - at most 1.5 V
@@ -124,16 +132,16 @@ Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3
      - schematic sub-blocks of the preamplifier
    * - Channel from power-up, 75 fC, held step
      - 300 to 450 mV
-     - 355 to 378 mV
+     - 362 to 383 mV
      - extracted preamplifier
    * - Model against transistors, pulse peak
      - at most 3 %
-     - 0.03 to 0.38 %
+     - 0.03 to 0.41 %
      - model against the extracted preamplifier
    * - Baseline shift at 100 kHz, full-scale hits, hits outside pile-up
      - at most 1 % FS (stretch)
-     - 0.007 to 0.055 % FS
-     - model, ``make model_records``
+     - 0.004 to 0.051 % FS
+     - model against the extracted preamplifier
    * - Mean level that a hit finds at 100 kHz, full-scale hits, pile-up included
      -
      - 1.38 to 1.95 % FS
@@ -152,7 +160,7 @@ Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3
      - extracted preamplifier, ``make enc_sweep``
    * - Preamplifier area
      - at most 40000 um2 (stretch)
-     - 94482 um2, missed
+     - 95027 um2, missed
      - layout
 
 ENC against strip capacitance

@@ -14,37 +14,45 @@ Klostrip is a readout channel for cathode strip chambers, delivered as analog IP
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone on 2026-12-23 (commit b216a9b, 52.4 minutes on 8 cores), with the drawn preamplifier extracted and the other blocks as schematics with estimated wire loads of 10 fF a net. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). Gain, tail, the baseline rows and the mismatch rows include 10 fixed mismatch samples at each of their corners. The transistor figures are the same as in the clean-clone run before the model was added (commit e1434fa).
+The figures below come from one run of `.ci/run` on a clean clone on 2026-12-24 (commit c9813d4, 35.0 minutes on 8 cores), with the drawn preamplifier extracted and the other blocks as schematics with estimated wire loads of 10 fF a net. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). Gain, tail, the baseline rows and the mismatch rows include 10 fixed mismatch samples at each of their corners. `signoff run signoff/klostrip.toml` ends with SIGNOFF PASS, and `signoff run signoff/preamp.toml` with SIGNOFF OPEN, its decay row being listed in `signoff/pending`.
 
 | Row | Limit | Over corners and samples | Worst at | Status |
 | --- | --- | --- | --- | --- |
-| ENC, 150 pF, high range | at most 4500 e (stretch 3500) | 2166 to 2528 e | fast_hot | met |
-| Gain, high range | 4.0 to 6.0 mV/fC | 4.80 to 5.10 | fast_hot, sample 7 | met |
-| Gain, low range | 1.6 to 2.4 mV/fC | 1.94 to 2.06 | fast_hot, sample 7 | met |
-| Peaking time, both ranges | 80 to 120 ns | 85.4 to 115.4 | slow_cold, high range | met |
-| Nonlinearity, six charges | at most 1 % FS | 0.10 to 0.57 | fast_hot, low range | met |
-| Tail residual from 600 ns after the peak | at most 5 % of peak | 0.08 to 3.82 | tt, high range, sample 7 | met |
-| Undershoot of the tail input (own row) | at most 5 % of peak | 0.08 to 0.99 | fast_hot, high range | met |
-| Held step against the shaper peak after 10 us | at most 1 % FS | 0.049 to 0.097 | slow_cold, low range | met |
-| Power at typical | at most 8 mW | 7.03 to 7.10 mW | tt, high range | met |
+| ENC, 150 pF, high range | at most 4500 e (stretch 3500) | 2169 to 2527 e | fast_hot | met |
+| Gain, high range | 4.0 to 6.0 mV/fC | 4.92 to 5.16 | fast_hot, sample 5 | met |
+| Gain, low range | 1.6 to 2.4 mV/fC | 1.98 to 2.08 | fast_hot, sample 5 | met |
+| Peaking time, both ranges | 80 to 120 ns | 85.7 to 116.1 | slow_cold, high range | met |
+| Nonlinearity, six charges | at most 1 % FS | 0.05 to 0.13 | tt, low range | met |
+| Tail residual from 600 ns after the peak | at most 5 % of peak | 0.07 to 2.60 | slow_cold, low range, sample 1 | met |
+| Undershoot of the tail input (own row) | at most 5 % of peak | 0.08 to 1.03 | fast_hot, high range | met |
+| Held step against the shaper peak after 10 us | at most 1 % FS | 0.073 to 0.140 | slow_cold, low range | met |
+| Power at typical | at most 8 mW | 7.07 to 7.14 mW | tt, high range | met |
 | Largest npn13G2 Vce at 3.6 V, power-up and pulses | at most 1.5 V | 1.20 to 1.42 V | slow_cold, high range | met |
 | Largest reverse Vbe at 3.6 V (own row) | at most 1.0 V | 0.66 to 0.80 V | slow_cold, high range | met |
-| Largest MOS gate-source or gate-drain voltage at 3.6 V (own row) | at most 3.7 V | 3.677 to 3.697 V | slow_cold, high range | met |
+| Largest MOS gate-source or gate-drain voltage at 3.6 V (own row) | at most 3.6 V | 3.552 to 3.573 V | slow_cold, high range | met |
 | Loop phase margin, main and replica loop | at least 60 deg | 69.5 to 82.3 | fast_hot, low range | met |
-| Channel from power-up, 75 fC, held step | 300 to 450 mV | 355 to 378 mV | fast_hot | met |
-| Nonlinearity with 10 mismatch samples, low range (own row) | at most 1 % FS | 0.10 to 1.92 | fast_hot, sample 7 | missed, listed in `signoff/pending` |
-| Hold error with 10 mismatch samples, low range (own row) | at most 1 % FS | 0.044 to 0.181 | slow_cold, sample 2 | met |
-| `shp` baseline, mean and 3 sigma of 10 samples, fast_hot (own rows) | 0.58 to 0.865 V (high), 0.57 to 0.82 V (low) | 0.659 to 0.816 V | fast_hot, low range | met |
-| `shp` baseline at tt and slow_cold (own rows) | windows of the design notes | 0.721 to 0.954 V | | met |
-| Model against transistors, half-scale pulse peak (model) | at most 3 % | 0.03 to 0.38 % | fast_hot, high range | met |
-| Baseline shift at 100 kHz, full-scale hits outside pile-up (model, stretch) | at most 1 % FS | 0.007 to 0.055 % FS | slow_cold | met |
-| Preamplifier area (layout, stretch) | at most 40000 um2 | 94482 um2 | | missed, listed |
+| Channel from power-up, 75 fC, held step | 300 to 450 mV | 362 to 383 mV | slow_cold | met |
+| Nonlinearity with 10 mismatch samples, both ranges (own row) | at most 1 % FS | 0.01 to 0.17 | fast_hot, low range, sample 1 | met |
+| Hold error with 10 mismatch samples, both ranges (own row) | at most 1 % FS | 0.067 to 0.153 | slow_cold, low range, sample 10 | met |
+| `shp` baseline, mean and 3 sigma of 10 samples (own rows) | a window for each corner and range | 0.639 to 0.953 V | fast_hot, low edge | met |
+| Model against transistors, half-scale pulse peak (model) | at most 3 % | 0.03 to 0.41 % | fast_hot, high range | met |
+| Baseline shift at 100 kHz, full-scale hits outside pile-up (model, stretch) | at most 1 % FS | 0.004 to 0.051 % FS | slow_cold | met |
+| Preamplifier area (layout, stretch) | at most 40000 um2 | 95027 um2 | | missed, listed |
 
-The model rows come from the sign-off's `model` bench in the same run, which gave the same figures as `make model_records` (page "Channel model" in `doc/model.rst`), except the pile-up row. That row comes from `make model_records` started on 2026-12-24 02:25 UTC at commit 11f09e0, because the clean-clone run predates the figure's present definition, the size of the mean level that the hits with no other hit in the 2 us before them find. The mean level over all hits, 1.38 to 1.95 % FS, is the rate times the area of one hit's response and is kept as a record. The model matches the transistors' half-scale peak within 0.4 percent and their ENC within 2 percent at every corner and range.
+The model rows come from the sign-off's `model` bench in the same run. The model matches the transistors' half-scale peak within 0.41 percent at every corner and range. The pile-up row is the size of the mean level that the hits with no other hit in the 2 us before them find. The mean level over all hits, 1.38 to 1.95 % FS, is the rate times the area of one hit's response and is kept as a record on the model page (`doc/model.rst`), whose figures come from an earlier `make model_records` named there.
 
-The baseline rows bound the spread of the `shp` baseline by the headroom that the second integrator and the track-and-hold leave for a full-scale pulse at each corner. The design notes give how the windows were derived, and the low range at fast_hot is the tightest (4 mV to spare).
+The baseline rows bound the spread of the `shp` baseline by the headroom that the second integrator and the track-and-hold leave for a full-scale pulse at each corner. The design notes give how the windows were derived. The table gives the mean and 3 sigma of the ten samples and the room from the mean to the nearer edge of the window, which is at least 1.6 times the 3 sigma at every corner and range.
 
-The ENC is the integrated output noise of `.noise` divided by the gain per electron, with the track-and-hold in track. ngspice's devices are silent in transient, so the held value carries no noise, and the kT/C noise of the 2 pF hold capacitor (about 45 uV) is an estimate that is not in these figures.
+| Corner and range | Window | Mean | 3 sigma | Room to the nearer edge |
+| --- | --- | --- | --- | --- |
+| tt, high | 0.570 to 1.390 V | 0.798 V | 87 mV | 228 mV (low edge) |
+| tt, low | 0.560 to 1.345 V | 0.799 V | 90 mV | 239 mV (low edge) |
+| slow_cold, high | 0.570 to 1.105 V | 0.866 V | 81 mV | 239 mV (high edge) |
+| slow_cold, low | 0.560 to 1.060 V | 0.867 V | 86 mV | 193 mV (high edge) |
+| fast_hot, high | 0.580 to 1.275 V | 0.731 V | 92 mV | 151 mV (low edge) |
+| fast_hot, low | 0.570 to 1.225 V | 0.732 V | 93 mV | 162 mV (low edge) |
+
+CI takes 35.0 minutes on 8 cores: the spec check of `signoff/klostrip.toml` took 30.5 of them and its two faults 3.0, the preamplifier's configuration about 1, and the build, the Python environment and pytest the rest. That misses the 30-minute aim, because the mismatch rows of linearity and hold now run in both ranges at every corner (120 runs in place of 20). The benches whose subject is not the power-up start from the operating point (design notes, Benches that waited for the power-up), and `channel`, `vce` and `power` keep the supply ramp.
 
 ## Pins
 
@@ -53,9 +61,9 @@ The ENC is the integrated output noise of `.noise` divided by the gain per elect
 | `in` | input | Strip input, DC at one Vbe (0.65 to 0.79 V). Positive charge gives a positive pulse at `shp` and `out`. |
 | `shp` | output | Shaper output, baseline near 0.8 V, full scale +750 mV (high range) or +800 mV (low range). |
 | `out` | output | Track-and-hold output, drives up to 50 pF. It changes only while `strobe` is high. |
-| `range_hi` | input | Gain range: vdd selects 5.0 mV/fC, 0 V selects 2.0 mV/fC. Static. |
+| `range_hi` | input | Gain range: vdd selects 5.0 mV/fC, 0 V selects 2.0 mV/fC. Static. About 555 k to ground. |
 | `vtail` | input | Tail setting, an analog voltage between 0 V and vdd. |
-| `strobe` | input | Low tracks, high holds. CMOS levels of vdd. |
+| `strobe` | input | Low tracks, high holds. CMOS levels of vdd. About 590 k to ground. |
 | `ibias` | input | Reference current, 10 uA into the pin. |
 | `vdd`, `vss` | supply | 3.3 V nominal, ground. |
 
@@ -78,17 +86,17 @@ make extract                          # build/extracted/preamp.spice and its joi
 signoff run signoff/preamp.toml       # DRC, LVS, extraction, the preamplifier's rows and its layout fault
 ```
 
-The layout is 272.6 um by 346.6 um, 94482 um2 (`preamp.area_um2`), which misses the 40000 um2 stretch. It has zero DRC errors in the kit's KLayout deck, and LVS matches.
+The layout is 272.6 um by 348.6 um, 95027 um2 (`preamp.area_um2`), which misses the 40000 um2 stretch. It grew by 545 um2 when the range inverter got its dividers (design notes, Gates at the supply's top). It has zero DRC errors in the kit's KLayout deck, and LVS matches.
 
 `signoff/preamp.toml` holds the preamplifier alone with the bias block in `benches/preamp_step.sp`, on the extracted netlist at the three corners:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
-| Step at `pout`, high range | 0.72 to 1.07 mV/fC | 0.872 | 0.813 | 0.926 |
-| Decay constant, high range | 80 to 120 ns | 98.4 | 119.4 | 79.6 (missed) |
-| Decay constant, low range | 80 to 120 ns | 97.1 | 117.9 | 78.1 (missed) |
+| Step at `pout`, high range | 0.72 to 1.07 mV/fC | 0.872 | 0.811 | 0.922 |
+| Decay constant, high range | 80 to 120 ns | 98.4 | 119.6 | 79.7 (missed) |
+| Decay constant, low range | 80 to 120 ns | 97.0 | 117.9 | 78.1 (missed) |
 
-The decay row is listed in `signoff/pending`. On the schematic the same bench gives 0.892 mV/fC and 96.6 ns (high range) at tt.
+These come from the clean-clone run above. The decay row is listed in `signoff/pending`. Its band equals the joint spread of Rf and Cf over the corners, and the design notes record the analysis and three attempts (Decay constant at the process corners). On the schematic the same bench gives 0.892 mV/fC and 96.6 ns (high range) at tt.
 
 The channel's ENC and peaking time at tt, with the preamplifier extracted and on the schematic, come from `signoff sim signoff/klostrip.toml enc pulse --corner tt --samples 0 -j 1` and the same with `--schematic`, on 2026-12-23 at the commit "Drop the bias-line hints of the loop bench ...". The extracted netlist is Magic's with the fingers of each MOS joined again (`make extract`), which gives the same figures in half the run time (design notes, run time of the extracted preamplifier).
 
