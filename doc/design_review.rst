@@ -133,7 +133,7 @@ Each row names the failing case, its severity, the fix that the circuits carry (
      - medium
      - ``.ci/run`` took 52.4 minutes on 8 cores against the 30-minute aim, most of it in the 80 us of settling after the supply ramp that every transient bench simulated before its signal.
      - ``pulse``, ``linearity``, ``tail``, ``hold`` and ``preamp_step`` start from the operating point, with one strobe to charge the boost capacitor, and a check that voids the run when ``shp`` (or ``pout``) drifts or the switch has lost its boost. ``hold`` and ``linearity`` let their steps grow to 20 ns with a tighter truncation error. ``channel``, ``vce`` and ``power`` keep the supply ramp. The design notes give the comparison with fixed steps.
-     - ``.ci/run`` on a clean clone, whose time the README gives
+     - ``.ci/run`` on a clean clone: 35.0 minutes (commit c9813d4), of which the mismatch rows of linearity and hold, now at every corner, take a large part, so the 30-minute aim is still missed and listed in ``signoff/pending``
    * - R25
      - high
      - One channel holds 41351 um2 of cap_cmim (62 pF), 15048 um2 of it in the bias block's decoupling, so sixteen channels would hold 661617 um2, 3.8 times the 174800 um2 that the SG13G2 Layout Rules (section 6.11, rule MIM.gR) recommend for a chip.
