@@ -14,6 +14,9 @@ vdd      vdd 0 {vdd}
 ib       vdd ibias 10u
 vrange   range_hi 0 {vdd}
 vtailpin vtail 0 {vtail_frac*vdd}
+vtrim0   trim0 0 {trim0_bit*vdd}
+vtrim1   trim1 0 {trim1_bit*vdd}
+vtrim2   trim2 0 {trim2_bit*vdd}
 vstrobe  strobe_src 0 0
 rstrobe  strobe_src strobe 50
 vinj     inj_src 0 dc 0 ac 1 pwl(0 0 200n 0 201n {qtest/1p})
@@ -21,7 +24,7 @@ rinj     inj_src inj 50
 cinj     inj in 1p
 cdet     in 0 {cstrip}
 cout     out 0 50p
-xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
+xdut     in shp out range_hi trim0 trim1 trim2 vtail strobe ibias vdd 0 channel
 
 * Start the operating point with the sampling switch on, as in track after power-up.
 * Without these hints ngspice settles on a state with the boost capacitor empty,

@@ -2,23 +2,27 @@ Klostrip loop: preamplifier and replica loop gain, full-scale pulse
 
 .include ../circuits/channel.spice
 
-.param vdd=3.3 range_hi=1
+.include setup.inc
 .param charge={150f*range_hi + 400f*(1 - range_hi)}
 
 vdd vdd 0 {vdd}
 vrange range_hi 0 {range_hi*vdd}
+vtrim0 trim0 0 {trim0_bit*vdd}
+vtrim1 trim1 0 {trim1_bit*vdd}
+vtrim2 trim2 0 {trim2_bit*vdd}
 
 * Main loop, opened between pfb and the feedback network
-.subckt loop_main pfb feedback vdd range_hi
+.subckt loop_main pfb feedback vdd range_hi trim0 trim1 trim2
 ibias vdd ibias 10u
 xbias ibias vbn vbp vcas vdd 0 bias
 xrange range_hi range_lo vdd 0 preamp_range
+xtrim trim0 trim1 trim2 trim0_b trim1_b trim2_b vdd 0 preamp_trim
 xcascode_bias pcas vbn vdd 0 preamp_cascode_bias
 xstage in pfb range_lo gclamp pcas vbn vbp vcas vdd 0 preamp_stage
-xfeedback feedback in range_lo 0 preamp_feedback
+xfeedback feedback in range_lo trim0_b trim1_b trim2_b 0 preamp_feedback
 xout pfb pout pcas vbp vdd 0 preamp_follower
 xreplica replica_in replica_pfb pcas vbn vbp vcas vdd 0 preamp_replica_stage
-xreplica_feedback replica_pfb replica_in range_lo 0 preamp_replica_feedback
+xreplica_feedback replica_pfb replica_in range_lo trim0_b trim1_b trim2_b 0 preamp_replica_feedback
 xfilter replica_pfb replica_filtered 0 preamp_filter
 xref replica_filtered pref pcas vbp vdd 0 preamp_follower
 xclamp_bias replica_pfb gclamp vbn vbp vdd 0 preamp_clamp_bias
@@ -28,13 +32,14 @@ cpref pref 0 0.31p
 .ends loop_main
 
 * Replica loop, opened the same way
-.subckt loop_replica pfb feedback vdd range_hi
+.subckt loop_replica pfb feedback vdd range_hi trim0 trim1 trim2
 ibias vdd ibias 10u
 xbias ibias vbn vbp vcas vdd 0 bias
 xrange range_hi range_lo vdd 0 preamp_range
+xtrim trim0 trim1 trim2 trim0_b trim1_b trim2_b vdd 0 preamp_trim
 xcascode_bias pcas vbn vdd 0 preamp_cascode_bias
 xreplica in pfb pcas vbn vbp vcas vdd 0 preamp_replica_stage
-xreplica_feedback feedback in range_lo 0 preamp_replica_feedback
+xreplica_feedback feedback in range_lo trim0_b trim1_b trim2_b 0 preamp_replica_feedback
 xfilter pfb replica_filtered 0 preamp_filter
 xref replica_filtered pref pcas vbp vdd 0 preamp_follower
 xclamp_bias pfb gclamp vbn vbp vdd 0 preamp_clamp_bias
@@ -42,23 +47,23 @@ cpref pref 0 0.31p
 .ends loop_replica
 
 * Inject a voltage at each break
-xmain_v main_v_pfb main_v_fb vdd range_hi loop_main
+xmain_v main_v_pfb main_v_fb vdd range_hi trim0 trim1 trim2 loop_main
 vinj_main main_v_fb main_v_pfb dc 0 ac 1
-xreplica_v replica_v_pfb replica_v_fb vdd range_hi loop_replica
+xreplica_v replica_v_pfb replica_v_fb vdd range_hi trim0 trim1 trim2 loop_replica
 vinj_replica replica_v_fb replica_v_pfb dc 0 ac 1
 
 * Inject a current at each break, in copies of their own
-xmain_i main_i_pfb main_i_fb vdd range_hi loop_main
+xmain_i main_i_pfb main_i_fb vdd range_hi trim0 trim1 trim2 loop_main
 vsense_main main_i_pfb main_i_fb dc 0
 iinj_main 0 main_i_pfb dc 0 ac 1
-xreplica_i replica_i_pfb replica_i_fb vdd range_hi loop_replica
+xreplica_i replica_i_pfb replica_i_fb vdd range_hi trim0 trim1 trim2 loop_replica
 vsense_replica replica_i_pfb replica_i_fb dc 0
 iinj_replica 0 replica_i_pfb dc 0 ac 1
 
 * Closed preamplifier for the pulse, loaded like the next stage
 ibias vdd ibias 10u
 xbias ibias vbn vbp vcas vdd 0 bias
-xdut in pout pref range_hi vbn vbp vcas vdd 0 preamp
+xdut in pout pref range_hi trim0 trim1 trim2 vbn vbp vcas vdd 0 preamp
 cdetector in 0 150p
 cpout pout 0 0.3p
 cpref pref 0 0.3p

@@ -14,8 +14,11 @@ Klostrip preamp step: charge gain at pout and decay constant
 vdd      vdd 0 {vdd}
 ib       vdd ibias 10u
 vrange   range_hi 0 {range_hi*vdd}
+vtrim0   trim0 0 {trim0_bit*vdd}
+vtrim1   trim1 0 {trim1_bit*vdd}
+vtrim2   trim2 0 {trim2_bit*vdd}
 xbias    ibias vbn vbp vcas vdd 0 bias
-xdut     in pout pref range_hi vbn vbp vcas vdd 0 preamp
+xdut     in pout pref range_hi trim0 trim1 trim2 vbn vbp vcas vdd 0 preamp
 cdet     in 0 150p
 cpout    pout 0 0.3p
 cpref    pref 0 0.3p

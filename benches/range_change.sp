@@ -14,9 +14,12 @@ vdd      vdd 0 pwl(0 0 1u {vdd})
 ib       vdd ibias 10u
 vrange   range_hi 0 pwl(0 0 1u {vdd} {tchange} {vdd} {tchange+10n} 0)
 vtailpin vtail 0 pwl(0 0 1u {vtail_frac*vdd})
+vtrim0   trim0 0 pwl(0 0 1u {trim0_bit*vdd})
+vtrim1   trim1 0 pwl(0 0 1u {trim1_bit*vdd})
+vtrim2   trim2 0 pwl(0 0 1u {trim2_bit*vdd})
 cdet     in 0 150p
 cout     out 0 50p
-xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
+xdut     in shp out range_hi trim0 trim1 trim2 vtail strobe ibias vdd 0 channel
 
 * Track throughout, 400 fC at 20, 50 and 200 us after the switch
 vstrobe  strobe_src 0 0

@@ -4,6 +4,12 @@
 .param vdd = 3.3
 .param range_hi = 1
 
+* Time-constant trim code, 0 to 7 for a scale of 0.76 + 0.06 times the code; 4 is the unit code
+.param trim_code = 4
+.param trim0_bit = {trim_code - 2*floor(trim_code/2)}
+.param trim1_bit = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim2_bit = {floor(trim_code/4)}
+
 * Tail setting, chosen once at typical and held at every corner
 .param vtail_frac = 0.45
 

@@ -5,11 +5,14 @@ vdd      vdd 0 {vdd}
 ib       vdd ibias 10u
 vrange   range_hi 0 pwl(0 {vdd} 100n {range_hi*vdd})
 vtailpin vtail 0 {vtail_frac*vdd}
+vtrim0   trim0 0 {trim0_bit*vdd}
+vtrim1   trim1 0 {trim1_bit*vdd}
+vtrim2   trim2 0 {trim2_bit*vdd}
 
 * Strip, output load and the channel
 cdet     in 0 150p
 cout     out 0 50p
-xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
+xdut     in shp out range_hi trim0 trim1 trim2 vtail strobe ibias vdd 0 channel
 
 * Raise gmin tenfold, as the loop bench does, because Newton otherwise stalls at fast_hot
 * in the low range. Some mismatch samples still stall there, so the range pin starts high.

@@ -7,13 +7,13 @@
 .include integrator_se.spice
 .include trackhold.spice
 
-.subckt channel in shp out range_hi vtail strobe ibias vdd vss
+.subckt channel in shp out range_hi trim0 trim1 trim2 vtail strobe ibias vdd vss
 
 xbias     ibias vbn vbp vcas vdd vss bias
-xpreamp   in pout pref range_hi vbn vbp vcas vdd vss preamp
-xtail     pout pref vtail tail_p tail_n vbn vbp vdd vss tailcancel
-xint1     tail_p tail_n int_p int_n vbn vbp vdd vss integrator
-xint2     int_p int_n shp vbn vbp vdd vss integrator_se
+xpreamp   in pout pref range_hi trim0 trim1 trim2 vbn vbp vcas vdd vss preamp
+xtail     pout pref vtail tail_p tail_n trim0 trim1 trim2 vbn vbp vdd vss tailcancel
+xint1     tail_p tail_n int_p int_n trim0 trim1 trim2 vbn vbp vdd vss integrator
+xint2     int_p int_n shp trim0 trim1 trim2 vbn vbp vdd vss integrator_se
 xhold     shp out strobe vbn vbp vdd vss trackhold
 
 * Wire loads, 10 fF a net until the layout gives real ones; the bias lines keep theirs

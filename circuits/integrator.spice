@@ -1,6 +1,6 @@
 * Klostrip first integrator
 
-.subckt integrator inp inn outp outn vbn vbp vdd vss
+.subckt integrator inp inn outp outn trim0 trim1 trim2 vbn vbp vdd vss
 
 * Bias the input pair
 xm_src_p sp vbp vdd vdd sg13_hv_pmos w=16u l=2u          ; 40 uA a side

@@ -1,6 +1,6 @@
 * Klostrip second integrator, single-ended
 
-.subckt integrator_se inp inn shp vbn vbp vdd vss
+.subckt integrator_se inp inn shp trim0 trim1 trim2 vbn vbp vdd vss
 
 * Bias the input pair
 xm_src_p sp vbp vdd vdd sg13_hv_pmos w=64u l=4u ng=4     ; 80 uA a side, long for matching

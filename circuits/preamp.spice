@@ -1,19 +1,22 @@
 * Klostrip charge-sensitive preamplifier
 
-.subckt preamp in pout pref range_hi vbn vbp vcas vdd vss
+.subckt preamp in pout pref range_hi trim0 trim1 trim2 vbn vbp vcas vdd vss
 
 * Select the range
 xrange range_hi range_lo vdd vss preamp_range
 
+* Invert the trim code for the switches that short Rf segments
+xtrim trim0 trim1 trim2 trim0_b trim1_b trim2_b vdd vss preamp_trim
+
 * Close the main loop
 xcascode_bias pcas vbn vdd vss preamp_cascode_bias
 xstage in pfb range_lo gclamp pcas vbn vbp vcas vdd vss preamp_stage
-xfeedback pfb in range_lo vss preamp_feedback
+xfeedback pfb in range_lo trim0_b trim1_b trim2_b vss preamp_feedback
 xout pfb pout pcas vbp vdd vss preamp_follower
 
 * Build the reference from the replica loop
 xreplica replica_in replica_pfb pcas vbn vbp vcas vdd vss preamp_replica_stage
-xreplica_feedback replica_pfb replica_in range_lo vss preamp_replica_feedback
+xreplica_feedback replica_pfb replica_in range_lo trim0_b trim1_b trim2_b vss preamp_replica_feedback
 xfilter replica_pfb replica_filtered vss preamp_filter
 xref replica_filtered pref pcas vbp vdd vss preamp_follower
 
@@ -64,15 +67,29 @@ xm_clamp vdd gclamp pfb vss sg13_hv_nmos w=240u l=1u ng=10  ; ten fingers of the
 
 
 * Feedback from pfb to in
-.subckt preamp_feedback pfb in range_lo vss
+* Rf is 0.76 + 0.06 times the trim code of its unit value. The segments sit at the pfb end,
+* so the switches' nodes stay near pfb and above ground when an overload pulls in low.
+.subckt preamp_feedback pfb in range_lo trim0_b trim1_b trim2_b vss
 
 * High range
 xc_fb pfb in cap_cmim w=25.8u l=25.8u                      ; 1.0 pF
-xr_fb pfb in vss rppd w=1u l=31.255u b=11 ps=0.18u         ; 100 k
+xr_fb_seg2 pfb fb_a vss rppd w=1u l=93.15u                 ; 24 k
+xr_fb_seg1 fb_a fb_b vss rppd w=1u l=46.44u                ; 12 k
+xr_fb_seg0 fb_b fb_c vss rppd w=1u l=23.08u                ; 6 k
+xr_fb_base fb_c in vss rppd w=1u l=292.1u                  ; 75.1 k, 100 k at the unit code with two switches on
+xm_fb_trim2 pfb trim2_b fb_a vss sg13_hv_nmos w=4u l=0.45u  ; 0.46 k at tt, under 5 percent of Rf at every code
+xm_fb_trim1 fb_a trim1_b fb_b vss sg13_hv_nmos w=4u l=0.45u
+xm_fb_trim0 fb_b trim0_b fb_c vss sg13_hv_nmos w=4u l=0.45u
 
 * Add the low range
 xc_fb_low pfb fb_low cap_cmim w=31.6u l=31.6u              ; 1.5 pF
-xr_fb_low pfb fb_low vss rppd w=1u l=31.33u b=7 ps=0.18u   ; 66.7 k
+xr_fb_low_seg2 pfb fbl_a vss rppd w=1u l=62.01u            ; 16 k
+xr_fb_low_seg1 fbl_a fbl_b vss rppd w=1u l=30.87u          ; 8 k
+xr_fb_low_seg0 fbl_b fbl_c vss rppd w=1u l=15.30u          ; 4 k
+xr_fb_low_base fbl_c fb_low vss rppd w=1u l=193.7u         ; 49.8 k, 66.7 k at the unit code
+xm_fb_low_trim2 pfb trim2_b fbl_a vss sg13_hv_nmos w=4u l=0.45u
+xm_fb_low_trim1 fbl_a trim1_b fbl_b vss sg13_hv_nmos w=4u l=0.45u
+xm_fb_low_trim0 fbl_b trim0_b fbl_c vss sg13_hv_nmos w=4u l=0.45u
 xm_fb_switch fb_low range_lo in vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 .ends preamp_feedback
@@ -105,14 +122,26 @@ xc_hz hz vss cap_cmim w=30u l=30u                          ; 1.35 pF
 .ends preamp_replica_stage
 
 
-* Replica feedback, eight times Rf
-.subckt preamp_replica_feedback pfb in range_lo vss
+* Replica feedback, eight times Rf, trimmed with it
+.subckt preamp_replica_feedback pfb in range_lo trim0_b trim1_b trim2_b vss
 
-xr_fb pfb in vss rppd w=1u l=41.97u b=71 ps=0.18u          ; 800 k
+xr_fb_seg2 pfb fb_a vss rppd w=1u l=747.1u                 ; 192 k
+xr_fb_seg1 fb_a fb_b vss rppd w=1u l=373.4u                ; 96 k
+xr_fb_seg0 fb_b fb_c vss rppd w=1u l=186.6u                ; 48 k
+xr_fb_base fb_c in vss rppd w=1u l=2350.8u                 ; 604 k, 800 k at the unit code
+xm_fb_trim2 pfb trim2_b fb_a vss sg13_hv_nmos w=1u l=0.45u
+xm_fb_trim1 fb_a trim1_b fb_b vss sg13_hv_nmos w=1u l=0.45u
+xm_fb_trim0 fb_b trim0_b fb_c vss sg13_hv_nmos w=1u l=0.45u
 xc_fb pfb in cap_cmim w=10u l=10u                          ; 0.15 pF, sets the loop zero in both ranges
 
 * Add the low range
-xr_fb_low pfb fb_low vss rppd w=1u l=42.01u b=47 ps=0.18u  ; 533 k
+xr_fb_low_seg2 pfb fbl_a vss rppd w=1u l=497.9u            ; 128 k
+xr_fb_low_seg1 fbl_a fbl_b vss rppd w=1u l=248.9u          ; 64 k
+xr_fb_low_seg0 fbl_b fbl_c vss rppd w=1u l=124.3u          ; 32 k
+xr_fb_low_base fbl_c fb_low vss rppd w=1u l=1563.9u        ; 402 k, 533 k at the unit code
+xm_fb_low_trim2 pfb trim2_b fbl_a vss sg13_hv_nmos w=1u l=0.45u
+xm_fb_low_trim1 fbl_a trim1_b fbl_b vss sg13_hv_nmos w=1u l=0.45u
+xm_fb_low_trim0 fbl_b trim0_b fbl_c vss sg13_hv_nmos w=1u l=0.45u
 xm_fb_switch fb_low range_lo in vss sg13_hv_nmos w=2u l=0.45u
 
 .ends preamp_replica_feedback
@@ -168,3 +197,14 @@ xm_p range_lo range_in range_supply range_supply sg13_hv_pmos w=2u l=0.45u
 xm_n range_lo range_in vss vss sg13_hv_nmos w=1u l=0.45u
 
 .ends preamp_range
+
+
+* Trim code inverters, static, so they draw no current
+.subckt preamp_trim trim0 trim1 trim2 trim0_b trim1_b trim2_b vdd vss
+xm_p0 trim0_b trim0 vdd vdd sg13_hv_pmos w=2u l=0.45u
+xm_n0 trim0_b trim0 vss vss sg13_hv_nmos w=1u l=0.45u
+xm_p1 trim1_b trim1 vdd vdd sg13_hv_pmos w=2u l=0.45u
+xm_n1 trim1_b trim1 vss vss sg13_hv_nmos w=1u l=0.45u
+xm_p2 trim2_b trim2 vdd vdd sg13_hv_pmos w=2u l=0.45u
+xm_n2 trim2_b trim2 vss vss sg13_hv_nmos w=1u l=0.45u
+.ends preamp_trim

@@ -1,6 +1,6 @@
 * Klostrip tail cancellation
 
-.subckt tailcancel pout pref vtail outp outn vbn vbp vdd vss
+.subckt tailcancel pout pref vtail outp outn trim0 trim1 trim2 vbn vbp vdd vss
 
 * Bias pair A from a degenerated replica
 xm_rep   vga vga rep vdd sg13_hv_pmos w=4u l=2u

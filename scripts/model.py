@@ -82,9 +82,12 @@ vdd      vdd 0 {vdd}
 ib       vdd ibias 10u
 vrange   range_hi 0 {{rng*{vdd}}}
 vtailpin vtail 0 {{vtail_frac*{vdd}}}
+vtrim0   trim0 0 0
+vtrim1   trim1 0 0
+vtrim2   trim2 0 {vdd}
 cdet     in 0 {C_STRIP}
 cout     out 0 50p
-xdut     in shp out range_hi vtail strobe ibias vdd 0 channel
+xdut     in shp out range_hi trim0 trim1 trim2 vtail strobe ibias vdd 0 channel
 {extra}
 """
 
