@@ -5,18 +5,18 @@
 * NMOS reference from the bench current
 xm_ref   ibias ibias vss vss sg13_hv_nmos w=4u l=4u     ; 10 uA like the 2/2 unit, four times its area for matching
 xr_fn    ibias vbn vss rhigh w=0.5u l=92u               ; 250 k, with xc_fn a 2.5 us filter on the shared gate line
-xc_fn    vbn vss cap_cmim w=82u l=82u                   ; 10 pF
+xm_cfn   vss vbn vss vss sg13_hv_nmos w=100u l=25u ng=4 ; 10 pF gate capacitor, about 0.4 V above threshold at every corner
 
 * PMOS reference
 xm_pn    vbp_raw vbn vss vss sg13_hv_nmos w=4u l=4u     ; 10 uA, large because every vbp current and the shp baseline follow it
 xm_pref  vbp_raw vbp_raw vdd vdd sg13_hv_pmos w=8.4u l=4u ; four times the unit area for matching, and 5 percent wider because the 2u units carry that much more at the same Vsg
 xr_fp    vbp_raw vbp vss rhigh w=0.5u l=92u             ; 250 k filter, so the 100:1 load mirrors carry no reference noise
-xc_fp    vbp vdd cap_cmim w=82u l=82u                   ; 10 pF to vdd, so vbp follows supply steps
+xm_cfp   vdd vbp vdd vdd sg13_hv_pmos w=100u l=25u ng=4 ; 10 pF to vdd, so vbp follows supply steps; Vsg 1.25 V or more
 
 * Cascode rail, one Vbe and one Vgs above ground
 xm_pc    vcas vbp vdd vdd sg13_hv_pmos w=4u l=2u        ; 10 uA
 xm_cd    vcas vcas vcas_b vss sg13_hv_nmos w=2u l=2u    ; Vgs at 10 uA
 xq_cd    vcas_b vcas_b vss vss npn13G2 Nx=1             ; Vbe at 10 uA, Vce equals Vbe
-xc_cas   vcas vss cap_cmim w=40u l=40u                  ; 2.4 pF, holds the rail against cascode gate kicks
+xm_ccas  vss vcas vss vss sg13_hv_nmos w=48u l=12u ng=2 ; 2.4 pF, holds the rail against cascode gate kicks
 
 .ends bias
