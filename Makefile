@@ -16,7 +16,7 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: test signoff pending pytest demo probes gds extract layout-image crossings long_runs enc_sweep tail_setting pulse_shapes model_records clean
+.PHONY: test signoff pending pytest demo demo_plot probes gds extract layout-image crossings long_runs enc_sweep tail_setting pulse_shapes model_records clean
 
 test: signoff pending pytest
 
@@ -55,10 +55,14 @@ layout-image: gds
 probes: $(PYENV)
 	$(PYTHON) -m scripts.vce_probes circuits benches/vce_probes.inc
 
-# Run the channel bench at typical on the extracted preamplifier and plot shp and out
+# Run the channel bench at typical on the extracted preamplifier and plot shp and out under build/
 demo: extract
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --out build/demo
-	$(PYTHON) -m scripts.plot_channel build/demo doc/channel_tt.png
+	$(PYTHON) -m scripts.plot_channel build/demo build/demo/channel_tt.png
+
+# Copy the demo's plot to the documents' copy
+demo_plot: demo
+	cp build/demo/channel_tt.png doc/channel_tt.png
 
 # Run each block's shortest bench at the crossings and write doc/crossings.rst (outside CI)
 crossings: extract

@@ -1,5 +1,6 @@
 """Plot shp and out from a run of the channel bench."""
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +9,16 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
 import numpy
+
+from scripts.vce_probes import drawn_cells
+
+
+def netlists():
+    """Say which blocks the run took from their layout, and at which commit."""
+    drawn = sorted(drawn_cells())
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    words = f"{', '.join(drawn)} extracted" if drawn else "schematic"
+    return f"{words}, {head or 'no commit'}"
 
 
 def main(folder, picture):
@@ -25,7 +36,7 @@ def main(folder, picture):
     axes[0].plot(time_us, data[:, 1], label="shp")
     axes[0].plot(time_us, data[:, 3], label="out")
     axes[0].set_ylabel("V")
-    axes[0].set_title("Channel from power-up, 75 fC, high range, tt (schematic)")
+    axes[0].set_title(f"Channel from power-up, 75 fC, high range, tt ({netlists()})")
     axes[0].legend(loc="upper left")
     # Zoom on the signal pulse, the largest excursion of shp in the last quarter of the record
     late = time_us > time_us[-1] * 0.75

@@ -121,7 +121,8 @@ You need ngspice, KLayout with Python, Icarus Verilog, the IHP SG13G2 kit under 
 On a fresh clone `make demo` and then `make test` are all the set-up you need. Every target that runs Python first builds `build/venv` from `requirements.txt` and puts it first on `PATH`, so the sign-off's post scripts and the model bench run in it too, and every target that simulates the channel first draws and extracts the preamplifier.
 
 ```
-make demo          # the channel bench at typical, and doc/channel_tt.png of shp and out
+make demo          # the channel bench at typical, and build/demo/channel_tt.png of shp and out
+make demo_plot     # the same, and its copy in doc/channel_tt.png for the documents
 make test          # the GDS, signoff run on every configuration in signoff/, the pending list, and the pytest tests
 make crossings     # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst (outside CI)
 make long_runs     # range change, overload recovery and a 1 ms track, into doc/long_runs.rst (outside CI)
