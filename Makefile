@@ -4,6 +4,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/klostrip.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 2
+# Options of the trim search, such as --corners tt or --schematic
+TRIM_OPTIONS ?=
 
 # Python environment of the scripts and the sign-off's post scripts and command benches
 BASE_PYTHON ?= /usr/bin/python3
@@ -16,7 +18,7 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-.PHONY: test signoff pending pytest demo probes gds extract layout-image crossings long_runs enc_sweep tail_setting pulse_shapes model_records clean
+.PHONY: test signoff pending pytest demo probes gds extract layout-image crossings long_runs enc_sweep tail_setting pulse_shapes model_records trim_search clean
 
 test: signoff pending pytest
 
@@ -83,6 +85,11 @@ pulse_shapes: extract
 # Run the model bench at every corner and the model's linearity sweep, and write doc/model.rst (outside CI)
 model_records: extract
 	$(PYTHON) -m scripts.model_records run $(JOBS)
+
+# Run the pulse bench at every trim code at 27 C and 3.3 V at five corners, and write
+# records/trim_codes.csv and doc/trim_search.rst (outside CI)
+trim_search: extract
+	$(PYTHON) -m scripts.trim_search run -j $(JOBS) $(TRIM_OPTIONS)
 
 clean:
 	rm -rf build

@@ -129,6 +129,7 @@ make enc_sweep     # ENC at 0 to 200 pF at three corners, into doc/enc_sweep.rst
 make tail_setting  # tail residual over vtail at three corners, into doc/tail_setting.rst (outside CI)
 make pulse_shapes  # shp for a delta charge and the chamber current at tt, into doc/pulse_shapes.rst (outside CI)
 make model_records # the model bench at every corner, the model's linearity sweep and pile-up, into doc/model.rst (outside CI)
+make trim_search   # the pulse bench at every trim code at 27 C and 3.3 V, into records/trim_codes.csv and doc/trim_search.rst (outside CI; TRIM_OPTIONS="--corners tt" for fewer)
 make probes        # regenerate benches/vce_probes.inc after a circuit or a layout key changes
 ```
 
