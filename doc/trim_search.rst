@@ -26,7 +26,7 @@ Chosen codes
      - 1.06
      - 100.69
      - 99.92
-     - 62c0e70 with uncommitted changes
+     - f27a020
    * - slow_cold
      - ss, wcs passives and bipolars
      - 4
@@ -145,7 +145,7 @@ Not run (ss and hbt wcs, res and cap bcs).
 Run
 ---
 
-The whole search is ``make trim_search``, which runs ``python3 -m scripts.trim_search run -j JOBS``. For each corner it runs the ``pulse`` bench once over both ranges and every code with the command below, at most JOBS runs at a time, and reads the figures from what ``signoff sim`` prints. Use ``--corners`` with a list of corners to run only those, and ``--schematic`` to simulate every block from its schematic. To rewrite this page and the table from the runs under ``build/trim_search``, use ``python3 -m scripts.trim_search write``.
+The whole search is ``make trim_search``, which runs ``python3 -m scripts.trim_search run -j JOBS``. For each corner it runs the ``pulse`` bench once over both ranges and every code with the command below, at most JOBS runs at a time, and reads the figures from what ``signoff sim`` prints. Use ``--corners`` with a list of corners to run only those, and ``--schematic`` to simulate every block from its schematic (``make trim_search TRIM_OPTIONS="--corners tt"`` passes them on). To rewrite this page and the table from the runs under ``build/trim_search``, use ``python3 -m scripts.trim_search write``.
 
 .. list-table::
    :header-rows: 1
@@ -157,9 +157,9 @@ The whole search is ``make trim_search``, which runs ``python3 -m scripts.trim_s
      - Exit
      - Netlists
    * - tt
-     - 2026-12-24 09:34 UTC
-     - 62c0e70 with uncommitted changes
-     - 1.5
+     - 2026-12-24 09:58 UTC
+     - f27a020
+     - 1.1
      - 0
      - on the schematics with estimated wire loads
 
@@ -167,5 +167,5 @@ Each corner was started by the first command below and ran the second:
 
 .. code-block:: none
 
-   
+   python3 -m scripts.trim_search run -j 2 --corners tt --schematic
    signoff sim signoff/klostrip.toml pulse --corner tt --samples 0 --at range_hi=1,0 --at trim_code=0,1,2,3,4,5,6,7 --at temp=27 --at vdd=3.3 -j 2 --out build/trim_search/tt --schematic

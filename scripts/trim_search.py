@@ -313,7 +313,8 @@ def write_doc(results, rows):
         "The whole search is ``make trim_search``, which runs ``python3 -m scripts.trim_search run -j JOBS``. "
         "For each corner it runs the ``pulse`` bench once over both ranges and every code with the command below, "
         "at most JOBS runs at a time, and reads the figures from what ``signoff sim`` prints. Use ``--corners`` "
-        "with a list of corners to run only those, and ``--schematic`` to simulate every block from its schematic. "
+        "with a list of corners to run only those, and ``--schematic`` to simulate every block from its schematic "
+        "(``make trim_search TRIM_OPTIONS=\"--corners tt\"`` passes them on). "
         "To rewrite this page and the table from the runs under ``build/trim_search``, use "
         "``python3 -m scripts.trim_search write``.",
         "",
