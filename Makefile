@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/klostrip.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 2
+PARALLEL ?= 1
 # Options of the trim search, such as --corners tt or --schematic
 TRIM_OPTIONS ?=
 
@@ -68,7 +69,7 @@ demo_plot: demo
 
 # Run each block's shortest bench at the crossings and write doc/crossings.rst (outside CI)
 crossings: extract
-	$(PYTHON) -m scripts.crossings -j $(JOBS)
+	$(PYTHON) -m scripts.crossings -j $(JOBS) --parallel $(PARALLEL)
 
 # Run the range change, overload and long-track records and write doc/long_runs.rst (outside CI)
 long_runs: extract
