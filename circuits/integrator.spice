@@ -12,11 +12,22 @@ xm_src_n sn vbp vdd vdd sg13_hv_pmos w=16u l=2u
 * 0.1 V with mismatch, and a low one put the pair in triode at fast_hot.
 xm_in_p outn inp sp vdd sg13_hv_pmos w=80u l=1u ng=4  ; wide, so 1/gm is a small part of the degeneration
 xm_in_n outp inn sn vdd sg13_hv_pmos w=80u l=1u ng=4
-xr_s    sp sn vss rppd w=1u l=91.6u                       ; 23.8 k, gain near 1.6 with 1/gm and gmb
+xr_s    sp sn vss rppd w=1u l=94.4u                       ; 24.5 k, gain near 1.6 with 1/gm and gmb
 
 * Integrate on the loads
 xr_l_p outp vss vss rppd w=1u l=115.4u                     ; 30.5 k, outputs near 1.2 V to keep the next pair out of triode at full scale
 xr_l_n outn vss vss rppd w=1u l=115.4u
-xc_l   outp outn cap_cmim w=18.7u l=18.7u                  ; 0.53 pF across the outputs, sized for 100 ns peaking with the wells on vdd
+
+* Trim the pole
+* The segments add 0.09, 0.19 and 0.36 pF to 0.22 pF (0.58 pF at code 4, sized for 100 ns
+* peaking with the wells on vdd). They step the pole by about half again the code's own,
+* because the hold capacitor in the second integrator's pole does not scale.
+xc_l_base outp outn cap_cmim w=11.91u l=11.91u             ; 0.22 pF
+xc_l_seg0 outp l_s0 cap_cmim w=7.6u l=7.6u                  ; 88 fF
+xc_l_seg1 outp l_s1 cap_cmim w=11.22u l=11.22u              ; 0.19 pF
+xc_l_seg2 outp l_s2 cap_cmim w=15.48u l=15.48u              ; 0.36 pF
+xm_l_trim0 l_s0 trim0 outn vss sg13_hv_nmos w=2.5u l=0.45u
+xm_l_trim1 l_s1 trim1 outn vss sg13_hv_nmos w=5u l=0.45u
+xm_l_trim2 l_s2 trim2 outn vss sg13_hv_nmos w=10u l=0.45u   ; 0.3 k at slow_cold, 0.1 ns with its segment
 
 .ends integrator

@@ -6,7 +6,7 @@
 xm_rep   vga vga rep vdd sg13_hv_pmos w=4u l=2u
 xr_rep   vdd rep vss rppd w=1u l=76u                        ; 20 k, 0.2 V at 10 uA
 xm_repn  vga vbn vss vss sg13_hv_nmos w=2u l=2u
-xc_rep   vga vdd cap_cmim w=25.8u l=25.8u                   ; 1 pF, holds the gate line against kicks
+xm_rep_cap vdd vga vdd vdd sg13_hv_pmos w=24u l=12u ng=2   ; 1.2 to 1.3 pF in inversion, holds the gate line against kicks
 xr_srca_p vdd sa_p vss rppd w=4u l=41u                      ; 2.67 k, degeneration lowers the source noise by a third
 xr_srca_n vdd sa_n vss rppd w=4u l=41u
 xm_srca_p xa_p vga sa_p vdd sg13_hv_pmos w=30u l=2u ng=2   ; 75 uA, Ic 45 uA plus 30 uA folded, which covers the clamped overload
@@ -24,8 +24,19 @@ xq_a_n3 xa_n pref ea_n vss npn13G2 Nx=1
 xq_a_n4 xa_n pref ea_n vss npn13G2 Nx=1
 xr_ea_p ea_p ta vss rppd w=4u l=120u                       ; 7.8 k a side, gA near 1/16.5 k with re, wide for matching
 xr_ea_n ea_n ta vss rppd w=4u l=120u
-xr_za   ea_p za vss rppd w=2u l=139u                        ; 18 k, with xc_za the 60 ns pole
-xc_za   za ea_n cap_cmim w=45.7u l=45.7u                    ; 3.1 pF, zero at 105 ns
+xr_za   ea_p za vss rppd w=2u l=139u                        ; 18 k, with the capacitors below the 60 ns pole
+
+* Trim the zero and pole of pair A
+* The capacitance is 0.64 + 0.09 times the trim code of 3.1 pF (zero at 105 ns at code 4).
+* The steps are half again the code's own, because the second integrator's pole hardly
+* scales and this stage's larger step keeps the gain at the ends of the code range.
+xc_za_base za ea_n cap_cmim w=36.56u l=36.56u               ; 2.0 pF
+xc_za_seg0 za za_s0 cap_cmim w=13.71u l=13.71u             ; 0.28 pF
+xc_za_seg1 za za_s1 cap_cmim w=19.39u l=19.39u             ; 0.56 pF
+xc_za_seg2 za za_s2 cap_cmim w=27.42u l=27.42u             ; 1.13 pF
+xm_za_trim0 za_s0 trim0 ea_n vss sg13_hv_nmos w=5u l=0.45u
+xm_za_trim1 za_s1 trim1 ea_n vss sg13_hv_nmos w=10u l=0.45u
+xm_za_trim2 za_s2 trim2 ea_n vss sg13_hv_nmos w=20u l=0.45u ng=2  ; 0.15 k at slow_cold, 0.2 ns with its segment
 
 * Derive the cascode rail from the emitters
 xr_rail_p ea_p rail vss rhigh w=0.5u l=92u                 ; 300 k, light load on the emitter network
@@ -43,9 +54,21 @@ xm_spill_p vss rail outp outp sg13_hv_pmos w=10u l=1u ng=1 ; holds outp near 1.1
 xm_spill_n vss rail outn outn sg13_hv_pmos w=10u l=1u ng=1
 
 * Filter the inputs of pair B
-xr_lb_p pout bb_p vss rppd w=1u l=240u                     ; 62.5 k, low enough that its noise stays small
-xr_lb_n pref bb_n vss rppd w=1u l=240u
-xc_lb   bb_p bb_n cap_cmim w=51.9u l=51.9u                 ; 4.0 pF across, 505 ns for the difference
+xr_lb_p pout bb_p vss rppd w=1u l=767u                     ; 200 k, its noise adds under 1 percent to the ENC
+xr_lb_n pref bb_n vss rppd w=1u l=767u
+
+* Trim the filter of pair B
+* The capacitance is 0.76 + 0.06 times the trim code of 1.27 pF across, 505 ns for the
+* difference at code 4. The switches sit near pout, 2.0 V at slow_cold, where a 3.0 V gate
+* leaves them in moderate inversion, so they are wide enough to stay under 5 ns with
+* their segments.
+xc_lb_base bb_p bb_n cap_cmim w=25.27u l=25.27u             ; 0.96 pF
+xc_lb_seg0 bb_p lb_s0 cap_cmim w=7.1u l=7.1u                ; 76 fF
+xc_lb_seg1 bb_p lb_s1 cap_cmim w=10.04u l=10.04u            ; 0.15 pF
+xc_lb_seg2 bb_p lb_s2 cap_cmim w=14.2u l=14.2u              ; 0.3 pF
+xm_lb_trim0 lb_s0 trim0 bb_n vss sg13_hv_nmos w=5u l=0.45u
+xm_lb_trim1 lb_s1 trim1 bb_n vss sg13_hv_nmos w=10u l=0.45u
+xm_lb_trim2 lb_s2 trim2 bb_n vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 * Bias pair B from the replica of pair A
 * The sources share pair A's gate line, so the weight diodes get their fold
