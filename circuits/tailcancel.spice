@@ -36,7 +36,7 @@ xc_za_seg1 za za_s1 cap_cmim w=19.39u l=19.39u             ; 0.56 pF
 xc_za_seg2 za za_s2 cap_cmim w=27.42u l=27.42u             ; 1.13 pF
 xm_za_trim0 za_s0 trim0 ea_n vss sg13_hv_nmos w=5u l=0.45u
 xm_za_trim1 za_s1 trim1 ea_n vss sg13_hv_nmos w=10u l=0.45u
-xm_za_trim2 za_s2 trim2 ea_n vss sg13_hv_nmos w=20u l=0.45u ng=2  ; 0.15 k at slow_cold, 0.2 ns with its segment
+xm_za_trim2 za_s2 trim2 ea_n vss sg13_hv_nmos w=20u l=0.45u ng=2  ; 0.11 k at slow_cold, 0.12 ns with its segment
 
 * Derive the cascode rail from the emitters
 xr_rail_p ea_p rail vss rhigh w=0.5u l=92u                 ; 300 k, light load on the emitter network
@@ -60,7 +60,7 @@ xr_lb_n pref bb_n vss rppd w=1u l=767u
 * Trim the filter of pair B
 * The capacitance is 0.76 + 0.06 times the trim code of 1.27 pF across, 505 ns for the
 * difference at code 4. The switches sit near pout, 2.0 V at slow_cold, where a 3.0 V gate
-* leaves them in moderate inversion, so they are wide enough to stay under 5 ns with
+* leaves them in moderate inversion, so they are wide enough to stay under 0.2 ns with
 * their segments.
 xc_lb_base bb_p bb_n cap_cmim w=25.27u l=25.27u             ; 0.96 pF
 xc_lb_seg0 bb_p lb_s0 cap_cmim w=7.1u l=7.1u                ; 76 fF
