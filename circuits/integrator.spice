@@ -22,14 +22,21 @@ xr_l_n outn vss vss rppd w=1u l=115.4u
 * The segments add 0.09, 0.19 and 0.36 pF to 0.22 pF (0.58 pF at code 4, sized for 100 ns
 * peaking with the wells on vdd). They step the pole by about half again the code's own,
 * because the hold capacitor in the second integrator's pole does not scale.
-* The gates take the trim pins directly, so a switch sees the whole supply across
-* its gate while the outputs are still at ground during power-up.
+* The gates take the pins through dividers to 0.9 of vdd: the outputs sit at ground until
+* the bias arrives and dip 0.2 mV below it after the supply ramp, which put 3.6002 V
+* across a gate driven by the pin at 3.6 V.
 xc_l_base outp outn cap_cmim w=11.91u l=11.91u             ; 0.22 pF
 xc_l_seg0 outp l_s0 cap_cmim w=7.6u l=7.6u                  ; 88 fF
 xc_l_seg1 outp l_s1 cap_cmim w=11.22u l=11.22u              ; 0.19 pF
 xc_l_seg2 outp l_s2 cap_cmim w=15.48u l=15.48u              ; 0.36 pF
-xm_l_trim0 l_s0 trim0 outn vss sg13_hv_nmos w=2.5u l=0.45u
-xm_l_trim1 l_s1 trim1 outn vss sg13_hv_nmos w=5u l=0.45u
-xm_l_trim2 l_s2 trim2 outn vss sg13_hv_nmos w=10u l=0.45u   ; 0.23 k at slow_cold, 0.08 ns with its segment
+xm_l_trim0 l_s0 l_g0 outn vss sg13_hv_nmos w=2.5u l=0.45u
+xm_l_trim1 l_s1 l_g1 outn vss sg13_hv_nmos w=5u l=0.45u
+xm_l_trim2 l_s2 l_g2 outn vss sg13_hv_nmos w=10u l=0.45u
+xr_l_g0_top trim0 l_g0 vss rhigh w=0.5u l=4.695u b=3       ; 55 k
+xr_l_g0_bottom l_g0 vss vss rhigh w=0.5u l=18.78u b=7      ; 500 k
+xr_l_g1_top trim1 l_g1 vss rhigh w=0.5u l=4.695u b=3
+xr_l_g1_bottom l_g1 vss vss rhigh w=0.5u l=18.78u b=7
+xr_l_g2_top trim2 l_g2 vss rhigh w=0.5u l=4.695u b=3
+xr_l_g2_bottom l_g2 vss vss rhigh w=0.5u l=18.78u b=7
 
 .ends integrator

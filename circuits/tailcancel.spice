@@ -34,9 +34,19 @@ xc_za_base za ea_n cap_cmim w=36.56u l=36.56u               ; 2.0 pF
 xc_za_seg0 za za_s0 cap_cmim w=13.71u l=13.71u             ; 0.28 pF
 xc_za_seg1 za za_s1 cap_cmim w=19.39u l=19.39u             ; 0.56 pF
 xc_za_seg2 za za_s2 cap_cmim w=27.42u l=27.42u             ; 1.13 pF
-xm_za_trim0 za_s0 trim0 ea_n vss sg13_hv_nmos w=5u l=0.45u
-xm_za_trim1 za_s1 trim1 ea_n vss sg13_hv_nmos w=10u l=0.45u
-xm_za_trim2 za_s2 trim2 ea_n vss sg13_hv_nmos w=20u l=0.45u ng=2  ; 0.11 k at slow_cold, 0.12 ns with its segment
+xm_za_trim0 za_s0 za_g0 ea_n vss sg13_hv_nmos w=5u l=0.45u
+xm_za_trim1 za_s1 za_g1 ea_n vss sg13_hv_nmos w=10u l=0.45u
+xm_za_trim2 za_s2 za_g2 ea_n vss sg13_hv_nmos w=20u l=0.45u ng=2  ; gate at 0.9 of the pin
+
+* Scale the pins for the zero's switches to 0.9 of vdd
+* The emitters sit at ground until the bias arrives and dip 0.08 mV below it after the
+* supply ramp, which put 3.6001 V across a gate driven by the pin at 3.6 V.
+xr_za_g0_top trim0 za_g0 vss rhigh w=0.5u l=4.695u b=3     ; 55 k
+xr_za_g0_bottom za_g0 vss vss rhigh w=0.5u l=18.78u b=7    ; 500 k
+xr_za_g1_top trim1 za_g1 vss rhigh w=0.5u l=4.695u b=3
+xr_za_g1_bottom za_g1 vss vss rhigh w=0.5u l=18.78u b=7
+xr_za_g2_top trim2 za_g2 vss rhigh w=0.5u l=4.695u b=3
+xr_za_g2_bottom za_g2 vss vss rhigh w=0.5u l=18.78u b=7
 
 * Derive the cascode rail from the emitters
 xr_rail_p ea_p rail vss rhigh w=0.5u l=92u                 ; 300 k, light load on the emitter network

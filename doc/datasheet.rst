@@ -42,6 +42,10 @@ Pins
      - input
      - Gain range, static.
      - vdd selects 5.0 mV/fC, 0 V selects 2.0 mV/fC. About 555 k to ground.
+   * - ``trim0``, ``trim1``, ``trim2``
+     - input
+     - Time-constant trim code c = trim0 + 2 trim1 + 4 trim2, static. Every shaping time constant scales by 0.76 + 0.06 c, and code 4 is the unit code. Shared by all channels of a chip (section Time-constant trim).
+     - CMOS levels of vdd. About @@TRIMR@@ to ground each.
    * - ``vtail``
      - input
      - Tail setting. It sets the weight of the subtracted pair.
@@ -59,7 +63,7 @@ Pins
      - Supply and ground.
      - 3.3 V nominal, 3.0 to 3.6 V
 
-The top subcircuit is ``channel`` in ``circuits/channel.spice``, with the ports ``in shp out range_hi vtail strobe ibias vdd vss``.
+The top subcircuit is ``channel`` in ``circuits/channel.spice``, with the ports ``in shp out range_hi trim0 trim1 trim2 vtail strobe ibias vdd vss``.
 
 Operation
 ---------
