@@ -45,7 +45,7 @@ Pins
    * - ``trim0``, ``trim1``, ``trim2``
      - input
      - Time-constant trim code c = trim0 + 2 trim1 + 4 trim2, static. Every shaping time constant scales by 0.76 + 0.06 c, and code 4 is the unit code. Shared by all channels of a chip (section Time-constant trim).
-     - CMOS levels of vdd. About @@TRIMR@@ to ground each.
+     - CMOS levels of vdd. About 185 k to ground each (three 555 k dividers to 0.9 of the pin).
    * - ``vtail``
      - input
      - Tail setting. It sets the weight of the subtracted pair.

@@ -62,7 +62,7 @@ CI takes 35.0 minutes on 8 cores: the spec check of `signoff/klostrip.toml` took
 | `shp` | output | Shaper output, baseline near 0.8 V, full scale +750 mV (high range) or +800 mV (low range). |
 | `out` | output | Track-and-hold output, drives up to 50 pF. It changes only while `strobe` is high. |
 | `range_hi` | input | Gain range: vdd selects 5.0 mV/fC, 0 V selects 2.0 mV/fC. Static. About 555 k to ground. |
-| `trim0`, `trim1`, `trim2` | input | Time-constant trim code c = trim0 + 2 trim1 + 4 trim2, static, CMOS levels of vdd. Every shaping time constant scales by 0.76 + 0.06 c; code 4 is the unit code. Shared by all channels of a chip. |
+| `trim0`, `trim1`, `trim2` | input | Time-constant trim code c = trim0 + 2 trim1 + 4 trim2, static, CMOS levels of vdd. Every shaping time constant scales by 0.76 + 0.06 c; code 4 is the unit code. Shared by all channels of a chip. About 185 k to ground each. |
 | `vtail` | input | Tail setting, an analog voltage between 0 V and vdd. |
 | `strobe` | input | Low tracks, high holds. CMOS levels of vdd. About 590 k to ground. |
 | `ibias` | input | Reference current, 10 uA into the pin. |
