@@ -69,27 +69,30 @@ xm_clamp vdd gclamp pfb vss sg13_hv_nmos w=240u l=1u ng=10  ; ten fingers of the
 * Feedback from pfb to in
 * Rf is 0.76 + 0.06 times the trim code of its unit value. The segments sit at the pfb end,
 * so the switches' nodes stay near pfb and above ground when an overload pulls in low.
+* They run from the smallest at pfb to the largest beside the base, and the base is 0.5 um
+* wide, because body capacitance on the node between the segments and the base delays the
+* current of Rf, which shortens the decay and raises the step at pout.
 .subckt preamp_feedback pfb in range_lo trim0_b trim1_b trim2_b vss
 
 * High range
 xc_fb pfb in cap_cmim w=25.8u l=25.8u                      ; 1.0 pF
-xr_fb_seg2 pfb fb_a vss rppd w=1u l=93.15u                 ; 24 k
-xr_fb_seg1 fb_a fb_b vss rppd w=1u l=46.44u                ; 12 k
-xr_fb_seg0 fb_b fb_c vss rppd w=1u l=23.08u                ; 6 k
-xr_fb_base fb_c in vss rppd w=1u l=292.1u                  ; 75.1 k, 100 k at the unit code with two switches on
-xm_fb_trim2 pfb trim2_b fb_a vss sg13_hv_nmos w=4u l=0.45u  ; 0.46 k at tt, under 5 percent of Rf at every code
+xr_fb_seg0 pfb fb_a vss rppd w=1u l=23.08u                 ; 6 k
+xr_fb_seg1 fb_a fb_b vss rppd w=1u l=22.585u b=1 ps=0.18u  ; 12 k
+xr_fb_seg2 fb_b fb_c vss rppd w=1u l=30.205u b=2 ps=0.18u  ; 24 k
+xr_fb_base fb_c in vss rppd w=0.5u l=29.075u b=4 ps=0.18u    ; 75.4 k, centres the decay of the unit code
+xm_fb_trim0 pfb trim0_b fb_a vss sg13_hv_nmos w=4u l=0.45u  ; 0.47 k at tt, three are 2.7 percent of the low range's Rf at code 0
 xm_fb_trim1 fb_a trim1_b fb_b vss sg13_hv_nmos w=4u l=0.45u
-xm_fb_trim0 fb_b trim0_b fb_c vss sg13_hv_nmos w=4u l=0.45u
+xm_fb_trim2 fb_b trim2_b fb_c vss sg13_hv_nmos w=4u l=0.45u
 
 * Add the low range
 xc_fb_low pfb fb_low cap_cmim w=31.6u l=31.6u              ; 1.5 pF
-xr_fb_low_seg2 pfb fbl_a vss rppd w=1u l=62.01u            ; 16 k
+xr_fb_low_seg0 pfb fbl_a vss rppd w=1u l=15.30u            ; 4 k
 xr_fb_low_seg1 fbl_a fbl_b vss rppd w=1u l=30.87u          ; 8 k
-xr_fb_low_seg0 fbl_b fbl_c vss rppd w=1u l=15.30u          ; 4 k
-xr_fb_low_base fbl_c fb_low vss rppd w=1u l=193.7u         ; 49.8 k, 66.7 k at the unit code
-xm_fb_low_trim2 pfb trim2_b fbl_a vss sg13_hv_nmos w=4u l=0.45u
+xr_fb_low_seg2 fbl_b fbl_c vss rppd w=1u l=30.37u b=1 ps=0.18u ; 16 k
+xr_fb_low_base fbl_c fb_low vss rppd w=0.5u l=24.03u b=3 ps=0.18u ; 50.1 k
+xm_fb_low_trim0 pfb trim0_b fbl_a vss sg13_hv_nmos w=4u l=0.45u
 xm_fb_low_trim1 fbl_a trim1_b fbl_b vss sg13_hv_nmos w=4u l=0.45u
-xm_fb_low_trim0 fbl_b trim0_b fbl_c vss sg13_hv_nmos w=4u l=0.45u
+xm_fb_low_trim2 fbl_b trim2_b fbl_c vss sg13_hv_nmos w=4u l=0.45u
 xm_fb_switch fb_low range_lo in vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 .ends preamp_feedback
@@ -123,25 +126,26 @@ xc_hz hz vss cap_cmim w=30u l=30u                          ; 1.35 pF
 
 
 * Replica feedback, eight times Rf, trimmed with it
+* Its resistors have the main loop's widths, to keep the ratio over the process.
 .subckt preamp_replica_feedback pfb in range_lo trim0_b trim1_b trim2_b vss
 
-xr_fb_seg2 pfb fb_a vss rppd w=1u l=747.1u                 ; 192 k
-xr_fb_seg1 fb_a fb_b vss rppd w=1u l=373.4u                ; 96 k
-xr_fb_seg0 fb_b fb_c vss rppd w=1u l=186.6u                ; 48 k
-xr_fb_base fb_c in vss rppd w=1u l=2350.8u                 ; 604 k, 800 k at the unit code
-xm_fb_trim2 pfb trim2_b fb_a vss sg13_hv_nmos w=1u l=0.45u
+xr_fb_seg0 pfb fb_a vss rppd w=1u l=36.305u b=4 ps=0.18u   ; 48 k
+xr_fb_seg1 fb_a fb_b vss rppd w=1u l=40.36u b=8 ps=0.18u   ; 96 k
+xr_fb_seg2 fb_b fb_c vss rppd w=1u l=40.31u b=17 ps=0.18u  ; 192 k
+xr_fb_base fb_c in vss rppd w=0.5u l=40.47u b=28 ps=0.18u  ; 606.4 k, puts pref level with pout at the unit code
+xm_fb_trim0 pfb trim0_b fb_a vss sg13_hv_nmos w=1u l=0.45u
 xm_fb_trim1 fb_a trim1_b fb_b vss sg13_hv_nmos w=1u l=0.45u
-xm_fb_trim0 fb_b trim0_b fb_c vss sg13_hv_nmos w=1u l=0.45u
+xm_fb_trim2 fb_b trim2_b fb_c vss sg13_hv_nmos w=1u l=0.45u
 xc_fb pfb in cap_cmim w=10u l=10u                          ; 0.15 pF, sets the loop zero in both ranges
 
 * Add the low range
-xr_fb_low_seg2 pfb fbl_a vss rppd w=1u l=497.9u            ; 128 k
-xr_fb_low_seg1 fbl_a fbl_b vss rppd w=1u l=248.9u          ; 64 k
-xr_fb_low_seg0 fbl_b fbl_c vss rppd w=1u l=124.3u          ; 32 k
-xr_fb_low_base fbl_c fb_low vss rppd w=1u l=1563.9u        ; 402 k, 533 k at the unit code
-xm_fb_low_trim2 pfb trim2_b fbl_a vss sg13_hv_nmos w=1u l=0.45u
+xr_fb_low_seg0 pfb fbl_a vss rppd w=1u l=40.59u b=2 ps=0.18u ; 32 k
+xr_fb_low_seg1 fbl_a fbl_b vss rppd w=1u l=40.425u b=5 ps=0.18u ; 64 k
+xr_fb_low_seg2 fbl_b fbl_c vss rppd w=1u l=40.33u b=11 ps=0.18u ; 128 k
+xr_fb_low_base fbl_c fb_low vss rppd w=0.5u l=41.13u b=18 ps=0.18u ; 403.6 k
+xm_fb_low_trim0 pfb trim0_b fbl_a vss sg13_hv_nmos w=1u l=0.45u
 xm_fb_low_trim1 fbl_a trim1_b fbl_b vss sg13_hv_nmos w=1u l=0.45u
-xm_fb_low_trim0 fbl_b trim0_b fbl_c vss sg13_hv_nmos w=1u l=0.45u
+xm_fb_low_trim2 fbl_b trim2_b fbl_c vss sg13_hv_nmos w=1u l=0.45u
 xm_fb_switch fb_low range_lo in vss sg13_hv_nmos w=2u l=0.45u
 
 .ends preamp_replica_feedback
