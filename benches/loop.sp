@@ -15,15 +15,15 @@ vtrim2 trim2 0 {trim2_bit*vdd}
 .subckt loop_main pfb feedback vdd range_hi trim0 trim1 trim2
 ibias vdd ibias 10u
 xbias ibias vbn vbp vcas vdd 0 bias
-xrange range_hi range_lo vdd 0 preamp_range
-xtrim trim0 trim1 trim2 trim0_b trim1_b trim2_b vdd 0 preamp_trim
+xrange range_hi range_lo switch_supply vdd 0 preamp_range
+xtrim trim0 trim1 trim2 trim0_b trim1_b trim2_b switch_supply 0 preamp_trim
 xcascode_bias pcas vbn vdd 0 preamp_cascode_bias
 xstage in pfb range_lo gclamp pcas vbn vbp vcas vdd 0 preamp_stage
 xfeedback feedback in range_lo trim0_b trim1_b trim2_b 0 preamp_feedback
 xout pfb pout pcas vbp vdd 0 preamp_follower
 xreplica replica_in replica_pfb pcas vbn vbp vcas vdd 0 preamp_replica_stage
 xreplica_feedback replica_pfb replica_in range_lo trim0_b trim1_b trim2_b 0 preamp_replica_feedback
-xfilter replica_pfb replica_filtered 0 preamp_filter
+xfilter replica_pfb replica_filtered vdd 0 preamp_filter
 xref replica_filtered pref pcas vbp vdd 0 preamp_follower
 xclamp_bias replica_pfb gclamp vbn vbp vdd 0 preamp_clamp_bias
 cdetector in 0 150p
@@ -35,12 +35,12 @@ cpref pref 0 0.31p
 .subckt loop_replica pfb feedback vdd range_hi trim0 trim1 trim2
 ibias vdd ibias 10u
 xbias ibias vbn vbp vcas vdd 0 bias
-xrange range_hi range_lo vdd 0 preamp_range
-xtrim trim0 trim1 trim2 trim0_b trim1_b trim2_b vdd 0 preamp_trim
+xrange range_hi range_lo switch_supply vdd 0 preamp_range
+xtrim trim0 trim1 trim2 trim0_b trim1_b trim2_b switch_supply 0 preamp_trim
 xcascode_bias pcas vbn vdd 0 preamp_cascode_bias
 xreplica in pfb pcas vbn vbp vcas vdd 0 preamp_replica_stage
 xreplica_feedback feedback in range_lo trim0_b trim1_b trim2_b 0 preamp_replica_feedback
-xfilter pfb replica_filtered 0 preamp_filter
+xfilter pfb replica_filtered vdd 0 preamp_filter
 xref replica_filtered pref pcas vbp vdd 0 preamp_follower
 xclamp_bias pfb gclamp vbn vbp vdd 0 preamp_clamp_bias
 cpref pref 0 0.31p
