@@ -80,7 +80,7 @@ xr_fb_seg0 pfb fb_a vss rppd w=1u l=10.905u b=1 ps=0.18u  ; 6 k
 xr_fb_seg1 fb_a fb_b vss rppd w=1u l=22.585u b=1 ps=0.18u  ; 12 k
 xr_fb_seg2 fb_b fb_c vss rppd w=1u l=30.205u b=2 ps=0.18u  ; 24 k
 xr_fb_base fb_c in vss rppd w=0.5u l=29.02u b=4 ps=0.18u     ; 75.3 k, centres the decay of the unit code
-xm_fb_trim0 pfb trim0_b fb_a vss sg13_hv_nmos w=4u l=0.45u  ; 0.54 k at tt, three are 3.1 percent of the low range's Rf at code 0
+xm_fb_trim0 pfb trim0_b fb_a vss sg13_hv_nmos w=4u l=0.45u  ; 0.55 k at tt, three are 3.2 percent of the low range's Rf at code 0
 xm_fb_trim1 fb_a trim1_b fb_b vss sg13_hv_nmos w=4u l=0.45u
 xm_fb_trim2 fb_b trim2_b fb_c vss sg13_hv_nmos w=4u l=0.45u
 
