@@ -17,6 +17,6 @@ xm_cfp   vdd vbp vdd vdd sg13_hv_pmos w=100u l=25u ng=4 ; 10 pF to vdd, so vbp f
 xm_pc    vcas vbp vdd vdd sg13_hv_pmos w=4u l=2u        ; 10 uA
 xm_cd    vcas vcas vcas_b vss sg13_hv_nmos w=2u l=2u    ; Vgs at 10 uA
 xq_cd    vcas_b vcas_b vss vss npn13G2 Nx=1             ; Vbe at 10 uA, Vce equals Vbe
-xm_ccas  vss vcas vss vss sg13_hv_nmos w=48u l=12u ng=2 ; 2.4 pF, holds the rail against cascode gate kicks
+xm_ccas  vss vcas vss vss sg13_hv_nmos w=144u l=12u ng=6 ; 7 pF, holds the rail against cascode gate kicks and slows its rise at power-up
 
 .ends bias
