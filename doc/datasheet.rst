@@ -184,7 +184,7 @@ Measure the pulse at ``shp`` in track for the chamber's signal (or a pulser with
 Pulse shapes
 ------------
 
-A half-scale delta charge peaks 100.5 ns (high range) or 98.5 ns (low range) after the input, with a width of 145 ns at half maximum. The chamber current peaks about 14 ns later and returns within 1 percent of its peak 466 ns after the input. A delta charge, which lacks the chamber's tail, undershoots by 8.6 percent and returns within 1 percent only after 1.6 us, so a test pulse without the tail shows that undershoot. The figures come from ``make pulse_shapes`` at tt (page "Pulse shapes").
+A half-scale delta charge peaks 99.5 ns after the input in both ranges, with a width of 143 ns at half maximum. The chamber current peaks about 14 ns later and returns within 1 percent of its peak 453 ns after the input. A delta charge, which lacks the chamber's tail, undershoots by 8.7 percent and returns within 1 percent only after 1.6 us, so a test pulse without the tail shows that undershoot. The figures come from ``make pulse_shapes`` at tt (page "Pulse shapes").
 
 .. image:: pulse_shapes.png
 

@@ -488,4 +488,4 @@ These were seen on the way and are not rows of the specification. They are kept 
 * After a 1.5 pC hit in the high range the baseline is 55 mV (tt) and 92 mV (slow_cold) low 2 us later, and a 75 fC hit there reads 4.6 to 7.2 percent high against its own baseline. From 5 us on the error is below 0.15 percent (``doc/long_runs.rst``).
 * The gain per electron rises with the strip capacitance, by 3.5 percent at tt, 2.5 percent at slow_cold and 4.1 percent at fast_hot from 0 to 200 pF (``make enc_sweep``). The cause is not found yet.
 * The loop's stability is shown at 150 pF only, because the loop bench holds that capacitance. A shorter strip raises the loop's feedback factor.
-* A delta charge undershoots by 8.6 percent of its peak and is back within 1 percent only 1.6 us after the input (``make pulse_shapes``), because the tail stage subtracts a tail that a delta charge does not have. The plan's first-order estimate was about 20 percent.
+* A delta charge undershoots by 8.7 percent of its peak and is back within 1 percent only 1.6 us after the input (``make pulse_shapes``, extracted preamplifier, at the unit trim code), because the tail stage subtracts a tail that a delta charge does not have. The plan's first-order estimate was about 20 percent.
