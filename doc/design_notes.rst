@@ -189,6 +189,24 @@ Baseline spread from mismatch
 
    Ten samples give each figure to about 25 percent, so the small changes in the table are within that. The longer PMOS reference of the bias block conducts about 5 percent less than the 2 um units at the same Vsg, which raised the baseline by 39 mV at tt, so it was made 5 percent wider (8.4 um), which restored 0.806 V. The first integrator's sources at w=32u l=4u raised the nonlinearity of the locked ``linearity`` row at fast_hot in the low range from 0.62 to 0.85 percent of full scale (``signoff sim ... linearity --corner fast_hot --samples 0 --at range_hi=0``, schematic, with and without that change), so they are back at w=16u l=2u. The cause was not traced, and their share of the spread had not changed within the accuracy of ten samples. The weight pair and pair A are the largest parts left. Their npn13G2 Vbe mismatch (10 percent of current for each device, independent of Nx) is only halved by four times the devices, so more of them on ``pout`` and ``pref`` would mostly add capacitance to the preamplifier's outputs.
 
+Time-constant trim
+------------------
+
+Straight Rf segments
+   The first trimmed preamplifier split each Rf into a base and three straight rppd segments (no bends) with the right DC resistance (100.0 k and 799.9 k), yet the preamp bench at tt on the schematic gave a decay of 95.26 ns (high range) and 95.06 ns (low range) and 0.9008 mV/fC against 96.59, 96.06 ns and 0.8914 mV/fC before the trim. The runs did not separate the straight segments' model from the switches' capacitance as the cause. The segments are now folded as the kit's PCell draws them, ordered from the smallest at ``pfb``, and the bases recentred, which gave 96.54 and 96.02 ns and 0.8953 mV/fC (``signoff sim signoff/preamp.toml preamp --corner tt --schematic``).
+
+Full supply across the trim switches' gates
+   Static CMOS inverters from ``vdd`` put 3.601 V across their own gates at 3.6 V, and the switches of pair A's zero and of the first integrator, whose gates took the pins directly, reached 3.6001 and 3.6002 V: their sources sit at ground until the bias arrives and dip 0.08 mV (pair A's emitters) and 0.2 mV (the first integrator's outputs, 0.2 us after the supply ramp) below it. The own row allows 3.6 V. The preamplifier's trim inverters now run from the range inverter's supply at 0.9 of ``vdd`` with the pins divided alike, and the switches of pair A's zero and of the first integrator take their pins through dividers to 0.9 of the pin. Pair B's switches sit near ``pout`` and keep the pins (3.13 V at most). The largest gate voltage is then 3.5999 V at slow_cold, the replica's high-impedance node against its MOS capacitor during the supply ramp (``signoff sim signoff/klostrip.toml vce --corner slow_cold``, extracted preamplifier, commit 90f6a6f). Each divider is 555 k, so a trim pin sees about 185 k to ground in one channel.
+
+MOS capacitors at power-up
+   A MOS capacitor holds only its depletion capacitance until its gate passes threshold, so the rails that were held by MIM capacitors rose earlier in the supply ramp. With the preamplifier's cascode capacitor a MOS capacitor, the tail stage's pair A saw 1.511 V of Vce at slow_cold during the start-up, and a 440 k filter with a 0.8 pF MOS capacitor on the replica's cascode gate brought it to 1.423 V (schematic, without the bias block's MOS capacitors). With the bias block's three MOS capacitors as well, it rose again to 1.514 V (``vce --corner slow_cold``, extracted preamplifier, high range). Putting back the MIM capacitor on ``vbn`` alone gave 1.506 V, on ``vbp`` 1.528 V and on ``vcas`` 1.443 V, so the cascode rail's early rise sets it. The rail's MOS capacitor is now three times larger (7 pF), which gives 1.404 V (high range) and 1.395 V (low range). Its charge from the rail's 10 uA takes about 1.4 us, far inside the 80 us of settling. The kit's latch-up rule LU.a also stopped PMOS capacitor fingers of 40 um, so they are 34 um.
+
+Pair A's zero and the second integrator
+   The second integrator's pole includes the 2 pF hold capacitor, so it scales little with the code. Pair A's zero and pole and the first integrator's pole therefore take steps of half again the code's own (0.64 + 0.09 times the code of 3.1 pF for pair A, 0.37 to 1.48 of the unit for the first integrator), which keeps the peaking time at every code within 1.5 percent of the scale times the unit code's and the gain within 1.3 percent at tt on the schematic (``pulse --corner tt --schematic --at trim_code=N``, before the dividers of the switches' gates). The zero then misses the preamplifier's decay by -16 percent at code 0 and +8 percent at code 7, and the tail residual at tt reaches 0.83 percent of the peak at code 0 and 0.51 percent at code 7 (``tail --corner tt --schematic --at trim_code=0`` and ``7``), far below the 5 percent row.
+
+Operating point at fast_hot in the low range
+   Running the preamplifier's trim inverters from the switch supply broke the operating point of ``preamp_step`` at fast_hot in the low range, and some values of the replica's new cascode filter broke the loop bench's. Extra node sets, other gmin values and ngspice's transient operating point did not help. Only the committed filter (440 k rppd, folded in 20 bends) converged in every run of the sign-off benches. The loop bench still finds no operating point in the low range at two crossings, ff with bcs passives at -20 C and 3.6 V (code 7) and ff devices with wcs passives at 85 C and 3.0 V (code 2). With gmin raised from 1e-11 to 1e-10 the first converged (78.2 degrees) but fast_hot in the low range, a sign-off corner, failed, so the bench keeps 1e-11 and those crossings give no low-range figure (``make crossings``, commit 7947a56). The point stays open.
+
 Track-and-hold
 --------------
 

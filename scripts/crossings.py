@@ -216,8 +216,8 @@ def cell(text):
 
 def write_doc():
     stamp_file = OUT / "stamp"
-    stamp = stamp_file.read_text().split("\n")[:3] if stamp_file.exists() else ["no recorded run", "unknown", "?"]
-    when, made_at, jobs = (stamp + ["?", "?"])[:3]
+    stamp = stamp_file.read_text().split("\n")[:4] if stamp_file.exists() else ["no recorded run", "unknown", "?", "?"]
+    when, made_at, jobs, parallel = (stamp + ["?", "?", "1"])[:4]
     lines = []
     misses = 0
     for crossing, words, corner, settings in CROSSINGS:
@@ -245,10 +245,11 @@ def write_doc():
         "``crossings/klostrip_crossings.toml``, which includes the locked limits, adds the crossing corners and repeats the "
         "project's own rows, so that every figure is judged against the same row as in the sign-off.",
         "",
-        f"The table comes from ``make crossings JOBS={jobs}`` started on {when} (commit {made_at}), "
+        f"The table comes from ``make crossings JOBS={jobs} PARALLEL={parallel}`` started on {when} (commit {made_at}), "
         f"{netlist_words(CONFIG)}. "
         "Each status is signoff's own. Mismatch is left out (``--samples 0``), so the gain and tail rows judge the nominal circuit. The vce bench runs at 3.6 V at every crossing, as its rows demand, "
-        "and power is judged at typical only, so it is not run here.",
+        "and the power row is judged at typical only, so power has no row here and is run at each crossing's code as a record "
+        "(section Time-constant trim).",
         "",
         "To rerun all of it, use ``make crossings`` (``JOBS=2`` by default). "
         "To rewrite this page from the runs under ``build/crossings``, use ``python3 -m scripts.crossings --write-only``.",
@@ -296,7 +297,7 @@ def main():
             print("note: a partial run keeps the stamp of the last full run")
         else:
             started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-            (OUT / "stamp").write_text(f"{started}\n{commit()}\n{arguments.jobs}\n")
+            (OUT / "stamp").write_text(f"{started}\n{commit()}\n{arguments.jobs}\n{arguments.parallel}\n")
         wanted = set(arguments.only.split(",")) if arguments.only else None
         benches = set(arguments.benches.split(",")) if arguments.benches else None
         runs = []
