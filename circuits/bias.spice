@@ -11,7 +11,7 @@ xm_cfn   vss vbn vss vss sg13_hv_nmos w=100u l=25u ng=4 ; 10 pF gate capacitor, 
 xm_pn    vbp_raw vbn vss vss sg13_hv_nmos w=4u l=4u     ; 10 uA, large because every vbp current and the shp baseline follow it
 xm_pref  vbp_raw vbp_raw vdd vdd sg13_hv_pmos w=8.4u l=4u ; four times the unit area for matching, and 5 percent wider because the 2u units carry that much more at the same Vsg
 xr_fp    vbp_raw vbp vss rhigh w=0.5u l=92u             ; 250 k filter, so the 100:1 load mirrors carry no reference noise
-xm_cfp   vdd vbp vdd vdd sg13_hv_pmos w=100u l=25u ng=4 ; 10 pF to vdd, so vbp follows supply steps; Vsg 1.25 V or more
+xm_cfp   vdd vbp vdd vdd sg13_hv_pmos w=500u l=5u ng=15 ; 10 pF to vdd, so vbp follows supply steps; Vsg 1.25 V or more, l=5u keeps its channel resistance and noise on the load line small
 
 * Cascode rail, one Vbe and one Vgs above ground
 xm_pc    vcas vbp vdd vdd sg13_hv_pmos w=4u l=2u        ; 10 uA
