@@ -201,6 +201,9 @@ Full supply across the trim switches' gates
 MOS capacitors at power-up
    A MOS capacitor holds only its depletion capacitance until its gate passes threshold, so the rails that were held by MIM capacitors rose earlier in the supply ramp. With the preamplifier's cascode capacitor a MOS capacitor, the tail stage's pair A saw 1.511 V of Vce at slow_cold during the start-up, and a 440 k filter with a 0.8 pF MOS capacitor on the replica's cascode gate brought it to 1.423 V (schematic, without the bias block's MOS capacitors). With the bias block's three MOS capacitors as well, it rose again to 1.514 V (``vce --corner slow_cold``, extracted preamplifier, high range). Putting back the MIM capacitor on ``vbn`` alone gave 1.506 V, on ``vbp`` 1.528 V and on ``vcas`` 1.443 V, so the cascode rail's early rise sets it. The rail's MOS capacitor is now three times larger (7 pF), which gives 1.404 V (high range) and 1.395 V (low range). Its charge from the rail's 10 uA takes about 1.4 us, far inside the 80 us of settling. The kit's latch-up rule LU.a also stopped PMOS capacitor fingers of 40 um, so they are 34 um.
 
+Channel noise of the vbp line's MOS capacitor
+   With the bias block's decoupling as MOS capacitors, the ENC at tt rose from 2290 to 2334 e (extracted preamplifier), and the noise shares put 469 e on the 10 pF PMOS capacitor of ``vbp`` (w 100 um, l 25 um), the bias block's share rising from 246 to 525 e. A MOS capacitor's channel is a resistance in series with its gate capacitance, and its thermal noise lands on ``vbp``, which sets the input stage's 800 um load. Its series resistance goes as the square of the length at the same area, so the capacitor is now 500 um by 5 um in 15 fingers, which gave 2289 e at tt (bias block 262 e), 2305 e at slow_cold and 2513 e at fast_hot (``signoff sim signoff/klostrip.toml enc --corner C``, extracted preamplifier, commit dc888e2). The trim search, the trim bench runs, the pulse shapes and the demo plot ran before this change; the pulse at tt moved by 0.01 ns with it.
+
 Pair A's zero and the second integrator
    The second integrator's pole includes the 2 pF hold capacitor, so it scales little with the code. Pair A's zero and pole and the first integrator's pole therefore take steps of half again the code's own (0.64 + 0.09 times the code of 3.1 pF for pair A, 0.37 to 1.48 of the unit for the first integrator), which keeps the peaking time at every code within 1.5 percent of the scale times the unit code's and the gain within 1.3 percent at tt on the schematic (``pulse --corner tt --schematic --at trim_code=N``, before the dividers of the switches' gates). The zero then misses the preamplifier's decay by -16 percent at code 0 and +8 percent at code 7, and the tail residual at tt reaches 0.83 percent of the peak at code 0 and 0.51 percent at code 7 (``tail --corner tt --schematic --at trim_code=0`` and ``7``), far below the 5 percent row.
 

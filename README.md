@@ -74,9 +74,35 @@ The top subcircuit is `channel` in `circuits/channel.spice`, with the ports `in 
 
 Set `vtail` to 0.45 times vdd. That setting was chosen at typical as the smallest worst tail residual with the shaping scaled by 0.8, 1.0 and 1.2, and it is held at every corner. After power-up the baseline settles within 0.1 percent of full scale in about 72 us at slow_cold, so wait 80 us before the first measurement, and discard the first strobe after power-up, whose pedestal differs from later ones (by 1.6 mV at slow_cold in the hold bench). After a change of `range_hi` the baseline is back within 0.1 percent of full scale by 26 us at slow_cold, so wait 30 us before the next measurement. After an overload of 1.5 pC the baseline is 55 mV (tt) to 92 mV (slow_cold) low 2 us later and recovered within 0.2 percent of full scale by 5 us. These figures come from the long runs (`make long_runs`, results in `doc/long_runs.rst`). Keep at least 150 ns from the end of a hold (the falling edge of `strobe`) to the peak of the next hit, because the track-start kick on `shp` takes that long to settle.
 
+## Time-constant trim
+
+Every shaping time constant of the channel is rppd times cap_cmim, and their joint spread over the specification's ranges (1.52) is wider than the 80 to 120 ns peaking window (1.50). The pins `trim0`, `trim1` and `trim2` set a static code c = trim0 + 2 trim1 + 4 trim2 that scales them together by 0.76 + 0.06 c (0.76 to 1.18), and code 4, the unit code, is the untrimmed channel, which every bench of the sign-off uses unless it names a code. The code switches segments of the preamplifier's Rf (main stage and replica, both ranges; Cf is never switched), of pair A's zero and pole and pair B's input filter in the tail stage, and of the first integrator's pole. The gain stays within 1 percent of the unit code's over all eight codes at tt (page "Trim search"). The switches are static sg13_hv_nmos devices whose gates take the pins through dividers or static inverters, so the trim draws no current from `vdd`.
+
+Choose a chip's code from its peaking time at 27 C and 3.3 V, the code nearest 100 ns, and hold it over temperature and supply. `make trim_search` runs the pulse bench at every code at five corners of process and passives at 27 C and 3.3 V and writes the chosen codes into `records/trim_codes.csv`, and the sign-off's `trim` bench runs each corner at its code at the corner's own temperature and supply:
+
+| Corner | Code (scale) | Peaking at the code, high / low range | Gain against the unit code |
+| --- | --- | --- | --- |
+| tt, 27 C, 3.3 V | 4 (1.00) | 100.2 / 99.3 ns | 1.000 |
+| slow_cold, -20 C, 3.0 V | 2 (0.88) | 102.3 / 101.3 ns | 0.999 |
+| fast_hot, 85 C, 3.6 V | 7 (1.18) | 100.2 / 98.9 ns | 0.993 |
+
+These come from `signoff sim signoff/klostrip.toml trim --corner C --samples 0` at commit 7947a56, with the preamplifier extracted, against a window of 90 to 110 ns and a gain ratio of 0.98 to 1.02. At the unit code the same runs peak at 116.3 ns (slow_cold) and 87.0 ns (fast_hot) in the high range. `make crossings` runs each crossing of the ranges at the code of its process (page "Crossings").
+
+The channel holds 9494 um2 of cap_cmim, on the signal path only: the bias decoupling and the DC filters are MOS capacitors biased well into inversion. `python3 -m scripts.mim_area` counts it from the circuits, and the tests hold it below 10000 um2.
+
+| Block | cap_cmim |
+| --- | --- |
+| `preamp` | 3108 um2 (Cf of both ranges, the loop's compensation, the replica's Cf) |
+| `tailcancel` | 3644 um2 (pair A's zero and pole, pair B's filter, with their trim segments) |
+| `integrator` | 565 um2 |
+| `integrator_se` | 69 um2 |
+| `trackhold` | 2108 um2 (hold and boost capacitors) |
+| `bias` | 0 um2 |
+| `channel` | 9494 um2 |
+
 ## Drawn preamplifier
 
-The preamplifier (`circuits/preamp.spice`) is drawn from the kit's PCells by `layout/preamp.py`, which places each device with its straps, wires the nets on straight Metal1 to Metal5, and writes `build/gds/preamp.gds`. The devices stand in seven rows: the eight input fingers and the replica finger (npn13G2, Nx 10) in the bottom row with their bases joined on a 2 um Metal1 bus, the feedback resistors, capacitors and range switches of both ranges directly above them, then the NMOS, the load PMOS, the two output followers side by side with the smaller resistors, and the replica feedback and large capacitors at the top. Each row has a routing channel of Metal4 tracks above it, and nets that leave a row run on Metal5 lanes at the right edge, where the ports are labelled. The input keeps an empty track and lane beside it, to keep its coupling to `pfb` out of Cf.
+The preamplifier (`circuits/preamp.spice`) is drawn from the kit's PCells by `layout/preamp.py`, which places each device with its straps, wires the nets on straight Metal1 to Metal5, and writes `build/gds/preamp.gds`. The devices stand in seven rows: the eight input fingers and the replica finger (npn13G2, Nx 10) in the bottom row with their bases joined on a 2 um Metal1 bus, the feedback resistors, capacitors and range switches of both ranges directly above them, then the NMOS, the load PMOS with the trim inverters, the two output followers side by side with the smaller resistors, the replica feedback with its trim segments, and the MOS capacitors of the bias and replica lines at the top. Each trimmed Rf is a base and three folded segments at its `pfb` end, each with its switch beside it. Each row has a routing channel of Metal4 tracks above it, and nets that leave a row run on Metal5 lanes at the right edge, where the ports are labelled. The input keeps an empty track and lane beside it, to keep its coupling to `pfb` out of Cf.
 
 ![Drawn preamplifier](doc/preamp_layout.png)
 
@@ -87,7 +113,7 @@ make extract                          # build/extracted/preamp.spice and its joi
 signoff run signoff/preamp.toml       # DRC, LVS, extraction, the preamplifier's rows and its layout fault
 ```
 
-The layout is 272.6 um by 348.6 um, 95027 um2 (`preamp.area_um2`), which misses the 40000 um2 stretch. It grew by 545 um2 when the range inverter got its dividers (design notes, Gates at the supply's top). It has zero DRC errors in the kit's KLayout deck, and LVS matches.
+The layout is 280.2 um by 346.2 um, 96997 um2 (`make extract`, which prints it), which misses the 40000 um2 stretch. It grew by 545 um2 when the range inverter got its dividers (design notes, Gates at the supply's top), and by 1970 um2 with the trim network, whose inverters, folded Rf segments and switches stand beside the feedback, and the MOS capacitors that replaced the bias and replica MIM capacitors in the top row. It has zero DRC errors in the kit's KLayout deck, and LVS matches.
 
 `signoff/preamp.toml` holds the preamplifier alone with the bias block in `benches/preamp_step.sp`, on the extracted netlist at the three corners:
 
@@ -99,21 +125,21 @@ The layout is 272.6 um by 348.6 um, 95027 um2 (`preamp.area_um2`), which misses 
 
 These come from the clean-clone run above. The decay row is listed in `signoff/pending`. Its band equals the joint spread of Rf and Cf over the corners, and the design notes record the analysis and three attempts (Decay constant at the process corners). On the schematic the same bench gives 0.892 mV/fC and 96.6 ns (high range) at tt.
 
-The channel's ENC and peaking time at tt, with the preamplifier extracted and on the schematic, come from `signoff sim signoff/klostrip.toml enc pulse --corner tt --samples 0 -j 1` and the same with `--schematic`, on 2026-12-23 at the commit "Drop the bias-line hints of the loop bench ...". The extracted netlist is Magic's with the fingers of each MOS joined again (`make extract`), which gives the same figures in half the run time (design notes, run time of the extracted preamplifier).
+The channel's ENC and peaking time at tt at the unit trim code, with the preamplifier extracted and on the schematic, come from `signoff sim signoff/klostrip.toml enc pulse --corner tt --samples 0 -j 2` and the same with `--schematic -j 1`, on 2026-12-24 at commit dc888e2. The extracted netlist is Magic's with the fingers of each MOS joined again (`make extract`), which gives the same figures in half the run time (design notes, run time of the extracted preamplifier).
 
 | Figure at tt | Preamplifier extracted | Schematic |
 | --- | --- | --- |
-| ENC, 150 pF, high range | 2290 e | 2289 e |
-| Peaking time, high range | 99.1 ns | 99.8 ns |
-| Peaking time, low range | 99.8 ns | 98.0 ns |
-| Gain, high range | 5.04 mV/fC | 5.10 mV/fC |
-| Gain, low range | 2.03 mV/fC | 2.04 mV/fC |
+| ENC, 150 pF, high range | 2289 e | 2287 e |
+| Peaking time, high range | 100.2 ns | 99.6 ns |
+| Peaking time, low range | 99.3 ns | 99.0 ns |
+| Gain, high range | 5.14 mV/fC | 5.19 mV/fC |
+| Gain, low range | 2.06 mV/fC | 2.07 mV/fC |
 
-The extracted and schematic figures agree within 2 percent. The peaking times are read on the 2 ns output steps of the bench. The ENC shares of the extracted run are 2102 e from the preamplifier, 700 e from the tail stage, 469 e from the first integrator, 246 e from the bias block, 226 e from the second integrator and 86 e from the track-and-hold, and they add up in quadrature to the ENC.
+The extracted and schematic figures agree within 1 percent. Against the extracted run before the trim (2290 e, 99.1 and 99.8 ns, 5.04 and 2.03 mV/fC, commit 03e4833 and earlier) the ENC is the same, the peaking times moved by +1.1 and -0.5 percent and the gains by +2.0 and +1.7 percent. The peaking times are read where the slope of `shp` crosses zero. The ENC shares of the extracted run are 2088 e from the preamplifier, 719 e from the tail stage, 480 e from the first integrator, 262 e from the bias block, 242 e from the second integrator and 102 e from the track-and-hold, and they add up in quadrature to the ENC.
 
-The folded resistors of `circuits/preamp.spice` give the PCell's stripe length and bends, with the same model length as before. The schematic figures above come after that change, and `signoff sim signoff/klostrip.toml loop --corner tt -j 2` gives a phase margin of 73.0 deg (replica loop, low range) both on the schematic and with the closed preamplifier extracted. The loop bench opens both loops in copies built from the schematic's sub-blocks, so its margin is a schematic figure in either run.
+The folded resistors of `circuits/preamp.spice` give the PCell's stripe length and bends, with the same model length as before. The schematic figures above come after that change, and `signoff sim signoff/klostrip.toml loop --corner tt -j 2` gives a phase margin of 77.3 deg (low range) with the closed preamplifier extracted (commit d4ccf47). The loop bench opens both loops in copies built from the schematic's sub-blocks, so its margin is a schematic figure in either run.
 
-Note that `benches/vce_probes.inc` names the nets of the extracted preamplifier (`xdut.xpreamp.xstage_coll`), so the vce bench needs the extracted netlist. With it, `signoff sim signoff/klostrip.toml vce --corner tt -j 2` gives 1.364 V at 3.6 V (tail stage, high range), and the input fingers see at most 1.02 V. Run `make probes` after a circuit or a `layout` key changes.
+Note that `benches/vce_probes.inc` names the nets of the extracted preamplifier (`xdut.xpreamp.xstage_coll`), so the vce bench needs the extracted netlist. With it, `signoff sim signoff/klostrip.toml vce --corner tt -j 2` gives 1.284 V at 3.6 V (low range, commit d4ccf47). Run `make probes` after a circuit or a `layout` key changes.
 
 ## Running it
 
