@@ -3,7 +3,7 @@ Crossings
 
 The three corners of the sign-off (tt, slow_cold and fast_hot) hold process, passives, supply and temperature together. Each block's shortest bench was also run once at the crossings of the specification's ranges below, outside CI, so that a block which stops working between the corners is seen. The crossings are corners of ``crossings/klostrip_crossings.toml``, which includes the locked limits, adds the crossing corners and repeats the project's own rows, so that every figure is judged against the same row as in the sign-off.
 
-The table comes from ``make crossings JOBS=2 PARALLEL=3`` started on 2026-12-24 16:14 UTC (commit 7947a56), on the extracted layout of preamp and the schematics of the other blocks, with estimated wire loads between them. Each status is signoff's own. Mismatch is left out (``--samples 0``), so the gain and tail rows judge the nominal circuit. The vce bench runs at 3.6 V at every crossing, as its rows demand, and the power row is judged at typical only, so power has no row here and is run at each crossing's code as a record (section Time-constant trim).
+The table comes from ``make crossings JOBS=2 PARALLEL=4`` started on 2026-12-24 16:58 UTC (commit dc888e2 with uncommitted changes), on the extracted layout of preamp and the schematics of the other blocks, with estimated wire loads between them. Each status is signoff's own. Mismatch is left out (``--samples 0``), so the gain and tail rows judge the nominal circuit. The vce bench runs at 3.6 V at every crossing, as its rows demand, and the power row is judged at typical only, so power has no row here and is run at each crossing's code as a record (section Time-constant trim).
 
 To rerun all of it, use ``make crossings`` (``JOBS=2`` by default). To rewrite this page from the runs under ``build/crossings``, use ``python3 -m scripts.crossings --write-only``.
 
@@ -31,14 +31,14 @@ Results
      - shaper gain and peaking time
      - Gain, high range, 150 pF, without mismatch
      - at least 4, at most 6
-     - 5.1217 mV/fC
+     - 5.122 mV/fC
      - slow_cold range_hi=1 trim_code=2.0 vdd=3.6
      - met on the schematic
    * - ss, wcs passives and bipolars, -20 C, 3.6 V
      - shaper gain and peaking time
      - Gain, low range, 150 pF, without mismatch
      - at least 1.6, at most 2.4
-     - 2.0549 mV/fC
+     - 2.055 mV/fC
      - slow_cold range_hi=0 trim_code=2.0 vdd=3.6
      - met on the schematic
    * - ss, wcs passives and bipolars, -20 C, 3.6 V
@@ -52,35 +52,35 @@ Results
      - tail-cancellation stage
      - Undershoot after the peak, 10 ns and 1 us input with 1% slow amplitude
      - at most 5
-     - 0.0010841 % of peak
+     - 0.0010815 % of peak
      - slow_cold range_hi=1 trim_code=2.0 vdd=3.6
      - met on the schematic
    * - ss, wcs passives and bipolars, -20 C, 3.6 V
      - tail-cancellation stage
      - Residual from 600 ns after the peak, 10 ns and 1 us input with 1% slow amplitude, without mismatch
      - at most 5
-     - 0.81998 % of peak
+     - 0.82 % of peak
      - slow_cold range_hi=0 trim_code=2.0 vdd=3.6
      - met on the schematic
    * - ss, wcs passives and bipolars, -20 C, 3.6 V
      - track-and-hold
      - Held value against the shaper peak after 10 us of hold
      - at most 1
-     - 0.039093 % FS
+     - 0.039107 % FS
      - slow_cold range_hi=1 trim_code=2.0 vdd=3.6
      - met on the schematic
    * - ss, wcs passives and bipolars, -20 C, 3.6 V
      - device limits at 3.6 V
      - Largest collector-emitter voltage of any npn13G2, 3.6 V supply, power-up and full-scale pulses
      - at most 1.5
-     - 1.3972 V
+     - 1.3981 V
      - slow_cold range_hi=0 trim_code=2.0 vdd=3.6
      - met on the schematic
    * - ss, wcs passives and bipolars, -20 C, 3.6 V
      - device limits at 3.6 V
      - Largest reverse base-emitter voltage of any npn13G2, 3.6 V supply, power-up and full-scale pulses
      - at most 1
-     - 0.79356 V
+     - 0.79367 V
      - slow_cold range_hi=0 trim_code=2.0 vdd=3.6
      - met on the schematic
    * - ss, wcs passives and bipolars, -20 C, 3.6 V
@@ -94,77 +94,77 @@ Results
      - whole channel from power-up
      - Whole channel from power-up, 75 fC high range, strobe at the peak, pedestal-subtracted held step
      - at least 300, at most 450
-     - 384.05 mV
+     - 383.99 mV
      - slow_cold trim_code=2.0 vdd=3.6
      - met on the schematic
    * - ss, wcs passives and bipolars, -20 C, 3.6 V
      - whole channel from power-up
      - Whole channel from power-up, 75 fC high range, strobe at the peak, pedestal-subtracted held step
      - at least 300, at most 450
-     - 384.05 mV
+     - 383.99 mV
      - slow_cold trim_code=2.0 vdd=3.6
      - met on the schematic
    * - ss, wcs passives and bipolars, 85 C, 3.0 V
      - shaper gain and peaking time
      - Peaking time, delta charge into 150 pF, both ranges
      - at least 80, at most 120
-     - 107.49 ns
+     - 107.48 ns
      - slow_cold range_hi=1 temp=85.0 trim_code=2.0
      - met on the schematic
    * - ss, wcs passives and bipolars, 85 C, 3.0 V
      - shaper gain and peaking time
      - Gain, high range, 150 pF, without mismatch
      - at least 4, at most 6
-     - 4.3746 mV/fC
+     - 4.3747 mV/fC
      - slow_cold range_hi=1 temp=85.0 trim_code=2.0
      - met on the schematic
    * - ss, wcs passives and bipolars, 85 C, 3.0 V
      - shaper gain and peaking time
      - Gain, low range, 150 pF, without mismatch
      - at least 1.6, at most 2.4
-     - 1.7691 mV/fC
+     - 1.77 mV/fC
      - slow_cold range_hi=0 temp=85.0 trim_code=2.0
      - met on the schematic
    * - ss, wcs passives and bipolars, 85 C, 3.0 V
      - preamplifier loop
      - Preamplifier loop phase margin, 150 pF, both ranges
      - at least 60
-     - 76.593 deg
+     - 76.592 deg
      - slow_cold range_hi=0 temp=85.0 trim_code=2.0
      - met on the schematic
    * - ss, wcs passives and bipolars, 85 C, 3.0 V
      - tail-cancellation stage
      - Undershoot after the peak, 10 ns and 1 us input with 1% slow amplitude
      - at most 5
-     - 0.52589 % of peak
+     - 0.52594 % of peak
      - slow_cold range_hi=1 temp=85.0 trim_code=2.0
      - met on the schematic
    * - ss, wcs passives and bipolars, 85 C, 3.0 V
      - tail-cancellation stage
      - Residual from 600 ns after the peak, 10 ns and 1 us input with 1% slow amplitude, without mismatch
      - at most 5
-     - 0.52589 % of peak
+     - 0.52594 % of peak
      - slow_cold range_hi=1 temp=85.0 trim_code=2.0
      - met on the schematic
    * - ss, wcs passives and bipolars, 85 C, 3.0 V
      - track-and-hold
      - Held value against the shaper peak after 10 us of hold
      - at most 1
-     - 0.12179 % FS
+     - 0.12166 % FS
      - slow_cold range_hi=0 temp=85.0 trim_code=2.0
      - met on the schematic
    * - ss, wcs passives and bipolars, 85 C, 3.0 V
      - device limits at 3.6 V
      - Largest collector-emitter voltage of any npn13G2, 3.6 V supply, power-up and full-scale pulses
      - at most 1.5
-     - 1.3355 V
+     - 1.3362 V
      - slow_cold range_hi=0 temp=85.0 trim_code=2.0 vdd=3.6
      - met on the schematic
    * - ss, wcs passives and bipolars, 85 C, 3.0 V
      - device limits at 3.6 V
      - Largest reverse base-emitter voltage of any npn13G2, 3.6 V supply, power-up and full-scale pulses
      - at most 1
-     - 0.67572 V
+     - 0.6758 V
      - slow_cold range_hi=1 temp=85.0 trim_code=2.0 vdd=3.6
      - met on the schematic
    * - ss, wcs passives and bipolars, 85 C, 3.0 V
@@ -178,21 +178,21 @@ Results
      - whole channel from power-up
      - Whole channel from power-up, 75 fC high range, strobe at the peak, pedestal-subtracted held step
      - at least 300, at most 450
-     - 325.33 mV
+     - 325.36 mV
      - slow_cold temp=85.0 trim_code=2.0
      - met on the schematic
    * - ss, wcs passives and bipolars, 85 C, 3.0 V
      - whole channel from power-up
      - Whole channel from power-up, 75 fC high range, strobe at the peak, pedestal-subtracted held step
      - at least 300, at most 450
-     - 325.33 mV
+     - 325.36 mV
      - slow_cold temp=85.0 trim_code=2.0
      - met on the schematic
    * - ff, bcs passives and bipolars, 85 C, 3.0 V
      - shaper gain and peaking time
      - Peaking time, delta charge into 150 pF, both ranges
      - at least 80, at most 120
-     - 98.95 ns
+     - 98.91 ns
      - fast_hot range_hi=0 trim_code=7.0 vdd=3.0
      - met on the schematic
    * - ff, bcs passives and bipolars, 85 C, 3.0 V
@@ -206,7 +206,7 @@ Results
      - shaper gain and peaking time
      - Gain, low range, 150 pF, without mismatch
      - at least 1.6, at most 2.4
-     - 2.0005 mV/fC
+     - 2.0009 mV/fC
      - fast_hot range_hi=0 trim_code=7.0 vdd=3.0
      - met on the schematic
    * - ff, bcs passives and bipolars, 85 C, 3.0 V
@@ -220,14 +220,14 @@ Results
      - tail-cancellation stage
      - Undershoot after the peak, 10 ns and 1 us input with 1% slow amplitude
      - at most 5
-     - 1.016 % of peak
+     - 1.0155 % of peak
      - fast_hot range_hi=1 trim_code=7.0 vdd=3.0
      - met on the schematic
    * - ff, bcs passives and bipolars, 85 C, 3.0 V
      - tail-cancellation stage
      - Residual from 600 ns after the peak, 10 ns and 1 us input with 1% slow amplitude, without mismatch
      - at most 5
-     - 0.74989 % of peak
+     - 0.74997 % of peak
      - fast_hot range_hi=1 trim_code=7.0 vdd=3.0
      - met on the schematic
    * - ff, bcs passives and bipolars, 85 C, 3.0 V
@@ -241,14 +241,14 @@ Results
      - device limits at 3.6 V
      - Largest collector-emitter voltage of any npn13G2, 3.6 V supply, power-up and full-scale pulses
      - at most 1.5
-     - 1.1692 V
+     - 1.1696 V
      - fast_hot range_hi=0 trim_code=7.0 vdd=3.6
      - met on the schematic
    * - ff, bcs passives and bipolars, 85 C, 3.0 V
      - device limits at 3.6 V
      - Largest reverse base-emitter voltage of any npn13G2, 3.6 V supply, power-up and full-scale pulses
      - at most 1
-     - 0.65646 V
+     - 0.65649 V
      - fast_hot range_hi=1 trim_code=7.0 vdd=3.6
      - met on the schematic
    * - ff, bcs passives and bipolars, 85 C, 3.0 V
@@ -262,14 +262,14 @@ Results
      - whole channel from power-up
      - Whole channel from power-up, 75 fC high range, strobe at the peak, pedestal-subtracted held step
      - at least 300, at most 450
-     - 372.71 mV
+     - 372.72 mV
      - fast_hot trim_code=7.0 vdd=3.0
      - met on the schematic
    * - ff, bcs passives and bipolars, 85 C, 3.0 V
      - whole channel from power-up
      - Whole channel from power-up, 75 fC high range, strobe at the peak, pedestal-subtracted held step
      - at least 300, at most 450
-     - 372.71 mV
+     - 372.72 mV
      - fast_hot trim_code=7.0 vdd=3.0
      - met on the schematic
    * - ff, bcs passives and bipolars, -20 C, 3.6 V
@@ -311,28 +311,28 @@ Results
      - tail-cancellation stage
      - Residual from 600 ns after the peak, 10 ns and 1 us input with 1% slow amplitude, without mismatch
      - at most 5
-     - 0.30249 % of peak
+     - 0.30244 % of peak
      - fast_hot range_hi=0 temp=-20.0 trim_code=7.0
      - met on the schematic
    * - ff, bcs passives and bipolars, -20 C, 3.6 V
      - track-and-hold
      - Held value against the shaper peak after 10 us of hold
      - at most 1
-     - 0.022053 % FS
+     - 0.022187 % FS
      - fast_hot range_hi=1 temp=-20.0 trim_code=7.0
      - met on the schematic
    * - ff, bcs passives and bipolars, -20 C, 3.6 V
      - device limits at 3.6 V
      - Largest collector-emitter voltage of any npn13G2, 3.6 V supply, power-up and full-scale pulses
      - at most 1.5
-     - 1.3021 V
+     - 1.301 V
      - fast_hot range_hi=1 temp=-20.0 trim_code=7.0 vdd=3.6
      - met on the schematic
    * - ff, bcs passives and bipolars, -20 C, 3.6 V
      - device limits at 3.6 V
      - Largest reverse base-emitter voltage of any npn13G2, 3.6 V supply, power-up and full-scale pulses
      - at most 1
-     - 0.77644 V
+     - 0.77657 V
      - fast_hot range_hi=1 temp=-20.0 trim_code=7.0 vdd=3.6
      - met on the schematic
    * - ff, bcs passives and bipolars, -20 C, 3.6 V
@@ -360,7 +360,7 @@ Results
      - shaper gain and peaking time
      - Peaking time, delta charge into 150 pF, both ranges
      - at least 80, at most 120
-     - 106.83 ns
+     - 106.82 ns
      - fast_devices_slow_passives range_hi=1 trim_code=2.0 vdd=3.0
      - met on the schematic
    * - ff and hbt bcs, res and cap wcs, 85 C, 3.0 V
@@ -374,7 +374,7 @@ Results
      - shaper gain and peaking time
      - Gain, low range, 150 pF, without mismatch
      - at least 1.6, at most 2.4
-     - 1.8573 mV/fC
+     - 1.857 mV/fC
      - fast_devices_slow_passives range_hi=0 trim_code=2.0 vdd=3.0
      - met on the schematic
    * - ff and hbt bcs, res and cap wcs, 85 C, 3.0 V
@@ -388,35 +388,35 @@ Results
      - tail-cancellation stage
      - Undershoot after the peak, 10 ns and 1 us input with 1% slow amplitude
      - at most 5
-     - 0.70693 % of peak
+     - 0.70702 % of peak
      - fast_devices_slow_passives range_hi=1 trim_code=2.0 vdd=3.0
      - met on the schematic
    * - ff and hbt bcs, res and cap wcs, 85 C, 3.0 V
      - tail-cancellation stage
      - Residual from 600 ns after the peak, 10 ns and 1 us input with 1% slow amplitude, without mismatch
      - at most 5
-     - 0.70693 % of peak
+     - 0.70702 % of peak
      - fast_devices_slow_passives range_hi=1 trim_code=2.0 vdd=3.0
      - met on the schematic
    * - ff and hbt bcs, res and cap wcs, 85 C, 3.0 V
      - track-and-hold
      - Held value against the shaper peak after 10 us of hold
      - at most 1
-     - 0.083087 % FS
+     - 0.083212 % FS
      - fast_devices_slow_passives range_hi=0 trim_code=2.0 vdd=3.0
      - met on the schematic
    * - ff and hbt bcs, res and cap wcs, 85 C, 3.0 V
      - device limits at 3.6 V
      - Largest collector-emitter voltage of any npn13G2, 3.6 V supply, power-up and full-scale pulses
      - at most 1.5
-     - 1.2135 V
+     - 1.2144 V
      - fast_devices_slow_passives range_hi=1 trim_code=2.0 vdd=3.6
      - met on the schematic
    * - ff and hbt bcs, res and cap wcs, 85 C, 3.0 V
      - device limits at 3.6 V
      - Largest reverse base-emitter voltage of any npn13G2, 3.6 V supply, power-up and full-scale pulses
      - at most 1
-     - 0.65599 V
+     - 0.65609 V
      - fast_devices_slow_passives range_hi=1 trim_code=2.0 vdd=3.6
      - met on the schematic
    * - ff and hbt bcs, res and cap wcs, 85 C, 3.0 V
@@ -430,77 +430,77 @@ Results
      - whole channel from power-up
      - Whole channel from power-up, 75 fC high range, strobe at the peak, pedestal-subtracted held step
      - at least 300, at most 450
-     - 345.48 mV
+     - 345.46 mV
      - fast_devices_slow_passives trim_code=2.0 vdd=3.0
      - met on the schematic
    * - ff and hbt bcs, res and cap wcs, 85 C, 3.0 V
      - whole channel from power-up
      - Whole channel from power-up, 75 fC high range, strobe at the peak, pedestal-subtracted held step
      - at least 300, at most 450
-     - 345.48 mV
+     - 345.46 mV
      - fast_devices_slow_passives trim_code=2.0 vdd=3.0
      - met on the schematic
    * - ss and hbt wcs, res and cap bcs, -20 C, 3.0 V
      - shaper gain and peaking time
      - Peaking time, delta charge into 150 pF, both ranges
      - at least 80, at most 120
-     - 94.48 ns
+     - 94.46 ns
      - slow_devices_fast_passives range_hi=0 trim_code=7.0 vdd=3.0
      - met on the schematic
    * - ss and hbt wcs, res and cap bcs, -20 C, 3.0 V
      - shaper gain and peaking time
      - Gain, high range, 150 pF, without mismatch
      - at least 4, at most 6
-     - 5.4112 mV/fC
+     - 5.4113 mV/fC
      - slow_devices_fast_passives range_hi=1 trim_code=7.0 vdd=3.0
      - met on the schematic
    * - ss and hbt wcs, res and cap bcs, -20 C, 3.0 V
      - shaper gain and peaking time
      - Gain, low range, 150 pF, without mismatch
      - at least 1.6, at most 2.4
-     - 2.1697 mV/fC
+     - 2.1699 mV/fC
      - slow_devices_fast_passives range_hi=0 trim_code=7.0 vdd=3.0
      - met on the schematic
    * - ss and hbt wcs, res and cap bcs, -20 C, 3.0 V
      - preamplifier loop
      - Preamplifier loop phase margin, 150 pF, both ranges
      - at least 60
-     - 78.063 deg
+     - 78.062 deg
      - slow_devices_fast_passives range_hi=0 trim_code=7.0 vdd=3.0
      - met on the schematic
    * - ss and hbt wcs, res and cap bcs, -20 C, 3.0 V
      - tail-cancellation stage
      - Undershoot after the peak, 10 ns and 1 us input with 1% slow amplitude
      - at most 5
-     - 0.18653 % of peak
+     - 0.18617 % of peak
      - slow_devices_fast_passives range_hi=1 trim_code=7.0 vdd=3.0
      - met on the schematic
    * - ss and hbt wcs, res and cap bcs, -20 C, 3.0 V
      - tail-cancellation stage
      - Residual from 600 ns after the peak, 10 ns and 1 us input with 1% slow amplitude, without mismatch
      - at most 5
-     - 0.22611 % of peak
+     - 0.22609 % of peak
      - slow_devices_fast_passives range_hi=0 trim_code=7.0 vdd=3.0
      - met on the schematic
    * - ss and hbt wcs, res and cap bcs, -20 C, 3.0 V
      - track-and-hold
      - Held value against the shaper peak after 10 us of hold
      - at most 1
-     - 0.30751 % FS
+     - 0.30737 % FS
      - slow_devices_fast_passives range_hi=1 trim_code=7.0 vdd=3.0
      - met on the schematic
    * - ss and hbt wcs, res and cap bcs, -20 C, 3.0 V
      - device limits at 3.6 V
      - Largest collector-emitter voltage of any npn13G2, 3.6 V supply, power-up and full-scale pulses
      - at most 1.5
-     - 1.4578 V
+     - 1.4563 V
      - slow_devices_fast_passives range_hi=1 trim_code=7.0 vdd=3.6
      - met on the schematic
    * - ss and hbt wcs, res and cap bcs, -20 C, 3.0 V
      - device limits at 3.6 V
      - Largest reverse base-emitter voltage of any npn13G2, 3.6 V supply, power-up and full-scale pulses
      - at most 1
-     - 0.78983 V
+     - 0.78994 V
      - slow_devices_fast_passives range_hi=0 trim_code=7.0 vdd=3.6
      - met on the schematic
    * - ss and hbt wcs, res and cap bcs, -20 C, 3.0 V
@@ -525,14 +525,14 @@ Results
      - slow_devices_fast_passives trim_code=7.0 vdd=3.0
      - met on the schematic
 
-2 of 72 rows missed or gave no figure. The benches took 57 minutes in all.
+2 of 72 rows missed or gave no figure. The benches took 58 minutes in all.
 
 Time-constant trim
 ------------------
 
 Each crossing runs at the trim code chosen for its process and passives at 27 C and 3.3 V (``records/trim_codes.csv``, written by ``make trim_search``), held at the crossing's temperature and supply as a chip would hold it. The untrimmed peaking time is the pulse bench at the unit code 4. ENC (high range), the tail residual and the power (the larger of the two ranges) at the code are bounded by the worst unit-code value over the three sign-off corners, from the same run.
 
-The bounds are enc 2582 e (fast_hot), tail 0.80 % of peak (slow_cold), power 8.10 mW (fast_hot).
+The bounds are enc 2513 e (fast_hot), tail 0.80 % of peak (slow_cold), power 8.10 mW (fast_hot).
 
 .. list-table::
    :header-rows: 1
@@ -548,10 +548,10 @@ The bounds are enc 2582 e (fast_hot), tail 0.80 % of peak (slow_cold), power 8.1
      - Within
    * - ss, wcs passives and bipolars, -20 C, 3.6 V
      - 2 (0.88)
-     - 115.7 / 114.9
+     - 115.7 / 114.8
      - 101.8 / 101.0
-     - 5.12 / 2.05
-     - 2224
+     - 5.12 / 2.06
+     - 2195
      - 0.82
      - 7.53
      - no: resid
@@ -560,16 +560,16 @@ The bounds are enc 2582 e (fast_hot), tail 0.80 % of peak (slow_cold), power 8.1
      - 122.5 / 119.8
      - 107.5 / 105.7
      - 4.37 / 1.77
-     - 3163
+     - 3112
      - 0.53
      - 6.51
      - no: enc
    * - ff, bcs passives and bipolars, 85 C, 3.0 V
      - 7 (1.18)
      - 87.2 / 86.0
-     - 100.4 / 99.0
+     - 100.4 / 98.9
      - 4.98 / 2.00
-     - 2486
+     - 2425
      - 0.75
      - 6.71
      - yes
@@ -578,7 +578,7 @@ The bounds are enc 2582 e (fast_hot), tail 0.80 % of peak (slow_cold), power 8.1
      - 82.5 / 81.6
      - 95.5 / 94.5
      - 5.91 / 2.36
-     - 1842
+     - 1801
      - 0.30
      - 7.92
      - yes
@@ -587,7 +587,7 @@ The bounds are enc 2582 e (fast_hot), tail 0.80 % of peak (slow_cold), power 8.1
      - 121.0 / 119.9
      - 106.8 / 105.8
      - 4.64 / 1.86
-     - 2765
+     - 2696
      - 0.71
      - 6.28
      - no: enc
@@ -596,7 +596,7 @@ The bounds are enc 2582 e (fast_hot), tail 0.80 % of peak (slow_cold), power 8.1
      - 82.7 / 81.7
      - 95.6 / 94.5
      - 5.41 / 2.17
-     - 1958
+     - 1930
      - 0.23
      - 6.70
      - yes
@@ -663,13 +663,13 @@ Analysis
 Every crossing runs at the trim code chosen for its process and passives at 27 C and 3.3 V, and every block works there: the shaper's gain and peaking time, the tail stage, the track-and-hold, the device limits and the whole channel meet their rows at every crossing, and the preamplifier's loop at every crossing where its operating point converged. The misses are these.
 
 Peaking time, untrimmed and at the code
-   At the unit code the high range peaks at 122.5 ns at ss with wcs passives, 85 C and 3.0 V, and at 121.0 ns with ff devices and wcs passives at 85 C and 3.0 V, against the 120 ns limit, because the joint spread of rppd and cap_cmim over the crossings (1.52) is wider than the 80 to 120 ns window (1.50). At the code of their process (code 2, scale 0.88) they peak at 107.5 and 106.8 ns, and the fast end (code 7, scale 1.18) at 95.5 ns, so every crossing lies within 80 to 120 ns at its code, and within the 90 to 110 ns aim. Holding the code from 27 C and 3.3 V to 85 C and 3.0 V moves the peaking time by 2.8 to 3.6 percent (103.7 to 107.5 ns and 103.9 to 106.8 ns in the high range).
+   At the unit code the high range peaks at 122.5 ns at ss with wcs passives, 85 C and 3.0 V, and at 121.0 ns with ff devices and wcs passives at 85 C and 3.0 V, against the 120 ns limit, because the joint spread of rppd and cap_cmim over the crossings (1.52) is wider than the 80 to 120 ns window (1.50). At the code of their process (code 2, scale 0.88) they peak at 107.5 and 106.8 ns, and the fast end (code 7, scale 1.18) at 95.5 ns, so every crossing lies within 80 to 120 ns at its code, and within the 90 to 110 ns aim. The run's uncommitted changes were documents only. Holding the code from 27 C and 3.3 V to 85 C and 3.0 V moves the peaking time by 2.8 to 3.6 percent (103.7 to 107.5 ns and 103.9 to 106.8 ns in the high range).
 
 Loop without an operating point
    The loop bench found no operating point in the low range at ff with bcs passives, -20 C and 3.6 V (code 7) and at ff devices with wcs passives, 85 C and 3.0 V (code 2), so those two crossings give no phase margin in the low range. The high range gives 82.5 and 81.4 degrees there, and the low range 78.2 degrees at the first crossing with gmin raised to 1e-10, which broke the operating point at fast_hot in the low range, a sign-off corner, so the bench keeps 1e-11 (design notes, Operating point at fast_hot in the low range).
 
 ENC against the corners' bound
-   The ENC at a crossing's code is bounded by the worst unit-code ENC over the three sign-off corners, 2582 e at fast_hot. At ss with wcs passives, 85 C and 3.0 V it is 3163 e at code 2 against 3141 e at the unit code, and with ff devices and wcs passives at 85 C and 3.0 V 2765 e against 2665 e (``enc`` at those crossings with ``--at trim_code=4``, same circuits). The code adds 0.7 and 3.8 percent. The rest comes from the crossing itself, where the slow passives at 85 C lower the gain (4.37 and 4.64 mV/fC at the code), so no code meets the bound there. Both are far inside the specification's 4500 e.
+   The ENC at a crossing's code is bounded by the worst unit-code ENC over the three sign-off corners, 2513 e at fast_hot. At ss with wcs passives, 85 C and 3.0 V it is 3112 e at code 2 against 3101 e at the unit code, and with ff devices and wcs passives at 85 C and 3.0 V 2696 e against 2601 e (``enc`` at those crossings with ``--at trim_code=4``, same circuits). The code adds 0.4 and 3.7 percent. The rest comes from the crossing itself, where the slow passives at 85 C lower the gain (4.37 and 4.64 mV/fC at the code), so no code meets the bound there. Both are far inside the specification's 4500 e.
 
 Tail residual against the corners' bound
    At ss with wcs passives, -20 C and 3.6 V the residual at code 2 is 0.82 percent of the peak (low range) against the bound of 0.80 percent, the slow_cold unit-code figure. At the unit code the same crossing gives 1.19 percent, so the code lowers it, and the bound is missed by the crossing's supply, not by the trim.

@@ -167,6 +167,53 @@ Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3
      - 95027 um2, missed
      - layout
 
+Time-constant trim
+------------------
+
+Every shaping time constant is rppd times cap_cmim, whose joint spread over the supply, temperature and process ranges (1.52) is wider than the 80 to 120 ns peaking window. The static code c = trim0 + 2 trim1 + 4 trim2 scales them together by 0.76 + 0.06 c, so that the peaking time follows the scale and the gain stays. Code 4 is the unit code, the untrimmed channel. Choose a chip's code from its peaking time at 27 C and 3.3 V, the code whose peaking time is nearest 100 ns, and hold it over temperature and supply. The pins are shared by every channel of a chip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Scale
+     - Peaking, high / low range (ns)
+     - Gain, high / low range (mV/fC)
+   * - 0
+     - 0.76
+     - 75.2 / 74.4
+     - 5.145 / 2.069
+   * - 1
+     - 0.82
+     - 81.8 / 80.9
+     - 5.169 / 2.075
+   * - 2
+     - 0.88
+     - 88.7 / 87.8
+     - 5.139 / 2.062
+   * - 3
+     - 0.94
+     - 94.5 / 93.5
+     - 5.143 / 2.062
+   * - 4 (unit)
+     - 1.00
+     - 100.2 / 99.3
+     - 5.143 / 2.064
+   * - 5
+     - 1.06
+     - 105.6 / 104.6
+     - 5.140 / 2.061
+   * - 6
+     - 1.12
+     - 111.4 / 110.4
+     - 5.107 / 2.047
+   * - 7
+     - 1.18
+     - 116.4 / 115.3
+     - 5.103 / 2.044
+
+The table is the pulse bench at tt (27 C, 3.3 V) from ``make trim_search`` at commit 90f6a6f, with the preamplifier extracted (page "Trim search", which gives every code at five corners of process and passives). At their chosen codes the corners peak at 100.2 / 99.3 ns (tt, code 4), 102.3 / 101.3 ns (slow_cold, code 2, -20 C, 3.0 V) and 100.2 / 98.9 ns (fast_hot, code 7, 85 C, 3.6 V), with the gain within 0.7 percent of the unit code's (``trim`` bench, commit 7947a56), and every crossing of the ranges peaks within 80 to 120 ns at the code of its process (page "Crossings").
+
 ENC against strip capacitance
 -----------------------------
 
@@ -196,7 +243,7 @@ After a change from the high to the low range the baseline is back within 0.1 pe
 Layout
 ------
 
-The preamplifier, the drawn core, is placed from the kit's PCells by ``layout/preamp.py`` in seven rows, with the eight input fingers and the replica finger in the bottom row and the feedback of both ranges directly above them. It measures 272.6 um by 346.6 um (94482 um2), has no DRC error in the kit's KLayout deck, and LVS matches its schematic (``signoff run signoff/preamp.toml``). The other blocks are not drawn yet.
+The preamplifier, the drawn core, is placed from the kit's PCells by ``layout/preamp.py`` in seven rows, with the eight input fingers and the replica finger in the bottom row and the feedback of both ranges directly above them. It carries the trim inverters, the folded Rf segments with their switches and the MOS capacitors of its bias and replica lines. It measures 280.2 um by 346.2 um (96997 um2), has no DRC error in the kit's KLayout deck, and LVS matches its schematic (``signoff run signoff/preamp.toml``). The other blocks are not drawn yet.
 
 .. image:: preamp_layout.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was drawn. Reviewers who had no part in the plan worked concrete cases through it (headroom, range, stability and start-up at the worst corner with real loads, the strobe sequence, and the budgets) and reported only faults that they could show with a failing case. The plan was then fixed. A second reading of the revised plan gave R10 to R13, a later reading of the plan against the requirements gave R14, a reading of the first whole channel from its netlists, benches and the waveforms of a CI run gave R15 to R20, a reading of the drawn preamplifier and the model with a CI run on a clean clone gave R21 to R25 and R30, and a reading of the plan beyond the specification gave R26 to R29.
+The plan of the channel was reviewed before any circuit was drawn. Reviewers who had no part in the plan worked concrete cases through it (headroom, range, stability and start-up at the worst corner with real loads, the strobe sequence, and the budgets) and reported only faults that they could show with a failing case. The plan was then fixed. A second reading of the revised plan gave R10 to R13, a later reading of the plan against the requirements gave R14, a reading of the first whole channel from its netlists, benches and the waveforms of a CI run gave R15 to R20, a reading of the drawn preamplifier and the model with a CI run on a clean clone gave R21 to R25 and R30, a reading of the plan beyond the specification gave R26 to R29, and a reading of the channel after its margins and of the time-constant trim, with the channel run on a clean clone and at two crossings, gave R31 to R37.
 
 Each row names the failing case, its severity, the fix that the circuits carry (or the reason for none), and the bench or test that covers it. The figures in the failing cases are hand and numpy estimates from the kit's model cards, not simulations.
 
@@ -42,8 +42,8 @@ Each row names the failing case, its severity, the fix that the circuits carry (
    * - R6
      - medium
      - Peaking time: every constant is rppd times cap_cmim, whose joint spread over every crossing (1.52) is wider than the 80 to 120 ns window (1.50).
-     - Centre at 99 ns, range-independent rise, every shaping constant RC. A crossing that misses is listed with this analysis; a time-constant trim would close it.
-     - ``pulse`` in both ranges at every corner
+     - Centre at 99 ns, range-independent rise, every shaping constant RC, and the time-constant trim of R31.
+     - ``pulse`` in both ranges at every corner, ``trim`` at every corner
    * - R7
      - medium
      - A plain bootstrapped switch charges its boost capacitor only in hold, so after the supply ramp it stays off and the first pedestal strobe holds 0 V.
@@ -127,7 +127,7 @@ Each row names the failing case, its severity, the fix that the circuits carry (
    * - R23
      - medium
      - The largest MOS gate voltage was 3.697 V at slow_cold with a 3.6 V supply, 3 mV under the own row's 3.7 V. About 30 gates a corner passed 3.6 V: the boost path at hold start and in a 10 times full-scale overload, the strobe logic whose gates sit at vdd while edges kick their drains 40 to 90 mV beyond the rails, and the preamplifier's range switches and inverter.
-     - The track-and-hold's timing logic and boost path run from a rail at 0.93 of vdd made by an rhigh divider with a MOS capacitor, the ``strobe`` pin reaches the logic through a divider of the same ratio, and the preamplifier's range inverter takes ``range_hi`` and its supply through dividers at 0.91 of vdd. The layout carries the range dividers. The own row is now 3.6 V, and the largest gate voltage is 3.572 V (slow_cold).
+     - The track-and-hold's timing logic and boost path run from a rail at 0.93 of vdd made by an rhigh divider with a MOS capacitor, the ``strobe`` pin reaches the logic through a divider of the same ratio, and the preamplifier's range inverter takes ``range_hi`` and its supply through dividers at 0.91 of vdd. The layout carries the range dividers. The own row is now 3.6 V. The largest gate voltage was 3.572 V (slow_cold) before the trim and is 3.5999 V with it, the replica's MOS capacitor during the supply ramp (design notes, Full supply across the trim switches' gates).
      - The own row ``gate_voltage`` (at most 3.6 V at a 3.6 V supply) at every corner, both ranges
    * - R24
      - medium
@@ -137,8 +137,8 @@ Each row names the failing case, its severity, the fix that the circuits carry (
    * - R25
      - high
      - One channel holds 41351 um2 of cap_cmim (62 pF), 15048 um2 of it in the bias block's decoupling, so sixteen channels would hold 661617 um2, 3.8 times the 174800 um2 that the SG13G2 Layout Rules (section 6.11, rule MIM.gR) recommend for a chip.
-     - Not carried out yet. It goes with the next drawn blocks: cap_cmim stays on the signal path (feedback, shaping, hold, boost), and the bias decoupling and the DC filters become MOS capacitors, below 10000 um2 a channel.
-     - Not covered yet; the array's row stays in ``signoff/pending``
+     - cap_cmim stays on the signal path (feedback, zero and pole, shaping, hold, boost, and the trim's segments), and the bias decoupling and the DC filters are MOS capacitors biased well into inversion at every corner. The channel holds 9494 um2 (preamplifier 3108, tail stage 3644, integrators 634, track-and-hold 2108), so sixteen channels hold 151904 um2.
+     - ``tests/test_mim_area.py`` (below 10000 um2 a channel), ``scripts/mim_area.py``
    * - R26
      - medium
      - A sixteen-channel transistor run from the supply ramp costs at least 25 CPU minutes a corner, so it cannot fit a 30-minute CI.
@@ -147,13 +147,13 @@ Each row names the failing case, its severity, the fix that the circuits carry (
    * - R27
      - medium
      - After the pole-zero cancellation the tail stage's amplitude goes as the preamplifier's decay over its own pole, so a trim of the shaping capacitors alone scales the gain by the inverse of the step (1.12 at the fastest code, 0.81 at the slowest), which at slow_cold would take the low range's full scale at ``shp`` to 0.90 V.
-     - No trim is built, so the case cannot arise. A trim that keeps the gain must scale Rf of the main stage and the replica with the shaping.
-     - None, because the trim is not built; the crossings that miss the peaking window stay listed
+     - The trim scales the preamplifier's Rf in the main stage and the replica, both ranges, with the shaping, and Cf is never switched. The gain at tt stays within 1 percent of the unit code's at every code.
+     - The own row ``trim_gain`` (0.98 to 1.02 of the unit code's gain) at every corner, and the code table of ``make trim_search``
    * - R28
      - low
      - The second integrator's pole carries the 2 pF hold capacitor, so it cannot be scaled below about 0.88 by its own capacitors, and the slowest crossing would still peak at 107 to 110 ns after the best of four codes.
-     - No trim is built. Such a trim needs three pins and steps taken from crossing runs.
-     - None, because the trim is not built
+     - Three pins and eight codes. Pair A's zero and pole and the first integrator's pole take steps of half again the code's own, so the peaking time follows the scale within 1.5 percent at tt although the second integrator's pole hardly moves. The slowest crossing peaks at 107.5 ns at its code.
+     - ``trim`` at every corner, ``make trim_search`` and ``make crossings``
    * - R29
      - medium
      - The own row ``preamp_decay`` (80 to 120 ns) is Rf Cf, whose joint spread at the corners (1.47 from the kit's figures, 1.50 to 1.51 with the loop on the schematic) equals or passes its band, so it misses at fast_hot (78.1 ns) whatever the shaper does.
@@ -164,3 +164,38 @@ Each row names the failing case, its severity, the fix that the circuits carry (
      - On a fresh clone with the tools and the kit installed, ``make demo`` stopped because it did not build the extracted preamplifier that the configuration names, and ``make test`` stopped at pytest, because only ``.ci/run`` made the Python environment.
      - The Makefile builds ``build/venv`` from ``requirements.txt`` before every target that runs Python and puts it first on ``PATH``, and ``demo`` extracts the preamplifier first. ``.ci/run`` installs only system packages and calls ``make test``.
      - ``make demo`` on a fresh clone with an empty ``HOME`` (3.8 minutes, 2026-12-24), and ``.ci/run``, which calls ``make test``
+   * - R31
+     - high
+     - Peaking inside the operating range: the pulse bench at ss with wcs passives, 85 C and 3.0 V gave 121.9 ns (high range) and 119.4 ns (low), and with ff devices and wcs passives at 85 C and 3.0 V 120.9 and 119.7 ns, against at most 120 ns, and at slow_cold the row kept 3.9 ns of margin. The joint spread of rppd and cap_cmim (1.52) is wider than the window (1.50).
+     - A static trim code of three pins scales every shaping time constant of the signal path by 0.76 + 0.06 times the code: the preamplifier's Rf in both loops and ranges by switched segments, the tail stage's zero and pole, pair B's input filter and the first integrator's pole by switched capacitor segments. Each corner's code is chosen at 27 C and 3.3 V and held at the crossings.
+     - ``trim`` at every corner (98.9 to 102.3 ns at codes 4, 2 and 7, commit 7947a56) and ``make crossings`` at each process's code (95.5 to 107.5 ns at every crossing, against up to 122.5 ns at the unit code, commit dc888e2), both with the preamplifier extracted
+   * - R32
+     - medium
+     - Stale records: the committed demo plot was from the first circuit and said schematic, and the pulse shapes, ENC sweep, tail setting, long runs, model records and crossings pages predated the integrators' change.
+     - ``make demo`` writes its plot under ``build/`` and ``make demo_plot`` the README's copy, whose title names the commit and which blocks are extracted. The trim search, the crossings and the pulse shapes ran again on the circuits of the trim. The ENC sweep, tail setting, long runs and model records run again once every block is drawn, and each page names the commit it describes.
+     - ``make demo_plot`` (commit e1662b9), ``make trim_search`` (commit 90f6a6f), ``make pulse_shapes`` (commit 7947a56) and ``make crossings`` (commit dc888e2), all with the preamplifier extracted. The ENC sweep, tail setting, long runs and model records still describe the circuits before the trim and name their commits.
+   * - R33
+     - medium
+     - CI's cost: the same commit took 17.2 minutes (116 CPU-minutes) on a quiet 8-core machine and 35.0 minutes on a loaded one, and a later machine may have 2 cores against CI's two-hour limit.
+     - The budget is 30 minutes and 150 CPU-minutes on 8 cores, and ``ci_time`` in ``signoff/pending`` gives both figures of the last measured run.
+     - ``time .ci/run`` on a clean clone: @@R33@@
+   * - R34
+     - high
+     - Order of work: the preamplifier gains trim switches, pins and MOS capacitors in its schematic, so its LVS would fail and the extracted netlist's old ports would stop every deck if its layout were redrawn later; dropping its layout key takes the ENC row off the extraction, and keeping the old netlist leaves Rf untrimmed.
+     - The preamplifier's schematic and layout changed together: the layout draws the trim inverters, the folded Rf segments with their switches and the MOS capacitors.
+     - ``signoff run signoff/preamp.toml`` (DRC, LVS): @@R34CI@@. The extracted ``enc`` and ``pulse`` at tt give 2289 e against 2290 e before the trim, and 100.2 and 99.3 ns against 99.1 and 99.8 ns (+1.1 and -0.5 percent, commit dc888e2)
+   * - R35
+     - medium
+     - Trim search in CI: a search over two ranges at three corners needs 30 to 48 pulse runs (21 to 34 CPU-minutes), and rows at the chosen code would each repeat it, because benches share no results.
+     - Each corner's code stands in ``records/trim_codes.csv``, written by ``make trim_search`` with its record (page "Trim search"). The ``trim`` command bench reads its corner's code from it and runs the pulse at that code in both ranges and at the unit code in the high range, three runs a corner.
+     - ``trim`` at every corner and ``tests/test_trim.py``: codes 4, 2 and 7 at tt, slow_cold and fast_hot, peaking 100.2 / 99.3, 102.3 / 101.3 and 100.2 / 98.9 ns, gain ratios 1.000, 0.999 and 0.993 (commit 7947a56, extracted preamplifier)
+   * - R36
+     - medium
+     - Chosen-code aims: the chosen code returns each corner's shaping to the typical time scale against a chamber tail and a 600 ns window that do not move, so "no worse than at the unit code" fails at a corner that does better than typical untrimmed, and a slower code raises ENC by 1.2 to 4.0 percent.
+     - ENC, tail residual and power at each crossing's code are bounded by the worst unit-code value over tt, slow_cold and fast_hot.
+     - ``make crossings``, which runs ``enc``, ``tail`` and ``power`` at each crossing's code and at the unit code at the three corners (commit dc888e2): the ENC exceeds its bound of 2513 e at the two crossings with wcs passives at 85 C and 3.0 V (3112 and 2696 e, 0.4 and 3.7 percent above their own unit-code figures), and the tail residual its bound of 0.80 percent at ss, -20 C and 3.6 V (0.82 percent, 1.19 at the unit code). Both stay listed in ``signoff/pending``
+   * - R37
+     - medium
+     - Code table: five codes in 8 percent steps span 1.36, and binary segments with the unit code on the grid cap the top at 1.18.
+     - Eight codes, scale 0.76 + 0.06 times the code, unit code 4, equal to the untrimmed channel in every existing bench.
+     - Every bench at the unit code; the code table at tt in the page "Trim search": peaking 75.2 to 116.4 ns (high range) over the codes, gain within 1 percent of the unit code's (commit 90f6a6f, extracted preamplifier)
