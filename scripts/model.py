@@ -95,11 +95,24 @@ xdut     in shp out range_hi trim0 trim1 trim2 vtail strobe ibias vdd 0 channel
 # Start the nominal operating point with the sampling switch on, as in track after power-up, because
 # the boost path's floating nodes otherwise settle at DC levels that leave the switch off at slow_cold
 # in the low range. The other runs start from that operating point and take no hints of their own.
+# With the trimmed channel the nominal operating point at fast_hot in the low range converged only
+# with gmin at 1e-10 (1e-11 and 1e-12 failed).
 def switch_hints(vdd):
     """Operating point hints that start the sampling switch on, and the raised gmin."""
-    return f""".options gmin=1e-11
+    return f""".options gmin=1e-10
 .nodeset v(xdut.xhold.gate)={vdd + 0.5:g} v(xdut.xhold.boost_top)={vdd + 0.5:g} v(xdut.xhold.gate_x)={vdd - 0.6:g}
 .nodeset v(xdut.xhold.boost_bot)=0.8 v(xdut.xhold.pass_g)=0.8 v(xdut.xhold.held)=0.8"""
+
+
+# Hold the sampling switch's gate and the boost capacitor's top plate through 1 G at the level they
+# keep in track. The boost capacitor's charge has no DC path, so a bare operating point may put the
+# switch off (0.87 V of gate drive at slow_cold with the trimmed channel), and hints alone no longer
+# move it. The resistors' noise current (4 fA/rtHz) lands on the switch's gate, not on shp.
+def switch_hold(vdd):
+    """Bench elements that hold the charged boost path in the small-signal runs."""
+    return f"""rhold_top xdut.xhold.boost_top hold_level 1g
+rhold_gate xdut.xhold.gate hold_level 1g
+vhold hold_level 0 {vdd + 0.5:g}"""
 
 
 SMALL_SIGNAL_PINS = """vstrobe  strobe_src 0 0
@@ -117,7 +130,7 @@ def small_signal_deck(header, netlist, range_hi, vdd):
     Every node voltage of the operating point is printed, so that the other tail settings can
     start from it.
     """
-    return fixture(header, netlist, range_hi, vdd, SMALL_SIGNAL_PINS) + switch_hints(vdd) + f"""
+    return fixture(header, netlist, range_hi, vdd, SMALL_SIGNAL_PINS) + switch_hints(vdd) + "\n" + switch_hold(vdd) + f"""
 .control
 set wr_singlescale
 op
@@ -145,7 +158,8 @@ def sweep_deck(header, netlist, range_hi, vdd, index, nodesets):
     """
     deck = fixture(header, netlist, range_hi, vdd, SMALL_SIGNAL_PINS)
     deck = deck.replace(f".param vtail_frac = {VTAIL_FRAC}", f".param vtail_frac = {VTAIL_SWEEP[index]}")
-    return deck + f"""{nodesets}
+    return deck + switch_hold(vdd) + f"""
+{nodesets}
 .control
 set wr_singlescale
 op
@@ -161,9 +175,11 @@ wrdata ac_{index}.txt {AC_WRITE}
 def dc_deck(header, netlist, range_hi, vdd, nodesets):
     """DC sweep of the input current for the static limits, started from the nominal operating point.
 
-    The sampling switch may come up off here, which moves no DC level of the channel.
+    The boost path is held as in the other small-signal runs: left to itself it came up with the
+    switch off, which moved the shp baseline by 14 to 53 mV through the boost path.
     """
-    return fixture(header, netlist, range_hi, vdd, SMALL_SIGNAL_PINS) + f"""{nodesets}
+    return fixture(header, netlist, range_hi, vdd, SMALL_SIGNAL_PINS) + switch_hold(vdd) + f"""
+{nodesets}
 .control
 set wr_singlescale
 dc iin 0 8u 0.05u
@@ -188,7 +204,7 @@ def operating_point(log):
     if not section:
         raise BadInput("the nominal block run printed no operating point")
     nodes = [(name, value) for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", section.group(1))
-             if "#" not in name and "[" not in name and "(" not in name]
+             if "#" not in name and "[" not in name and "(" not in name and name != "hold_level"]
     if len(nodes) < 20:
         raise BadInput(f"the operating point lists {len(nodes)} nodes, too few for the channel")
     return "\n".join(f".nodeset v({name})={value}" for name, value in nodes)
