@@ -73,7 +73,7 @@ Set ``vtail`` to 0.45 times vdd for the specified chamber, or by the procedure b
 Results
 -------
 
-Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The transistor and model figures come from ``signoff run signoff/klostrip.toml`` in ``.ci/run`` on a clean clone (commit c9813d4, 2026-12-24), with the preamplifier extracted from its layout and the other blocks as schematics with estimated wire loads. Rows with samples include 10 fixed mismatch samples at each of their corners. The pile-up records (mean level, fraction in pile-up, held spread) come from ``make model_records`` started on 2026-12-24 02:25 UTC at commit 11f09e0 (page "Channel model"), before the integrators' and the track-and-hold's changes of that day, and the other records from the make targets named in the last column. The pile-up row itself (0.004 to 0.051 % FS) comes from the clean-clone run.
+Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The transistor and model figures come from ``signoff run signoff/klostrip.toml`` in ``.ci/run`` on a clean clone (commit 69a1209, 2026-12-24, at the unit trim code), with the preamplifier extracted from its layout and the other blocks as schematics with estimated wire loads. Rows with samples include 10 fixed mismatch samples at each of their corners. The pile-up records (mean level, fraction in pile-up, held spread) come from ``make model_records`` started on 2026-12-24 02:25 UTC at commit 11f09e0 (page "Channel model"), before the integrators' and the track-and-hold's changes of that day, and the other records from the make targets named in the last column. The pile-up row itself (0.003 to 0.045 % FS) comes from the clean-clone run.
 
 .. list-table::
    :header-rows: 1
@@ -84,43 +84,43 @@ Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3
      - Source
    * - ENC, 150 pF, high range
      - at most 4500 e (stretch 3500)
-     - 2169 to 2527 e
+     - 2289 to 2513 e
      - extracted preamplifier, ``.noise``
    * - Gain, high range, with mismatch
      - 4.0 to 6.0 mV/fC
-     - 4.92 to 5.16 mV/fC
+     - 4.90 to 5.25 mV/fC
      - extracted preamplifier
    * - Gain, low range, with mismatch
      - 1.6 to 2.4 mV/fC
-     - 1.98 to 2.08 mV/fC
+     - 1.97 to 2.11 mV/fC
      - extracted preamplifier
    * - Peaking time, both ranges
      - 80 to 120 ns
-     - 85.7 to 116.1 ns
+     - 85.8 to 116.3 ns
      - extracted preamplifier
    * - Nonlinearity, six charges to full scale
      - at most 1 % FS
-     - 0.05 to 0.13 % FS
+     - 0.05 to 0.14 % FS
      - extracted preamplifier
    * - Nonlinearity with mismatch, both ranges
      - at most 1 % FS (own row)
-     - 0.01 to 0.17 % FS
+     - 0.02 to 0.19 % FS
      - extracted preamplifier
    * - Tail residual from 600 ns after the peak, with mismatch
      - at most 5 % of peak
-     - 0.07 to 2.60 %
+     - 0.18 to 1.74 %
      - extracted preamplifier
    * - Held step against the shaper peak after 10 us
      - at most 1 % FS
-     - 0.073 to 0.140 % FS
+     - 0.046 to 0.113 % FS
      - extracted preamplifier
    * - Held step with mismatch, both ranges
      - at most 1 % FS (own row)
-     - 0.067 to 0.153 % FS
+     - 0.039 to 0.134 % FS
      - extracted preamplifier
    * - Largest MOS gate voltage at 3.6 V
      - at most 3.6 V (own row)
-     - 3.552 to 3.573 V
+     - 3.5996 to 3.5999 V
      - extracted preamplifier
    * - Power at tt, either range
      - at most 8 mW
@@ -128,23 +128,23 @@ Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3
      - extracted preamplifier
    * - Largest npn13G2 Vce at 3.6 V
      - at most 1.5 V
-     - 1.20 to 1.42 V
+     - 1.17 to 1.40 V
      - extracted preamplifier
    * - Loop phase margin, main and replica loop
      - at least 60 deg
-     - 69.5 to 82.3 deg
+     - 74.1 to 82.8 deg
      - schematic sub-blocks of the preamplifier
    * - Channel from power-up, 75 fC, held step
      - 300 to 450 mV
-     - 362 to 383 mV
+     - 362 to 385 mV
      - extracted preamplifier
    * - Model against transistors, pulse peak
      - at most 3 %
-     - 0.03 to 0.41 %
+     - 0.02 to 0.52 %
      - model against the extracted preamplifier
    * - Baseline shift at 100 kHz, full-scale hits, hits outside pile-up
      - at most 1 % FS (stretch)
-     - 0.004 to 0.051 % FS
+     - 0.003 to 0.045 % FS
      - model against the extracted preamplifier
    * - Mean level that a hit finds at 100 kHz, full-scale hits, pile-up included
      -
@@ -164,7 +164,7 @@ Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3
      - extracted preamplifier, ``make enc_sweep``
    * - Preamplifier area
      - at most 40000 um2 (stretch)
-     - 95027 um2, missed
+     - 96997 um2, missed
      - layout
 
 Time-constant trim

@@ -481,6 +481,8 @@ Fits weighted by the channel's band
 Operating points of the block runs
    The enc bench's hints for the sampling switch stalled the operating point at fast_hot in the low range. Without them the operating point finds the switch on at every corner, but at other tail settings (0.30, 0.55 and 0.60 of vdd) it failed again at that corner, and the DC sweep stalled at its first point. These runs now start from every node voltage of the nominal operating point. A fresh operating point in the pulse run found the boost capacitor empty at tt in the high range, which left the hold capacitor off ``shp``, and the transistor peak read 483 mV at 68 ns (22 percent off the model). The pulse run now starts from the nominal operating point held by ``.ic``, and each AC run and the pulse run fail unless the switch has at least 1.5 V of gate drive. With the track-and-hold's logic and boost path on the divided rail, the nominal operating point left the switch 0.87 V of gate drive at slow_cold in the low range, so the nominal run now takes the enc bench's switch hints with gmin raised to 1e-11. Given to every block run, the same hints put the switch at -0.77 V in the AC run at a tail setting of 0.375 at tt (``.ci/run`` on a clean clone, commit 82f4db5), because they fight the nominal point's own node voltages, so only the nominal run takes them. The model row then gave 0.03 to 0.41 percent at every corner and range (``signoff sim signoff/klostrip.toml model --at range_hi=1,0``, commit bce3e59).
 
+   With the trimmed channel the hints no longer helped: the nominal run at slow_cold and the runs at other tail settings at tt came up with 0.84 to 0.87 V of gate drive, and the nominal run at fast_hot in the low range found no operating point (``.ci/run`` on a clean clone, commit 3da54ab). The boost capacitor's charge has no DC path, so an operating point may settle either way. The small-signal runs and the DC sweep now hold the switch's gate and the boost capacitor's top plate through 1 G at vdd + 0.5 V, which gave 2.59 V of gate drive in the nominal run at slow_cold and 2.95 V at the 0.6 tail setting at tt, and the nominal run at fast_hot in the low range converged with gmin at 1e-10 (1e-11 and 1e-12 failed). Left to itself the DC sweep's switch also came up off, and the boost path then moved the ``shp`` baseline by 14 mV (slow_cold) to 53 mV (tt, low range) against the nominal run, so the sweep takes the same hold. The ``enc`` bench has the same weakness: its operating point at slow_cold leaves the switch with 0.87 V of gate drive, and did before the trim (-0.87 V at commit 03e4833), so its ENC at slow_cold is taken with the hold capacitor off ``shp``. It is not changed yet and is listed under Open points.
+
 Held level read before ``out`` had settled
    The first pulse run read the track-and-hold's pedestal 0.5 us after the strobe and its droop over the next 4.5 us. The follower takes about 2 us to charge the 50 pF on ``out`` from its track level, so the droop read 163 kV/s. The held level is now read 3.5 us after the strobe and the droop over the 5 us after that (-0.6 V/s at tt).
 
@@ -508,5 +510,6 @@ These were seen on the way and are not rows of the specification. They are kept 
 * The tail stage takes 228 uA against 200 uA in the plan's budget, and its noise share is about 680 e against 500 e.
 * After a 1.5 pC hit in the high range the baseline is 55 mV (tt) and 92 mV (slow_cold) low 2 us later, and a 75 fC hit there reads 4.6 to 7.2 percent high against its own baseline. From 5 us on the error is below 0.15 percent (``doc/long_runs.rst``).
 * The gain per electron rises with the strip capacitance, by 3.5 percent at tt, 2.5 percent at slow_cold and 4.1 percent at fast_hot from 0 to 200 pF (``make enc_sweep``). The cause is not found yet.
+* The ``enc`` bench's operating point at slow_cold leaves the sampling switch off (0.87 V of gate drive), so its ENC there is taken with the hold capacitor off ``shp`` (see Operating points of the block runs).
 * The loop's stability is shown at 150 pF only, because the loop bench holds that capacitance. A shorter strip raises the loop's feedback factor.
 * A delta charge undershoots by 8.7 percent of its peak and is back within 1 percent only 1.6 us after the input (``make pulse_shapes``, extracted preamplifier, at the unit trim code), because the tail stage subtracts a tail that a delta charge does not have. The plan's first-order estimate was about 20 percent.

@@ -133,7 +133,7 @@ Each row names the failing case, its severity, the fix that the circuits carry (
      - medium
      - ``.ci/run`` took 52.4 minutes on 8 cores against the 30-minute aim, most of it in the 80 us of settling after the supply ramp that every transient bench simulated before its signal.
      - ``pulse``, ``linearity``, ``tail``, ``hold`` and ``preamp_step`` start from the operating point, with one strobe to charge the boost capacitor, and a check that voids the run when ``shp`` (or ``pout``) drifts or the switch has lost its boost. ``hold`` and ``linearity`` let their steps grow to 20 ns with a tighter truncation error. ``channel``, ``vce`` and ``power`` keep the supply ramp. The design notes give the comparison with fixed steps.
-     - ``.ci/run`` on a clean clone: 35.0 minutes (commit c9813d4), of which the mismatch rows of linearity and hold, now at every corner, take a large part, so the 30-minute aim is still missed and listed in ``signoff/pending``
+     - ``.ci/run`` on a clean clone: 35.0 minutes (commit c9813d4), of which the mismatch rows of linearity and hold, now at every corner, take a large part, which missed the 30-minute aim then; at commit 69a1209 it took 23.8 minutes and 164.6 CPU-minutes (R33)
    * - R25
      - high
      - One channel holds 41351 um2 of cap_cmim (62 pF), 15048 um2 of it in the bias block's decoupling, so sixteen channels would hold 661617 um2, 3.8 times the 174800 um2 that the SG13G2 Layout Rules (section 6.11, rule MIM.gR) recommend for a chip.
@@ -178,12 +178,12 @@ Each row names the failing case, its severity, the fix that the circuits carry (
      - medium
      - CI's cost: the same commit took 17.2 minutes (116 CPU-minutes) on a quiet 8-core machine and 35.0 minutes on a loaded one, and a later machine may have 2 cores against CI's two-hour limit.
      - The budget is 30 minutes and 150 CPU-minutes on 8 cores, and ``ci_time`` in ``signoff/pending`` gives both figures of the last measured run.
-     - ``time .ci/run`` on a clean clone: @@R33@@
+     - ``time .ci/run`` on a clean clone (commit 69a1209): 23.8 minutes and 164.6 CPU-minutes, so the CPU budget is missed and listed in ``signoff/pending``
    * - R34
      - high
      - Order of work: the preamplifier gains trim switches, pins and MOS capacitors in its schematic, so its LVS would fail and the extracted netlist's old ports would stop every deck if its layout were redrawn later; dropping its layout key takes the ENC row off the extraction, and keeping the old netlist leaves Rf untrimmed.
      - The preamplifier's schematic and layout changed together: the layout draws the trim inverters, the folded Rf segments with their switches and the MOS capacitors.
-     - ``signoff run signoff/preamp.toml`` (DRC, LVS): @@R34CI@@. The extracted ``enc`` and ``pulse`` at tt give 2289 e against 2290 e before the trim, and 100.2 and 99.3 ns against 99.1 and 99.8 ns (+1.1 and -0.5 percent, commit dc888e2)
+     - ``signoff run signoff/preamp.toml`` (DRC, LVS): zero DRC errors, LVS matched, and only ``preamp_decay`` open (``.ci/run`` on a clean clone, commit 69a1209). The extracted ``enc`` and ``pulse`` at tt give 2289 e against 2290 e before the trim, and 100.2 and 99.3 ns against 99.1 and 99.8 ns (+1.1 and -0.5 percent, commit dc888e2)
    * - R35
      - medium
      - Trim search in CI: a search over two ranges at three corners needs 30 to 48 pulse runs (21 to 34 CPU-minutes), and rows at the chosen code would each repeat it, because benches share no results.

@@ -14,34 +14,36 @@ Klostrip is a readout channel for cathode strip chambers, delivered as analog IP
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone on 2026-12-24 (commit c9813d4, 35.0 minutes on 8 cores), with the drawn preamplifier extracted and the other blocks as schematics with estimated wire loads of 10 fF a net. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). Gain, tail, the baseline rows and the mismatch rows include 10 fixed mismatch samples at each of their corners. `signoff run signoff/klostrip.toml` ends with SIGNOFF PASS, and `signoff run signoff/preamp.toml` with SIGNOFF OPEN, its decay row being listed in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone on 2026-12-24 (commit 69a1209, 23.8 minutes and 164.6 CPU-minutes on 8 cores), at the unit trim code unless a row names the corner's code, with the drawn preamplifier extracted and the other blocks as schematics with estimated wire loads of 10 fF a net. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). Gain, tail, the baseline rows and the mismatch rows include 10 fixed mismatch samples at each of their corners. `signoff run signoff/klostrip.toml` ends with SIGNOFF PASS, and `signoff run signoff/preamp.toml` with SIGNOFF OPEN, its decay row being listed in `signoff/pending`.
 
 | Row | Limit | Over corners and samples | Worst at | Status |
 | --- | --- | --- | --- | --- |
-| ENC, 150 pF, high range | at most 4500 e (stretch 3500) | 2169 to 2527 e | fast_hot | met |
-| Gain, high range | 4.0 to 6.0 mV/fC | 4.92 to 5.16 | fast_hot, sample 5 | met |
-| Gain, low range | 1.6 to 2.4 mV/fC | 1.98 to 2.08 | fast_hot, sample 5 | met |
-| Peaking time, both ranges | 80 to 120 ns | 85.7 to 116.1 | slow_cold, high range | met |
-| Nonlinearity, six charges | at most 1 % FS | 0.05 to 0.13 | tt, low range | met |
-| Tail residual from 600 ns after the peak | at most 5 % of peak | 0.07 to 2.60 | slow_cold, low range, sample 1 | met |
-| Undershoot of the tail input (own row) | at most 5 % of peak | 0.08 to 1.03 | fast_hot, high range | met |
-| Held step against the shaper peak after 10 us | at most 1 % FS | 0.073 to 0.140 | slow_cold, low range | met |
+| ENC, 150 pF, high range | at most 4500 e (stretch 3500) | 2289 to 2513 e | fast_hot | met |
+| Gain, high range | 4.0 to 6.0 mV/fC | 4.90 to 5.25 | fast_hot, sample 7 | met |
+| Gain, low range | 1.6 to 2.4 mV/fC | 1.97 to 2.11 | fast_hot, sample 7 | met |
+| Peaking time, both ranges | 80 to 120 ns | 85.8 to 116.3 | slow_cold, high range | met |
+| Peaking time at the corner's trim code, both ranges (own rows) | 90 to 110 ns | 98.9 to 102.3 | slow_cold, high range, code 2 | met |
+| Gain at the corner's trim code against the unit code (own row) | 0.98 to 1.02 | 0.993 to 1.000 | fast_hot, code 7 | met |
+| Nonlinearity, six charges | at most 1 % FS | 0.05 to 0.14 | tt, low range | met |
+| Tail residual from 600 ns after the peak | at most 5 % of peak | 0.18 to 1.74 | slow_cold, low range, sample 6 | met |
+| Undershoot of the tail input (own row) | at most 5 % of peak | 0.08 to 1.23 | fast_hot, high range | met |
+| Held step against the shaper peak after 10 us | at most 1 % FS | 0.046 to 0.113 | slow_cold, low range | met |
 | Power at typical | at most 8 mW | 7.07 to 7.14 mW | tt, high range | met |
-| Largest npn13G2 Vce at 3.6 V, power-up and pulses | at most 1.5 V | 1.20 to 1.42 V | slow_cold, high range | met |
-| Largest reverse Vbe at 3.6 V (own row) | at most 1.0 V | 0.66 to 0.80 V | slow_cold, high range | met |
-| Largest MOS gate-source or gate-drain voltage at 3.6 V (own row) | at most 3.6 V | 3.552 to 3.573 V | slow_cold, high range | met |
-| Loop phase margin, main and replica loop | at least 60 deg | 69.5 to 82.3 | fast_hot, low range | met |
-| Channel from power-up, 75 fC, held step | 300 to 450 mV | 362 to 383 mV | slow_cold | met |
-| Nonlinearity with 10 mismatch samples, both ranges (own row) | at most 1 % FS | 0.01 to 0.17 | fast_hot, low range, sample 1 | met |
-| Hold error with 10 mismatch samples, both ranges (own row) | at most 1 % FS | 0.067 to 0.153 | slow_cold, low range, sample 10 | met |
-| `shp` baseline, mean and 3 sigma of 10 samples (own rows) | a window for each corner and range | 0.639 to 0.953 V | fast_hot, low edge | met |
-| Model against transistors, half-scale pulse peak (model) | at most 3 % | 0.03 to 0.41 % | fast_hot, high range | met |
-| Baseline shift at 100 kHz, full-scale hits outside pile-up (model, stretch) | at most 1 % FS | 0.004 to 0.051 % FS | slow_cold | met |
-| Preamplifier area (layout, stretch) | at most 40000 um2 | 95027 um2 | | missed, listed |
+| Largest npn13G2 Vce at 3.6 V, power-up and pulses | at most 1.5 V | 1.17 to 1.40 V | slow_cold, high range | met |
+| Largest reverse Vbe at 3.6 V (own row) | at most 1.0 V | 0.65 to 0.79 V | slow_cold, low range | met |
+| Largest MOS gate-source or gate-drain voltage at 3.6 V (own row) | at most 3.6 V | 3.5996 to 3.5999 V | slow_cold, high range | met |
+| Loop phase margin, main and replica loop | at least 60 deg | 74.1 to 82.8 | fast_hot, low range | met |
+| Channel from power-up, 75 fC, held step | 300 to 450 mV | 362 to 385 mV | slow_cold | met |
+| Nonlinearity with 10 mismatch samples, both ranges (own row) | at most 1 % FS | 0.02 to 0.19 | tt, low range, sample 7 | met |
+| Hold error with 10 mismatch samples, both ranges (own row) | at most 1 % FS | 0.039 to 0.134 | fast_hot, high range, sample 5 | met |
+| `shp` baseline, mean and 3 sigma of 10 samples (own rows) | a window for each corner and range | 0.608 to 0.989 V | fast_hot, low edge | met |
+| Model against transistors, half-scale pulse peak (model) | at most 3 % | 0.02 to 0.52 % | fast_hot, high range | met |
+| Baseline shift at 100 kHz, full-scale hits outside pile-up (model, stretch) | at most 1 % FS | 0.003 to 0.045 % FS | slow_cold | met |
+| Preamplifier area (layout, stretch) | at most 40000 um2 | 96997 um2 | | missed, listed |
 
 The model rows come from the sign-off's `model` bench in the same run. The model matches the transistors' half-scale peak within 0.41 percent at every corner and range. The pile-up row is the size of the mean level that the hits with no other hit in the 2 us before them find. The mean level over all hits, 1.38 to 1.95 % FS, is the rate times the area of one hit's response and is kept as a record on the model page (`doc/model.rst`), whose figures come from an earlier `make model_records` named there.
 
-The baseline rows bound the spread of the `shp` baseline by the headroom that the second integrator and the track-and-hold leave for a full-scale pulse at each corner. The design notes give how the windows were derived. The table gives the mean and 3 sigma of the ten samples and the room from the mean to the nearer edge of the window, which is at least 1.6 times the 3 sigma at every corner and range.
+The baseline rows bound the spread of the `shp` baseline by the headroom that the second integrator and the track-and-hold leave for a full-scale pulse at each corner. The design notes give how the windows were derived. The table gives the mean and 3 sigma of the ten samples and the room from the mean to the nearer edge of the window, which is at least 1.6 times the 3 sigma at every corner and range. The table below comes from the earlier clean-clone run at commit c9813d4, before the trim. In the run above the mean minus 3 sigma reaches 0.608 V at fast_hot against the window's 0.580 V (28 mV of room), and the mean plus 3 sigma 0.989 V at slow_cold against 1.060 V (low range).
 
 | Corner and range | Window | Mean | 3 sigma | Room to the nearer edge |
 | --- | --- | --- | --- | --- |
@@ -52,7 +54,7 @@ The baseline rows bound the spread of the `shp` baseline by the headroom that th
 | fast_hot, high | 0.580 to 1.275 V | 0.731 V | 92 mV | 151 mV (low edge) |
 | fast_hot, low | 0.570 to 1.225 V | 0.732 V | 93 mV | 162 mV (low edge) |
 
-CI takes 35.0 minutes on 8 cores: the spec check of `signoff/klostrip.toml` took 30.5 of them and its two faults 3.0, the preamplifier's configuration about 1, and the build, the Python environment and pytest the rest. That misses the 30-minute aim, because the mismatch rows of linearity and hold now run in both ranges at every corner (120 runs in place of 20). The benches whose subject is not the power-up start from the operating point (design notes, Benches that waited for the power-up), and `channel`, `vce` and `power` keep the supply ramp.
+CI took 23.8 minutes on a quiet 8-core machine and 164.6 CPU-minutes (user plus sys of `time .ci/run`): the spec check of `signoff/klostrip.toml` took 19.9 minutes and its two faults 2.7, and the preamplifier's configuration, the build, the Python environment and pytest the rest. That meets the 30-minute budget and misses the 150 CPU-minute budget, which keeps CI within its two-hour limit on a 2-core machine; the miss is listed in `signoff/pending`. The benches whose subject is not the power-up start from the operating point (design notes, Benches that waited for the power-up), and `channel`, `vce` and `power` keep the supply ramp.
 
 ## Pins
 
@@ -119,9 +121,9 @@ The layout is 280.2 um by 346.2 um, 96997 um2 (`make extract`, which prints it),
 
 | Row | Limit | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
-| Step at `pout`, high range | 0.72 to 1.07 mV/fC | 0.872 | 0.811 | 0.922 |
-| Decay constant, high range | 80 to 120 ns | 98.4 | 119.6 | 79.7 (missed) |
-| Decay constant, low range | 80 to 120 ns | 97.0 | 117.9 | 78.1 (missed) |
+| Step at `pout`, high range | 0.72 to 1.07 mV/fC | 0.880 | 0.817 | 0.935 |
+| Decay constant, high range | 80 to 120 ns | 98.0 | 119.7 | 78.9 (missed) |
+| Decay constant, low range | 80 to 120 ns | 96.9 | 117.9 | 77.8 (missed) |
 
 These come from the clean-clone run above. The decay row is listed in `signoff/pending`. Its band equals the joint spread of Rf and Cf over the corners, and the design notes record the analysis and three attempts (Decay constant at the process corners). On the schematic the same bench gives 0.892 mV/fC and 96.6 ns (high range) at tt.
 
