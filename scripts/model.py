@@ -94,8 +94,8 @@ xdut     in shp out range_hi trim0 trim1 trim2 vtail strobe ibias vdd 0 channel
 
 # Start the nominal operating point with the sampling switch on, as in track after power-up, because
 # the boost path's floating nodes otherwise settle at DC levels that leave the switch off at slow_cold
-# in the low range. The other runs start from that operating point and take no hints of their own.
-# With the trimmed channel the nominal operating point at fast_hot in the low range converged only
+# in the low range. The other runs start from that operating point and take no hints of their own,
+# beside the hold of the boost path below that every small-signal run carries. With the trimmed channel the nominal operating point at fast_hot in the low range converged only
 # with gmin at 1e-10 (1e-11 and 1e-12 failed).
 def switch_hints(vdd):
     """Operating point hints that start the sampling switch on, and the raised gmin."""
@@ -108,19 +108,17 @@ def switch_hints(vdd):
 # keep in track. The boost capacitor's charge has no DC path, so a bare operating point may put the
 # switch off (0.87 V of gate drive at slow_cold with the trimmed channel), and hints alone no longer
 # move it. The resistors' noise current (4 fA/rtHz) lands on the switch's gate, not on shp.
-def switch_hold(vdd):
-    """Bench elements that hold the charged boost path in the small-signal runs."""
-    return f"""rhold_top xdut.xhold.boost_top hold_level 1g
-rhold_gate xdut.xhold.gate hold_level 1g
-vhold hold_level 0 {vdd + 0.5:g}"""
-
-
-SMALL_SIGNAL_PINS = """vstrobe  strobe_src 0 0
+def small_signal_pins(vdd):
+    """Pins of the small-signal runs and the DC sweep, with the hold of the charged boost path."""
+    return f"""vstrobe  strobe_src 0 0
 rstrobe  strobe_src strobe 50
 vinj     inj_src 0 dc 0 ac 1
 rinj     inj_src inj 50
 cinj     inj in 1p
-iin      0 in dc 0"""
+iin      0 in dc 0
+rhold_top xdut.xhold.boost_top hold_level 1g
+rhold_gate xdut.xhold.gate hold_level 1g
+vhold hold_level 0 {vdd + 0.5:g}"""
 AC_WRITE = " ".join(f"real(v({node})) imag(v({node}))" for node in AC_NODES)
 
 
@@ -130,7 +128,7 @@ def small_signal_deck(header, netlist, range_hi, vdd):
     Every node voltage of the operating point is printed, so that the other tail settings can
     start from it.
     """
-    return fixture(header, netlist, range_hi, vdd, SMALL_SIGNAL_PINS) + switch_hints(vdd) + "\n" + switch_hold(vdd) + f"""
+    return fixture(header, netlist, range_hi, vdd, small_signal_pins(vdd)) + switch_hints(vdd) + f"""
 .control
 set wr_singlescale
 op
@@ -156,10 +154,9 @@ def sweep_deck(header, netlist, range_hi, vdd, index, nodesets):
 
     Started from nothing, the operating point fails at some settings at fast_hot in the low range.
     """
-    deck = fixture(header, netlist, range_hi, vdd, SMALL_SIGNAL_PINS)
+    deck = fixture(header, netlist, range_hi, vdd, small_signal_pins(vdd))
     deck = deck.replace(f".param vtail_frac = {VTAIL_FRAC}", f".param vtail_frac = {VTAIL_SWEEP[index]}")
-    return deck + switch_hold(vdd) + f"""
-{nodesets}
+    return deck + f"""{nodesets}
 .control
 set wr_singlescale
 op
@@ -178,8 +175,7 @@ def dc_deck(header, netlist, range_hi, vdd, nodesets):
     The boost path is held as in the other small-signal runs: left to itself it came up with the
     switch off, which moved the shp baseline by 14 to 53 mV through the boost path.
     """
-    return fixture(header, netlist, range_hi, vdd, SMALL_SIGNAL_PINS) + switch_hold(vdd) + f"""
-{nodesets}
+    return fixture(header, netlist, range_hi, vdd, small_signal_pins(vdd)) + f"""{nodesets}
 .control
 set wr_singlescale
 dc iin 0 8u 0.05u
