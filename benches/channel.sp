@@ -23,7 +23,12 @@ vinj     inj_src 0 pwl(0 0 {t0+12u} 0 {t0+12.001u} {qsig/1p})
 rinj     inj_src inj 50
 cinj     inj in 1p
 
-.tran 2n {tsettle+22.3u} uic
+* Let the step grow to 20 ns while the channel powers up, settles or holds. The tighter
+* truncation error keeps the pulse and the strobe edges as accurate as fixed 2 ns steps:
+* against them the held step at tt moved by 0.1 % in a quarter of the time (design notes,
+* The cost of CI).
+.options trtol=0.3
+.tran 2n {tsettle+22.3u} 0 20n uic
 .control
 run
 let at_settle = tsettle - 10u

@@ -35,14 +35,16 @@ cinj     inj in 1p
 * Keep only what the figures read
 .save v(shp) v(out) v(vdd) v(xdut.xhold.gate)
 
-* Let the step grow to 20 ns while the channel settles or holds. The tighter truncation
-* error keeps the pulses and strobe edges as accurate as fixed 2 ns steps.
+* Let the step grow to 50 ns while the channel settles or holds; the base window of 190 ns
+* before a pulse still holds three points. The tighter truncation error keeps the pulses and
+* strobe edges as accurate as fixed 2 ns steps. Against 20 ns the held error at tt moved by
+* under 0.001 % FS (design notes, The cost of CI).
 .options trtol=0.3
 
 .control
 * First pass: the peak of a full-scale pulse, in track after the first strobe
 let first_to = tfirst + 1u
-tran 2n $&first_to 0 20n
+tran 2n $&first_to 0 50n
 let quiet_to = tfirst - 10n
 .include steady_check.inc
 meas tran first_top_at max_at v(shp) from=$&tfirst to=$&first_to
@@ -57,7 +59,7 @@ alterparam tpk = $delay
 reset
 
 let stop = t0 + 61.6u
-tran 2n $&stop 0 20n
+tran 2n $&stop 0 50n
 let quiet_to = tfirst - 10n
 .include steady_check.inc
 let at_first = tfirst - 3.8u

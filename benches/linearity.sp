@@ -25,10 +25,13 @@ cinj     inj in 1p
 * Keep only what the figures read
 .save v(shp) v(vdd) v(xdut.xhold.gate)
 
-* Let the step grow to 20 ns between the pulses. The tighter truncation error keeps
-* the pulses as accurate as fixed 2 ns steps.
+* Let the step grow to 50 ns between the pulses, so that the base window of 190 ns
+* before a pulse still holds three points (with 100 ns steps its measure failed at tt).
+* The tighter truncation error keeps the pulses as accurate as fixed 2 ns steps. Against
+* 20 ns the figure moved by up to 0.015 % FS at tt, the bench's numerical floor (design
+* notes, The cost of CI).
 .options trtol=0.3
-.tran 2n {tquiet+16.5u} 0 20n
+.tran 2n {tquiet+16.5u} 0 50n
 .control
 run
 let quiet_to = tquiet - 10n
