@@ -676,3 +676,6 @@ Tail residual against the corners' bound
 
 Closest to a limit
    The largest MOS gate voltage is 3.5999 V against 3.6 V at ss with wcs passives, -20 C, and at ss devices with bcs passives, -20 C, the replica's high-impedance node against its MOS capacitor during the supply ramp. The power at fast_hot at the unit code is 8.10 mW at 3.6 V, above the 8 mW that the power row asks at typical only.
+
+Benches since the run
+   The table's ``hold`` and ``channel`` rows come from those benches as they stood at the run's commit: ``hold`` with steps up to 20 ns and ``channel`` with fixed 2 ns steps. The benches now let the step grow to 50 ns and 20 ns to shorten CI. At tt that moved the held error by under 0.0002 % FS and the channel's held step by 0.1 percent (design notes, The cost of CI); the crossings were not run again with them.

@@ -317,9 +317,16 @@ Benches that waited for the power-up
 
    The operating point also finds the boost capacitor at its DC level, which leaves the sampling switch 2.29 V of gate drive at tt in place of 2.86 V, so each bench gives one strobe first, as the first strobe after power-up does. ``benches/steady_check.inc`` then voids the run when ``shp`` moves by more than 0.5 mV over the 2.5 us before the signal, or when the switch has less than 0.75 of vdd as gate drive (0.84 to 0.88 with its boost, 0.69 without). The window starts after the first strobe, because the operating point leaves the boost path's floating nodes and the track-and-hold's divided logic rail at DC levels that the real circuit never holds: at slow_cold in the low range they put ``shp`` 14.7 mV above its settled level until the first strobe, and that strobe's pedestal 21 mV off the next one. ``preamp_step`` needs the loop bench's hints too, and its drift bound is 0.1 mV at ``pout``.
 
-   The benches let their steps grow to 20 ns with ``trtol=0.3`` while the low range settles or the channel holds. At tt in the high range the hold bench gave 0.0849 percent of full scale with fixed 0.5 ns steps, 0.0858 with fixed 2 ns and 0.0836 with the grown steps, in a third of the time of fixed 2 ns steps, and the linearity bench gave 0.574 and 0.580 percent of full scale at fast_hot in the low range with fixed and grown steps. The grown steps moved the peak time taken at the largest sample by up to 1.7 ns, so ``pulse`` and the first pass of ``hold`` take it where the slope of ``shp`` crosses zero, interpolated between the steps. In the low range that gave 99.13, 114.91 and 85.70 ns at tt, slow_cold and fast_hot with the grown steps against 98.91, 114.58 and 85.54 ns with fixed 2 ns steps, and the gain agreed within 0.1 percent. The largest sample of the fixed 2 ns steps had read 97.96, 114.55 and 86.45 ns. (``signoff sim`` of copies of the benches, extracted preamplifier with the other blocks as schematics, 2026-12-24.)
+   The benches let their steps grow to 20 ns with ``trtol=0.3`` while the low range settles or the channel holds. At tt in the high range the hold bench gave 0.0849 percent of full scale with fixed 0.5 ns steps, 0.0858 with fixed 2 ns and 0.0836 with the grown steps, in a third of the time of fixed 2 ns steps, and the linearity bench gave 0.574 and 0.580 percent of full scale at fast_hot in the low range with fixed and grown steps. The grown steps moved the peak time taken at the largest sample by up to 1.7 ns, so ``pulse`` and the first pass of ``hold`` take it where the slope of ``shp`` crosses zero, interpolated between the steps. In the low range that gave 99.13, 114.91 and 85.70 ns at tt, slow_cold and fast_hot with the grown steps against 98.91, 114.58 and 85.54 ns with fixed 2 ns steps, and the gain agreed within 0.1 percent. The largest sample of the fixed 2 ns steps had read 97.96, 114.55 and 86.45 ns. (``signoff sim`` of copies of the benches, extracted preamplifier with the other blocks as schematics, 2026-12-24.) ``hold`` and ``linearity`` have since let the step grow to 50 ns, and ``channel`` to 20 ns (The cost of CI).
 
    The hold bench's first strobe now comes before its first pass, so that its pedestal is still the first after the operating point (3.6 mV from the pedestal at tt, R11). At slow_cold in the low range, before the integrators' wells were moved, the hold error rose from 0.097 to 0.155 percent of full scale against the power-up bench, and it stayed at 0.158 with fixed 2 ns steps and with the old 16 us from the first pass to the pedestal. After the ramp the two pedestals 12 us apart differed by 0.355 mV, against 0.006 mV from the operating point, so the old figure carried the baseline's settling.
+
+The cost of CI
+   ``.ci/run`` on a clean clone of commit 69a1209 took 23.8 minutes and 164.6 CPU-minutes on 8 cores, against the budget of 150 CPU-minutes that keeps it within two hours on a 2-core machine. The run folders' file times of that clone give each bench's share of the spec check, about 156 CPU-minutes: ``hold`` 60 (66 runs), ``model`` 31 (9 runs, of which the Icarus pile-up record takes 5 to 6 minutes at each of the three corners), ``linearity`` 19, ``tail`` 12, ``pulse`` 12, ``channel`` 8 (3 runs, and the two planted faults rerun it at tt), ``vce`` 7, ``loop`` 5 and the rest 3. Three attempts, each timed with ``signoff sim signoff/klostrip.toml BENCH --corner C --samples 0 -j 1`` on one otherwise idle core (extracted preamplifier, other blocks schematic, 2026-12-24):
+
+   1. ``channel`` simulated its 102 us at a fixed 2 ns step, because a ``.tran`` without a largest step takes its print step. With ``trtol=0.3`` and steps up to 20 ns, as the other transient benches have, the run at tt took 33.6 s against 136.1 s, and the held step moved from 385.17 to 385.54 mV and the peak from 385.32 to 385.68 mV. The two faults' held steps (1114 and 286 mV) lie far outside the row's 300 to 450 mV.
+   2. ``hold`` and ``linearity`` now let the step grow to 50 ns in place of 20 ns. ``hold`` at tt took 42.6 and 45.1 s (high and low range) against 44.0 and 54.2 s, and its figure moved from 0.04649 to 0.04652 % FS and from 0.04646 to 0.04635 % FS; at slow_cold in the low range from 0.11263 to 0.11289 % FS. ``linearity`` took 11.4 and 14.2 s against 12.4 and 19.7 s, and its figure moved from 0.126 to 0.119 and from 0.138 to 0.123 % FS at tt, and from 0.0744 to 0.0757 % FS at slow_cold in the low range: about 0.015 % FS is the bench's numerical floor. A 100 ns step left the 190 ns base window before a pulse without a point in one of the linearity runs at tt (the measure failed), and a 300 ns step did the same in ``hold``, so 50 ns keeps three points there. At 50 ns most of a ``hold`` run is its 13 strobe edges, each of which takes about 370 steps of 10 to 100 ps through the bootstrap's logic (time points of the tt run, high range).
+   3. Not taken, because they saved little or moved a figure: steps up to 100 ns in ``pulse`` (9.2 and 13.7 s became 7.6 and 9.6 s, about 2 CPU-minutes over its 66 runs, but the high range's gain moved by 0.05 percent, and 50 ns gave no steady saving) and in ``tail`` (no change); a quiet 100 ns step in the model's pile-up record 6 us after a hit (13 percent shorter, and its figure moved from 0.0027 to 0.0022 % FS over 3000 hits); exponentials of the model bench's step computed once a step size (no measurable change). The operating point of every transient bench takes about 1850 Newton iterations of dynamic gmin stepping (1.8 s at tt), and Newton alone did not converge in 1000 iterations. The model's block runs start from the nominal operating point's 399 node voltages as ``.nodeset``, which makes each iteration about four times slower (1857 iterations in 6.8 s against 1725 in 1.7 s without them at tt), but without them the runs at fast_hot in the low range found no operating point, and with the 86 nodes outside the preamplifier and the tail stage the sweep at slow_cold in the high range took 6.7 s against 0.7 s, and the pulse run found no operating point at all three corners tried. The model's own ngspice runs now set ``num_threads=1``, as the sign-off's runs do; that changed nothing in their time, because they already ran on one thread.
 
 Pedestal strobe before the chain is up
    The early strobe of the channel bench at 5 us found ``shp`` and ``out`` at 0 V, because the bias lines and the preamplifier take about 20 us to come up. It now comes at 30 us, and the bench prints the hold node against ``shp``.
