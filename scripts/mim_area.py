@@ -2,7 +2,8 @@
 
 import re
 import sys
-from pathlib import Path
+
+from .subcircuits import read_instances
 
 LIMIT_UM2 = 10000.0
 SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
@@ -18,36 +19,22 @@ def length_um(text):
 
 def read_subcircuits(folder):
     """Return {name: {"mim": um2 of its own cap_cmim, "instances": [subcircuit names]}}."""
-    paths = sorted(Path(folder).glob("*.spice"))
-    if not paths:
-        raise ValueError(f"no .spice files in {folder}")
     found = {}
-    for path in paths:
-        name = None
-        for raw in path.read_text().splitlines():
-            line = raw.split(";")[0].strip()
-            if not line or line.startswith("*"):
-                continue
-            words = line.split()
-            if words[0].startswith("+"):
-                raise ValueError(f"{path.name}: continuation line: {line[:60]}")
-            if words[0].lower() == ".subckt":
-                name = words[1].lower()
-                found[name] = {"mim": 0.0, "instances": []}
-            elif words[0].lower() == ".ends":
-                name = None
-            elif name and words[0][0].lower() == "x":
-                nodes = [word for word in words[1:] if "=" not in word]
-                params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-                model = nodes[-1].lower()
-                if model == "cap_cmim":
-                    if "w" not in params or "l" not in params:
-                        raise ValueError(f"{path.name}: cap_cmim without w and l in {name}: {line[:60]}")
-                    if "m" in params:
-                        raise ValueError(f"{path.name}: cap_cmim with m in {name}: {line[:60]}")
-                    found[name]["mim"] += length_um(params["w"]) * length_um(params["l"])
-                else:
-                    found[name]["instances"].append(model)
+    for name, (_, body) in read_instances(folder).items():
+        found[name] = {"mim": 0.0, "instances": []}
+        for words in body:
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            model = nodes[-1]
+            line = " ".join(words)
+            if model == "cap_cmim":
+                if "w" not in params or "l" not in params:
+                    raise ValueError(f"cap_cmim without w and l in {name}: {line[:60]}")
+                if "m" in params:
+                    raise ValueError(f"cap_cmim with m in {name}: {line[:60]}")
+                found[name]["mim"] += length_um(params["w"]) * length_um(params["l"])
+            else:
+                found[name]["instances"].append(model)
     return found
 
 
