@@ -73,7 +73,7 @@ Set ``vtail`` to 0.45 times vdd for the specified chamber, or by the procedure b
 Results
 -------
 
-Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The transistor and model figures come from ``signoff run signoff/klostrip.toml`` in ``.ci/run`` on a clean clone (commit 69a1209, 2026-12-24, at the unit trim code), with the preamplifier extracted from its layout and the other blocks as schematics with estimated wire loads. Rows with samples include 10 fixed mismatch samples at each of their corners. The pile-up records (mean level, fraction in pile-up, held spread) come from ``make model_records`` started on 2026-12-24 02:25 UTC at commit 11f09e0 (page "Channel model"), before the integrators' and the track-and-hold's changes of that day, and the other records from the make targets named in the last column. The pile-up row itself (0.003 to 0.045 % FS) comes from the clean-clone run.
+Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The transistor and model figures come from ``signoff run signoff/klostrip.toml`` in ``.ci/run`` on a clean clone (commit ff86b04, 2026-12-24, at the unit trim code), with the preamplifier extracted from its layout and the other blocks as schematics with estimated wire loads. Rows with samples include 10 fixed mismatch samples at each of their corners. The pile-up records (mean level, fraction in pile-up, held spread) come from ``make model_records`` started on 2026-12-24 02:25 UTC at commit 11f09e0 (page "Channel model"), before the integrators' and the track-and-hold's changes of that day, and the other records from the make targets named in the last column. The pile-up row itself (0.003 to 0.045 % FS) comes from the clean-clone run.
 
 .. list-table::
    :header-rows: 1
@@ -100,11 +100,11 @@ Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3
      - extracted preamplifier
    * - Nonlinearity, six charges to full scale
      - at most 1 % FS
-     - 0.05 to 0.14 % FS
+     - 0.05 to 0.12 % FS
      - extracted preamplifier
    * - Nonlinearity with mismatch, both ranges
      - at most 1 % FS (own row)
-     - 0.02 to 0.19 % FS
+     - 0.03 to 0.18 % FS
      - extracted preamplifier
    * - Tail residual from 600 ns after the peak, with mismatch
      - at most 5 % of peak
@@ -136,7 +136,7 @@ Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3
      - schematic sub-blocks of the preamplifier
    * - Channel from power-up, 75 fC, held step
      - 300 to 450 mV
-     - 362 to 385 mV
+     - 362 to 386 mV
      - extracted preamplifier
    * - Model against transistors, pulse peak
      - at most 3 %

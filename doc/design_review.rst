@@ -132,8 +132,8 @@ Each row names the failing case, its severity, the fix that the circuits carry (
    * - R24
      - medium
      - ``.ci/run`` took 52.4 minutes on 8 cores against the 30-minute aim, most of it in the 80 us of settling after the supply ramp that every transient bench simulated before its signal.
-     - ``pulse``, ``linearity``, ``tail``, ``hold`` and ``preamp_step`` start from the operating point, with one strobe to charge the boost capacitor, and a check that voids the run when ``shp`` (or ``pout``) drifts or the switch has lost its boost. ``hold`` and ``linearity`` let their steps grow to 20 ns with a tighter truncation error. ``channel``, ``vce`` and ``power`` keep the supply ramp. The design notes give the comparison with fixed steps.
-     - ``.ci/run`` on a clean clone: 35.0 minutes (commit c9813d4), of which the mismatch rows of linearity and hold, now at every corner, take a large part, which missed the 30-minute aim then; at commit 69a1209 it took 23.8 minutes and 164.6 CPU-minutes (R33)
+     - ``pulse``, ``linearity``, ``tail``, ``hold`` and ``preamp_step`` start from the operating point, with one strobe to charge the boost capacitor, and a check that voids the run when ``shp`` (or ``pout``) drifts or the switch has lost its boost. ``hold`` and ``linearity`` let their steps grow to 20 ns with a tighter truncation error, and since then to 50 ns, with ``channel`` at 20 ns (design notes, The cost of CI). ``channel``, ``vce`` and ``power`` keep the supply ramp. The design notes give the comparison with fixed steps.
+     - ``.ci/run`` on a clean clone: 35.0 minutes (commit c9813d4), of which the mismatch rows of linearity and hold, now at every corner, take a large part, which missed the 30-minute aim then; at commit 69a1209 it took 23.8 minutes and 164.6 CPU-minutes, and at commit ff86b04 19.6 minutes and 143.3 CPU-minutes (R33)
    * - R25
      - high
      - One channel holds 41351 um2 of cap_cmim (62 pF), 15048 um2 of it in the bias block's decoupling, so sixteen channels would hold 661617 um2, 3.8 times the 174800 um2 that the SG13G2 Layout Rules (section 6.11, rule MIM.gR) recommend for a chip.
@@ -173,17 +173,17 @@ Each row names the failing case, its severity, the fix that the circuits carry (
      - medium
      - Stale records: the committed demo plot was from the first circuit and said schematic, and the pulse shapes, ENC sweep, tail setting, long runs, model records and crossings pages predated the integrators' change.
      - ``make demo`` writes its plot under ``build/`` and ``make demo_plot`` the README's copy, whose title names the commit and which blocks are extracted. The trim search, the crossings and the pulse shapes ran again on the circuits of the trim. The ENC sweep, tail setting, long runs and model records run again once every block is drawn, and each page names the commit it describes.
-     - ``make demo_plot`` (commit e1662b9), ``make trim_search`` (commit 90f6a6f), ``make pulse_shapes`` (commit 7947a56) and ``make crossings`` (commit dc888e2), all with the preamplifier extracted. The ENC sweep, tail setting, long runs and model records still describe the circuits before the trim and name their commits.
+     - ``make demo_plot`` (commit 1c2964c, the channel bench with steps up to 20 ns), ``make trim_search`` (commit 90f6a6f), ``make pulse_shapes`` (commit 7947a56) and ``make crossings`` (commit dc888e2), all with the preamplifier extracted. The ENC sweep, tail setting, long runs and model records still describe the circuits before the trim and name their commits.
    * - R33
      - medium
      - CI's cost: the same commit took 17.2 minutes (116 CPU-minutes) on a quiet 8-core machine and 35.0 minutes on a loaded one, and a later machine may have 2 cores against CI's two-hour limit.
-     - The budget is 30 minutes and 150 CPU-minutes on 8 cores, and ``ci_time`` in ``signoff/pending`` gives both figures of the last measured run.
-     - ``time .ci/run`` on a clean clone (commit 69a1209): 23.8 minutes and 164.6 CPU-minutes, so the CPU budget is missed and listed in ``signoff/pending``
+     - The budget is 30 minutes and 150 CPU-minutes on 8 cores, and ``ci_time`` in ``signoff/pending`` gives both figures of the last measured run. The channel bench's fixed 2 ns step became steps up to 20 ns, and the hold and linearity benches' 20 ns steps 50 ns; the design notes (The cost of CI) give each bench's share, the three attempts and what was not taken.
+     - ``time .ci/run`` on a clean clone: commit 69a1209 took 23.8 minutes and 164.6 CPU-minutes, which missed the CPU budget; commit ff86b04 took 19.6 minutes and 143.3 CPU-minutes, within both. The margin of 6.7 CPU-minutes is smaller than the run-to-run spread of unchanged benches, so ``ci_time`` stays listed
    * - R34
      - high
      - Order of work: the preamplifier gains trim switches, pins and MOS capacitors in its schematic, so its LVS would fail and the extracted netlist's old ports would stop every deck if its layout were redrawn later; dropping its layout key takes the ENC row off the extraction, and keeping the old netlist leaves Rf untrimmed.
      - The preamplifier's schematic and layout changed together: the layout draws the trim inverters, the folded Rf segments with their switches and the MOS capacitors.
-     - ``signoff run signoff/preamp.toml`` (DRC, LVS): zero DRC errors, LVS matched, and only ``preamp_decay`` open (``.ci/run`` on a clean clone, commit 69a1209). The extracted ``enc`` and ``pulse`` at tt give 2289 e against 2290 e before the trim, and 100.2 and 99.3 ns against 99.1 and 99.8 ns (+1.1 and -0.5 percent, commit dc888e2)
+     - ``signoff run signoff/preamp.toml`` (DRC, LVS): zero DRC errors, LVS matched, and only ``preamp_decay`` open (``.ci/run`` on a clean clone, commits 69a1209 and ff86b04). The extracted ``enc`` and ``pulse`` at tt give 2289 e against 2290 e before the trim, and 100.2 and 99.3 ns against 99.1 and 99.8 ns (+1.1 and -0.5 percent, commit dc888e2)
    * - R35
      - medium
      - Trim search in CI: a search over two ranges at three corners needs 30 to 48 pulse runs (21 to 34 CPU-minutes), and rows at the chosen code would each repeat it, because benches share no results.

@@ -14,7 +14,7 @@ Klostrip is a readout channel for cathode strip chambers, delivered as analog IP
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone on 2026-12-24 (commit 69a1209, 23.8 minutes and 164.6 CPU-minutes on 8 cores), at the unit trim code unless a row names the corner's code, with the drawn preamplifier extracted and the other blocks as schematics with estimated wire loads of 10 fF a net. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). Gain, tail, the baseline rows and the mismatch rows include 10 fixed mismatch samples at each of their corners. `signoff run signoff/klostrip.toml` ends with SIGNOFF PASS, and `signoff run signoff/preamp.toml` with SIGNOFF OPEN, its decay row being listed in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone on 2026-12-24 (commit ff86b04, 19.6 minutes and 143.3 CPU-minutes on 8 cores), at the unit trim code unless a row names the corner's code, with the drawn preamplifier extracted and the other blocks as schematics with estimated wire loads of 10 fF a net. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). Gain, tail, the baseline rows and the mismatch rows include 10 fixed mismatch samples at each of their corners. `signoff run signoff/klostrip.toml` ends with SIGNOFF PASS, and `signoff run signoff/preamp.toml` with SIGNOFF OPEN, its decay row being listed in `signoff/pending`.
 
 | Row | Limit | Over corners and samples | Worst at | Status |
 | --- | --- | --- | --- | --- |
@@ -24,7 +24,7 @@ The figures below come from one run of `.ci/run` on a clean clone on 2026-12-24 
 | Peaking time, both ranges | 80 to 120 ns | 85.8 to 116.3 | slow_cold, high range | met |
 | Peaking time at the corner's trim code, both ranges (own rows) | 90 to 110 ns | 98.9 to 102.3 | slow_cold, high range, code 2 | met |
 | Gain at the corner's trim code against the unit code (own row) | 0.98 to 1.02 | 0.993 to 1.000 | fast_hot, code 7 | met |
-| Nonlinearity, six charges | at most 1 % FS | 0.05 to 0.14 | tt, low range | met |
+| Nonlinearity, six charges | at most 1 % FS | 0.05 to 0.12 | tt, low range | met |
 | Tail residual from 600 ns after the peak | at most 5 % of peak | 0.18 to 1.74 | slow_cold, low range, sample 6 | met |
 | Undershoot of the tail input (own row) | at most 5 % of peak | 0.08 to 1.23 | fast_hot, high range | met |
 | Held step against the shaper peak after 10 us | at most 1 % FS | 0.046 to 0.113 | slow_cold, low range | met |
@@ -33,8 +33,8 @@ The figures below come from one run of `.ci/run` on a clean clone on 2026-12-24 
 | Largest reverse Vbe at 3.6 V (own row) | at most 1.0 V | 0.65 to 0.79 V | slow_cold, low range | met |
 | Largest MOS gate-source or gate-drain voltage at 3.6 V (own row) | at most 3.6 V | 3.5996 to 3.5999 V | slow_cold, high range | met |
 | Loop phase margin, main and replica loop | at least 60 deg | 74.1 to 82.8 | fast_hot, low range | met |
-| Channel from power-up, 75 fC, held step | 300 to 450 mV | 362 to 385 mV | slow_cold | met |
-| Nonlinearity with 10 mismatch samples, both ranges (own row) | at most 1 % FS | 0.02 to 0.19 | tt, low range, sample 7 | met |
+| Channel from power-up, 75 fC, held step | 300 to 450 mV | 362 to 386 mV | slow_cold | met |
+| Nonlinearity with 10 mismatch samples, both ranges (own row) | at most 1 % FS | 0.03 to 0.18 | fast_hot, low range, sample 2 | met |
 | Hold error with 10 mismatch samples, both ranges (own row) | at most 1 % FS | 0.039 to 0.134 | fast_hot, high range, sample 5 | met |
 | `shp` baseline, mean and 3 sigma of 10 samples (own rows) | a window for each corner and range | 0.608 to 0.989 V | fast_hot, low edge | met |
 | Model against transistors, half-scale pulse peak (model) | at most 3 % | 0.02 to 0.52 % | fast_hot, high range | met |
@@ -54,7 +54,7 @@ The baseline rows bound the spread of the `shp` baseline by the headroom that th
 | fast_hot, high | 0.580 to 1.275 V | 0.731 V | 92 mV | 151 mV (low edge) |
 | fast_hot, low | 0.570 to 1.225 V | 0.732 V | 93 mV | 162 mV (low edge) |
 
-CI took 23.8 minutes on a quiet 8-core machine and 164.6 CPU-minutes (user plus sys of `time .ci/run`): the spec check of `signoff/klostrip.toml` took 19.9 minutes and its two faults 2.7, and the preamplifier's configuration, the build, the Python environment and pytest the rest. That meets the 30-minute budget and misses the 150 CPU-minute budget, which keeps CI within its two-hour limit on a 2-core machine; the miss is listed in `signoff/pending`. The benches whose subject is not the power-up start from the operating point (design notes, Benches that waited for the power-up), and `channel`, `vce` and `power` keep the supply ramp.
+CI took 19.6 minutes on an 8-core machine and 143.3 CPU-minutes (user plus sys of `time .ci/run`, clean clone, commit ff86b04): the spec check of `signoff/klostrip.toml` took 17.7 minutes and its two faults 0.8, and the preamplifier's configuration, the build, the Python environment and pytest the rest. That meets the budget of 30 minutes and 150 CPU-minutes, which keeps CI within its two-hour limit on a 2-core machine. The margin of 6.7 CPU-minutes is smaller than the spread of the benches' CPU time between runs under load, so `ci_time` in `signoff/pending` keeps the figures (design notes, The cost of CI). The benches whose subject is not the power-up start from the operating point (design notes, Benches that waited for the power-up), and `channel`, `vce` and `power` keep the supply ramp.
 
 ## Pins
 
