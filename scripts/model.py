@@ -246,8 +246,7 @@ print base peak_v peak_ns pedestal_v droop_v_s switch_vgs
 def run_spice(deck, folder, name):
     """Run one ngspice deck in folder and return its log; a simulator failure raises."""
     path = folder / f"{name}.sp"
-    # One thread a run, as the sign-off's own runs: ngspice's default of more threads costs CPU
-    # time that the runs beside it need
+    # One thread a run, set in the deck as the sign-off's own runs set it
     if deck.count("\n.control\n") != 1:
         raise BadInput(f"the deck {name}.sp needs one control block")
     path.write_text(deck.replace("\n.control\n", "\n.control\nset num_threads=1\n"))
