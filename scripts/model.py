@@ -95,8 +95,9 @@ xdut     in shp out range_hi trim0 trim1 trim2 vtail strobe ibias vdd 0 channel
 # Start the nominal operating point with the sampling switch on, as in track after power-up, because
 # the boost path's floating nodes otherwise settle at DC levels that leave the switch off at slow_cold
 # in the low range. The other runs start from that operating point and take no hints of their own,
-# beside the hold of the boost path below that every small-signal run carries. With the trimmed channel the nominal operating point at fast_hot in the low range converged only
-# with gmin at 1e-10 (1e-11 and 1e-12 failed).
+# beside the hold of the boost path below that every small-signal run carries. With the trimmed
+# channel the nominal operating point at fast_hot in the low range converged only with gmin at 1e-10
+# (1e-11 and 1e-12 failed).
 def switch_hints(vdd):
     """Operating point hints that start the sampling switch on, and the raised gmin."""
     return f""".options gmin=1e-10
