@@ -54,7 +54,7 @@ The baseline rows bound the spread of the `shp` baseline by the headroom that th
 | fast_hot, high | 0.580 to 1.275 V | 0.731 V | 92 mV | 151 mV (low edge) |
 | fast_hot, low | 0.570 to 1.225 V | 0.732 V | 93 mV | 162 mV (low edge) |
 
-CI took 19.6 minutes on an 8-core machine and 143.3 CPU-minutes (user plus sys of `time .ci/run`, clean clone, commit ff86b04): the spec check of `signoff/klostrip.toml` took 17.7 minutes and its two faults 0.8, and the preamplifier's configuration, the build, the Python environment and pytest the rest. That meets the budget of 30 minutes and 150 CPU-minutes, which keeps CI within its two-hour limit on a 2-core machine. The margin of 6.7 CPU-minutes is smaller than the spread of the benches' CPU time between runs under load, so `ci_time` in `signoff/pending` keeps the figures (design notes, The cost of CI). The benches whose subject is not the power-up start from the operating point (design notes, Benches that waited for the power-up), and `channel`, `vce` and `power` keep the supply ramp.
+CI took 19.6 minutes on an 8-core machine and 143.3 CPU-minutes (user plus sys of `time .ci/run`, clean clone, commit ff86b04): the spec check of `signoff/klostrip.toml` took 17.7 minutes and its two faults 0.8, and the preamplifier's configuration, the build, the Python environment and pytest the rest. That meets the budget of 30 minutes and 150 CPU-minutes, which keeps CI within its two-hour limit on a 2-core machine. The margin is 6.7 CPU-minutes, and unchanged benches took up to 30 percent more CPU time from one run to the next under load (design notes, The cost of CI). The benches whose subject is not the power-up start from the operating point (design notes, Benches that waited for the power-up), and `channel`, `vce` and `power` keep the supply ramp.
 
 ## Pins
 
