@@ -40,19 +40,27 @@ pending:
 pytest: $(PYENV)
 	$(PYTHON) -m pytest -v tests
 
-# Draw the preamplifier from the kit's PCells
-gds:
-	$(KLAYOUT_RUN) layout/preamp.py
+# Drawn blocks: each script under layout/ writes the GDS of its cells, and each cell is
+# extracted by its own configuration (configuration:cell)
+LAYOUTS := preamp
+EXTRACTED := preamp:preamp
 
-# Extract the preamplifier by its own configuration, which simulates Magic's netlist as it is,
+# Draw the blocks from the kit's PCells
+gds:
+	@for script in $(LAYOUTS); do $(KLAYOUT_RUN) layout/$$script.py || exit 1; done
+
+# Extract each drawn cell by its own configuration, which simulates Magic's netlist as it is,
 # and join each MOS's fingers as the schematic has them for the channel's configurations
 extract: gds $(PYENV)
-	$(SIGNOFF) extract signoff/preamp.toml preamp
-	$(PYTHON) -m scripts.merge_fingers build/extracted/preamp.spice build/extracted/preamp_joined.spice
+	@for pair in $(EXTRACTED); do \
+	  config=$${pair%%:*}; cell=$${pair##*:}; \
+	  $(SIGNOFF) extract signoff/$$config.toml $$cell || exit 1; \
+	  $(PYTHON) -m scripts.merge_fingers build/extracted/$$cell.spice build/extracted/$${cell}_joined.spice || exit 1; \
+	done
 
-# Picture of the drawn preamplifier for the documents
+# Pictures of the drawn blocks for the documents
 layout-image: gds
-	$(KLAYOUT_RUN) layout/snapshot.py
+	@for pair in $(EXTRACTED); do cell=$${pair##*:}; $(KLAYOUT_RUN) layout/snapshot.py -rd cell=$$cell || exit 1; done
 
 # Regenerate the vce bench's probes after a circuit changes
 probes: $(PYENV)
