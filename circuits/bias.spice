@@ -4,13 +4,13 @@
 
 * NMOS reference from the bench current
 xm_ref   ibias ibias vss vss sg13_hv_nmos w=4u l=4u     ; 10 uA like the 2/2 unit, four times its area for matching
-xr_fn    ibias vbn vss rhigh w=0.5u l=92u               ; 250 k, with xc_fn a 2.5 us filter on the shared gate line
+xr_fn    ibias vbn vss rhigh w=0.5u l=23u b=3             ; 250 k, with xc_fn a 2.5 us filter on the shared gate line
 xm_cfn   vss vbn vss vss sg13_hv_nmos w=100u l=25u ng=4 ; 10 pF gate capacitor, about 0.4 V above threshold at every corner
 
 * PMOS reference
 xm_pn    vbp_raw vbn vss vss sg13_hv_nmos w=4u l=4u     ; 10 uA, large because every vbp current and the shp baseline follow it
 xm_pref  vbp_raw vbp_raw vdd vdd sg13_hv_pmos w=8.4u l=4u ; four times the unit area for matching, and 5 percent wider because the 2u units carry that much more at the same Vsg
-xr_fp    vbp_raw vbp vss rhigh w=0.5u l=92u             ; 250 k filter, so the 100:1 load mirrors carry no reference noise
+xr_fp    vbp_raw vbp vss rhigh w=0.5u l=23u b=3           ; 250 k filter, so the 100:1 load mirrors carry no reference noise
 xm_cfp   vdd vbp vdd vdd sg13_hv_pmos w=500u l=5u ng=15 ; 10 pF to vdd, so vbp follows supply steps; Vsg 1.25 V or more, l=5u keeps its channel resistance and noise on the load line small
 
 * Cascode rail, one Vbe and one Vgs above ground

@@ -48,11 +48,20 @@ class Device:
 
 
 class Block:
-    """One drawn block: its layout, its top cell and its ports."""
+    """One drawn block: its layout, its top cell and its ports.
 
-    def __init__(self, name, ports):
+    gap, pitch, margin and lane_pitch set the space between devices, the track pitch, the space
+    between a row and its channel, and the lane pitch, in um.
+    """
+
+    def __init__(self, name, ports, gap=DEVICE_GAP, pitch=TRACK_PITCH, margin=CHANNEL_MARGIN,
+                 lane_pitch=LANE_PITCH):
         self.name = name
         self.ports = ports
+        self.gap = gap
+        self.pitch = pitch
+        self.margin = margin
+        self.lane_pitch = lane_pitch
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
@@ -239,7 +248,7 @@ class Block:
                 placed.append((device, offset_x))
                 for net, exit_x, exit_y in device.exits:
                     exits.append((net, snap(exit_x + offset_x), exit_y + shift, device.name))
-                x += extent.width() + DEVICE_GAP
+                x += extent.width() + self.gap
             placed_rows.append({"placed": placed, "exits": exits, "shift": shift,
                                 "height": max(box.top for box in extents) + shift, "right": x})
 
@@ -259,7 +268,7 @@ class Block:
                            | set(self.ports))
         lane_left = max(row["right"] for row in placed_rows) + 3.0
         lane_order = [net for net in lane_nets if net not in quiet] + [None] + [net for net in lane_nets if net in quiet]
-        lane_x = {net: snap(lane_left + index * LANE_PITCH) for index, net in enumerate(lane_order) if net}
+        lane_x = {net: snap(lane_left + index * self.lane_pitch) for index, net in enumerate(lane_order) if net}
 
         # Span each net's track from its first exit to its last, or to its lane
         for number, (row, track) in enumerate(zip(placed_rows, tracks)):
@@ -288,8 +297,8 @@ class Block:
             for device, offset_x in row["placed"]:
                 top.insert(pya.DCellInstArray(device.cell.cell_index(),
                                               pya.DTrans(pya.DVector(offset_x, snap(bottom + row["shift"])))))
-            channel = bottom + row["height"] + CHANNEL_MARGIN
-            track_y = {net: snap(channel + 0.5 + index * TRACK_PITCH) for net, index in row["track"].items()}
+            channel = bottom + row["height"] + self.margin
+            track_y = {net: snap(channel + 0.5 + index * self.pitch) for net, index in row["track"].items()}
             for net, x, y, _ in row["exits"]:
                 y = snap(bottom + y)
                 rect(top, "Metal3", x - STRAP_WIDTH / 2, y, x + STRAP_WIDTH / 2, track_y[net])
@@ -301,7 +310,7 @@ class Block:
                     self.via_stack(top, lane_x[net], track_y[net], "Metal4", "Metal5")
                     low_y, high_y = lane_span.get(net, (track_y[net], track_y[net]))
                     lane_span[net] = (min(low_y, track_y[net]), max(high_y, track_y[net]))
-            bottom = channel + 0.5 + row["tracks"] * TRACK_PITCH + CHANNEL_MARGIN
+            bottom = channel + 0.5 + row["tracks"] * self.pitch + self.margin
 
         for net, (low, high) in lane_span.items():
             rect(top, "Metal5", lane_x[net] - LANE_WIDTH / 2, low - PAD / 2, lane_x[net] + LANE_WIDTH / 2, high + PAD / 2)

@@ -8,7 +8,9 @@ from draw import Block  # noqa: E402
 
 PORTS = ["in", "pout", "pref", "range_hi", "trim0", "trim1", "trim2", "vbn", "vbp", "vcas", "vdd", "vss"]
 
-block = Block("preamp", PORTS)
+# Pack devices, tracks and lanes at the closest spacing that the kit's deck takes, because
+# the block's area is a stretch row
+block = Block("preamp", PORTS, gap=0.8, pitch=0.8, margin=1.0, lane_pitch=1.0)
 
 
 def input_row(name):
