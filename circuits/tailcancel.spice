@@ -4,11 +4,11 @@
 
 * Bias pair A from a degenerated replica
 xm_rep   vga vga rep vdd sg13_hv_pmos w=4u l=2u
-xr_rep   vdd rep vss rppd w=1u l=76u                        ; 20 k, 0.2 V at 10 uA
+xr_rep   vdd rep vss rppd w=1u l=37.365u b=1 ps=0.18u       ; 20 k, 0.2 V at 10 uA
 xm_repn  vga vbn vss vss sg13_hv_nmos w=2u l=2u
 xm_rep_cap vdd vga vdd vdd sg13_hv_pmos w=24u l=12u ng=2   ; 1.2 to 1.3 pF in inversion, holds the gate line against kicks
-xr_srca_p vdd sa_p vss rppd w=4u l=41u                      ; 2.67 k, degeneration lowers the source noise by a third
-xr_srca_n vdd sa_n vss rppd w=4u l=41u
+xr_srca_p vdd sa_p vss rppd w=4u l=18.245u b=1 ps=0.18u     ; 2.67 k, degeneration lowers the source noise by a third
+xr_srca_n vdd sa_n vss rppd w=4u l=18.245u b=1 ps=0.18u
 xm_srca_p xa_p vga sa_p vdd sg13_hv_pmos w=30u l=2u ng=2   ; 75 uA, Ic 45 uA plus 30 uA folded, which covers the clamped overload
 xm_srca_n xa_n vga sa_n vdd sg13_hv_pmos w=30u l=2u ng=2
 xm_tla    ta vbn vss vss sg13_hv_nmos w=18u l=2u ng=2     ; 90 uA for both sides
@@ -22,9 +22,9 @@ xq_a_n1 xa_n pref ea_n vss npn13G2 Nx=1
 xq_a_n2 xa_n pref ea_n vss npn13G2 Nx=1
 xq_a_n3 xa_n pref ea_n vss npn13G2 Nx=1
 xq_a_n4 xa_n pref ea_n vss npn13G2 Nx=1
-xr_ea_p ea_p ta vss rppd w=4u l=120u                       ; 7.8 k a side, gA near 1/16.5 k with re, wide for matching
-xr_ea_n ea_n ta vss rppd w=4u l=120u
-xr_za   ea_p za vss rppd w=2u l=139u                        ; 18 k, with the capacitors below the 60 ns pole
+xr_ea_p ea_p ta vss rppd w=4u l=26.615u b=3 ps=0.18u       ; 7.8 k a side, gA near 1/16.5 k with re, wide for matching
+xr_ea_n ea_n ta vss rppd w=4u l=26.615u b=3 ps=0.18u
+xr_za   ea_p za vss rppd w=2u l=32.99u b=3 ps=0.18u         ; 18 k, with the capacitors below the 60 ns pole
 
 * Trim the zero and pole of pair A
 * The capacitance is 0.64 + 0.09 times the trim code of 3.1 pF (zero at 105 ns at code 4).
@@ -49,8 +49,8 @@ xr_za_g2_top trim2 za_g2 vss rhigh w=0.5u l=4.695u b=3
 xr_za_g2_bottom za_g2 vss vss rhigh w=0.5u l=18.78u b=7
 
 * Derive the cascode rail from the emitters
-xr_rail_p ea_p rail vss rhigh w=0.5u l=92u                 ; 300 k, light load on the emitter network
-xr_rail_n ea_n rail vss rhigh w=0.5u l=92u
+xr_rail_p ea_p rail vss rhigh w=0.5u l=22.49u b=3          ; 300 k, light load on the emitter network
+xr_rail_n ea_n rail vss rhigh w=0.5u l=22.49u b=3
 
 * Fold pair A into the output loads
 xm_csa_p outp rail xa_p xa_p sg13_hv_pmos w=40u l=1u ng=2  ; wide, so Vce is near one Vsg at low overdrive
@@ -64,8 +64,8 @@ xm_spill_p vss rail outp outp sg13_hv_pmos w=10u l=1u ng=1 ; holds outp near 1.1
 xm_spill_n vss rail outn outn sg13_hv_pmos w=10u l=1u ng=1
 
 * Filter the inputs of pair B
-xr_lb_p pout bb_p vss rppd w=1u l=767u                     ; 200 k, its noise adds under 1 percent to the ENC
-xr_lb_n pref bb_n vss rppd w=1u l=767u
+xr_lb_p pout bb_p vss rppd w=1u l=37.145u b=19 ps=0.18u    ; 200 k, its noise adds under 1 percent to the ENC
+xr_lb_n pref bb_n vss rppd w=1u l=37.145u b=19 ps=0.18u
 
 * Trim the filter of pair B
 * The capacitance is 0.76 + 0.06 times the trim code of 1.27 pF across, 505 ns for the
@@ -84,8 +84,8 @@ xm_lb_trim2 lb_s2 trim2 bb_n vss sg13_hv_nmos w=20u l=0.45u ng=2
 * The sources share pair A's gate line, so the weight diodes get their fold
 * current as soon as pair A's sources conduct. On vbp they started only once
 * vbp had settled, which left the weight pair's emitter at ground at power-up.
-xr_srcb_p vdd sb_p vss rppd w=4u l=118u                     ; 7.7 k, 0.2 V like the replica, wide for matching
-xr_srcb_n vdd sb_n vss rppd w=4u l=118u
+xr_srcb_p vdd sb_p vss rppd w=4u l=26.115u b=3 ps=0.18u     ; 7.7 k, 0.2 V like the replica, wide for matching
+xr_srcb_n vdd sb_n vss rppd w=4u l=26.115u b=3 ps=0.18u
 xm_srcb_p xb_p vga sb_p vdd sg13_hv_pmos w=10.4u l=2u      ; 26 uA, Ic 20 uA plus 6 uA folded
 xm_srcb_n xb_n vga sb_n vdd sg13_hv_pmos w=10.4u l=2u
 xm_tlb    tb vbn vss vss sg13_hv_nmos w=8u l=2u             ; 40 uA
@@ -99,14 +99,14 @@ xq_b_n1 xb_n bb_n eb_n vss npn13G2 Nx=1
 xq_b_n2 xb_n bb_n eb_n vss npn13G2 Nx=1
 xq_b_n3 xb_n bb_n eb_n vss npn13G2 Nx=1
 xq_b_n4 xb_n bb_n eb_n vss npn13G2 Nx=1
-xr_eb_p eb_p tb vss rppd w=4u l=114.6u                     ; 7.45 k a side, gB twice the weighted share, wide for matching
-xr_eb_n eb_n tb vss rppd w=4u l=114.6u
+xr_eb_p eb_p tb vss rppd w=4u l=25.265u b=3 ps=0.18u       ; 7.45 k a side, gB twice the weighted share, wide for matching
+xr_eb_n eb_n tb vss rppd w=4u l=25.265u b=3 ps=0.18u
 
 * Derive pair B's cascode rail from its own emitters
 * Pair B's inputs are filtered, so its emitters do not follow the difference of
 * pout and pref at power-up, and a rail taken from pair A would lift its collectors.
-xr_railb_p eb_p railb vss rhigh w=0.5u l=185u             ; 600 k, loads the emitters by about 1 percent
-xr_railb_n eb_n railb vss rhigh w=0.5u l=185u
+xr_railb_p eb_p railb vss rhigh w=0.5u l=22.53u b=7       ; 600 k, loads the emitters by about 1 percent
+xr_railb_n eb_n railb vss rhigh w=0.5u l=22.53u b=7
 
 * Fold pair B into the weight diodes
 xm_csb_p db_p railb xb_p xb_p sg13_hv_pmos w=8u l=1u
@@ -133,7 +133,7 @@ xq_d_n5 db_n db_n ed vss npn13G2 Nx=1
 xq_d_n6 db_n db_n ed vss npn13G2 Nx=1
 xq_d_n7 db_n db_n ed vss npn13G2 Nx=1
 xq_d_n8 db_n db_n ed vss npn13G2 Nx=1
-xr_ed  ed vss vss rppd w=1u l=91u                          ; 24 k, lifts the weight pair off ground
+xr_ed  ed vss vss rppd w=1u l=29.49u b=2 ps=0.18u          ; 24 k, lifts the weight pair off ground
 
 * Subtract weighted pair B at the outputs
 xq_w_p1 outp db_p ew vss npn13G2 Nx=1                      ; eight like the diodes
@@ -171,18 +171,18 @@ xq_clamp_p outp outp outn vss npn13G2 Nx=1
 xq_clamp_n outn outn outp vss npn13G2 Nx=1
 
 * Set the weight from vtail
-xr_ref_t vdd vref vss rhigh w=0.5u l=185u                  ; 600 k over 400 k, vref is 0.4 vdd
-xr_ref_b vref vss vss rhigh w=0.5u l=123u
+xr_ref_t vdd vref vss rhigh w=0.5u l=22.53u b=7            ; 600 k over 400 k, vref is 0.4 vdd
+xr_ref_b vref vss vss rhigh w=0.5u l=19.935u b=5
 xm_sts_p st_p vbp vdd vdd sg13_hv_pmos w=2.4u l=2u         ; 6 uA, weight 0.5 with vtail at vref
 xm_sts_n st_n vbp vdd vdd sg13_hv_pmos w=2.4u l=2u
-xr_st    st_p st_n vss rhigh w=0.5u l=62u                   ; 200 k, about 0.36 of weight per volt
+xr_st    st_p st_n vss rhigh w=0.5u l=14.99u b=3            ; 200 k, about 0.36 of weight per volt
 xm_st_p  vss vtail st_p st_p sg13_hv_pmos w=4u l=1u
 xm_st_n  wd vref st_n st_n sg13_hv_pmos w=4u l=1u
 xm_wd    wd wd vss vss sg13_hv_nmos w=4u l=2u
 
 * Load the outputs
-xr_l_p outp vl vss rppd w=2u l=133u                        ; 17.3 k, stage gain near 1.1, low enough that overload keeps Vce of xq_w under 1.5 V
-xr_l_n outn vl vss rppd w=2u l=133u
-xr_cm  vl vss vss rppd w=1u l=40.2u                         ; 10.6 k, puts the outputs near 1.05 V
+xr_l_p outp vl vss rppd w=2u l=31.49u b=3 ps=0.18u         ; 17.3 k, stage gain near 1.1, low enough that overload keeps Vce of xq_w under 1.5 V
+xr_l_n outn vl vss rppd w=2u l=31.49u b=3 ps=0.18u
+xr_cm  vl vss vss rppd w=1u l=19.465u b=1 ps=0.18u          ; 10.6 k, puts the outputs near 1.05 V
 
 .ends tailcancel
