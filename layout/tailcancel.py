@@ -17,8 +17,8 @@ block = Block("tailcancel", PORTS)
 # Pair B: xq_b_p1..4 and xq_b_n1..4 in one row, ABBA BAAB.
 # Weight diodes: xq_d_p1..8 and xq_d_n1..8 in one row, ABBABAAB BAABABBA about the row's axis, dummies at both ends.
 # Weight devices: xq_w_p1..8 and xq_w_n1..8 the same, in the row above, on the same axis.
-# Resistors: xr_srca, xr_srcb, xr_ea, xr_eb and xr_l side by side in one row, the two sides alternating.
-# Fold sources xm_srca_p/n and xm_srcb_p/n side by side, and the cascodes, spills and holds mirrored about their row's axis.
+# Resistors: xr_srca, xr_srcb, xr_ea, xr_eb and xr_l side by side in one row, sides alternating p n, n p, p n, n p, p n.
+# Fold sources xm_srca_p/n and xm_srcb_p/n side by side, and the cascodes, spills and holds of each pair in mirrored order.
 # Capacitors: the zero's (xc_za_*) and the filter's (xc_lb_*) with their trim segments and switches side by side in one row.
 
 
