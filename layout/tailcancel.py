@@ -156,9 +156,6 @@ ROWS = [
         block.res("r_ref_t", "rhigh", 0.5, 22.53, 7, "vdd", "vref"),
         block.res("r_ref_b", "rhigh", 0.5, 19.935, 5, "vref", "vss"),
         block.res("r_st", "rhigh", 0.5, 14.99, 3, "st_p", "st_n"),
-        block.substrate_tap("tap_bias"),
-    ],
-    [
         block.res("r_lb_p", "rppd", 1, 37.145, 19, "pout", "bb_p"),
         block.res("r_lb_n", "rppd", 1, 37.145, 19, "pref", "bb_n"),
         block.res("r_rail_p", "rhigh", 0.5, 22.49, 3, "ea_p", "rail"),
@@ -166,7 +163,7 @@ ROWS = [
         block.res("r_railb_p", "rhigh", 0.5, 22.53, 7, "eb_p", "railb"),
         block.res("r_railb_n", "rhigh", 0.5, 22.53, 7, "eb_n", "railb"),
         block.res("r_za", "rppd", 2, 32.99, 3, "ea_p", "za"),
-        block.substrate_tap("tap_filters"),
+        block.substrate_tap("tap_bias"),
     ],
     [
         block.capacitor("c_za_base", "36.56u", "za", "ea_n"),
@@ -176,15 +173,6 @@ ROWS = [
         block.mos("m_za_trim1", "nmosHV", "10u", "0.45u", 1, "za_s1", "za_g1", "ea_n"),
         block.capacitor("c_za_seg2", "27.42u", "za", "za_s2"),
         block.mos("m_za_trim2", "nmosHV", "20u", "0.45u", 2, "za_s2", "za_g2", "ea_n"),
-        block.capacitor("c_lb_base", "25.27u", "bb_p", "bb_n"),
-        block.capacitor("c_lb_seg0", "7.1u", "bb_p", "lb_s0"),
-        block.mos("m_lb_trim0", "nmosHV", "5u", "0.45u", 1, "lb_s0", "trim0", "bb_n"),
-        block.capacitor("c_lb_seg1", "10.04u", "bb_p", "lb_s1"),
-        block.mos("m_lb_trim1", "nmosHV", "10u", "0.45u", 1, "lb_s1", "trim1", "bb_n"),
-        block.capacitor("c_lb_seg2", "14.2u", "bb_p", "lb_s2"),
-        block.mos("m_lb_trim2", "nmosHV", "20u", "0.45u", 2, "lb_s2", "trim2", "bb_n"),
-    ],
-    [
         block.res("r_za_g0_top", "rhigh", 0.5, 4.695, 3, "trim0", "za_g0"),
         block.res("r_za_g0_bottom", "rhigh", 0.5, 18.78, 7, "za_g0", "vss"),
         block.res("r_za_g1_top", "rhigh", 0.5, 4.695, 3, "trim1", "za_g1"),
@@ -193,12 +181,26 @@ ROWS = [
         block.res("r_za_g2_bottom", "rhigh", 0.5, 18.78, 7, "za_g2", "vss"),
         block.substrate_tap("tap_dividers"),
     ],
+    [
+        block.capacitor("c_lb_base", "25.27u", "bb_p", "bb_n"),
+        block.capacitor("c_lb_seg0", "7.1u", "bb_p", "lb_s0"),
+        block.mos("m_lb_trim0", "nmosHV", "5u", "0.45u", 1, "lb_s0", "trim0", "bb_n"),
+        block.capacitor("c_lb_seg1", "10.04u", "bb_p", "lb_s1"),
+        block.mos("m_lb_trim1", "nmosHV", "10u", "0.45u", 1, "lb_s1", "trim1", "bb_n"),
+        block.capacitor("c_lb_seg2", "14.2u", "bb_p", "lb_s2"),
+        block.mos("m_lb_trim2", "nmosHV", "20u", "0.45u", 2, "lb_s2", "trim2", "bb_n"),
+    ],
 ]
 
 
-def channel(*nets):
-    """Metal4 tracks from the row up; None leaves a track empty."""
-    return {net: index for index, net in enumerate(nets) if net}
+def channel(*tracks):
+    """Metal4 tracks from the row up; None leaves a track empty, and a tuple shares one track."""
+    table = {}
+    for index, nets in enumerate(tracks):
+        for net in (nets if isinstance(nets, tuple) else (nets,)):
+            if net:
+                table[net] = index
+    return table
 
 
 # Metal4 tracks of each row's channel. The outputs and the weight bases keep empty or vss
@@ -214,12 +216,10 @@ TRACKS = [
             "xb_p", "xb_n"),
     channel("vss", "xa_p", "xa_n", "xb_p", "xb_n", "sa_p", "sa_n", "sb_p", "sb_n", "vga", "rep", "vdd",
             "st_p", "st_n", "vbp", "vtail", "vref", "wd"),
-    channel("vss", "vga", "ta", "tb", "ew", "wd", "vbn", "ed", "rep", "st_p", "st_n", "vref", "vdd"),
-    channel("pout", None, "pref", None, "bb_p", "bb_n", "vss", "ea_p", "ea_n", "eb_p", "eb_n", "rail",
-            "railb", "za"),
-    channel("za", "ea_n", "za_s0", "za_s1", "za_s2", "za_g0", "za_g1", "za_g2", "vss", "bb_p", "bb_n",
-            "lb_s0", "lb_s1", "lb_s2", "trim0", "trim1", "trim2"),
-    channel("vss", "za_g0", "za_g1", "za_g2", "trim0", "trim1", "trim2"),
+    channel("vss", "vga", "ta", "tb", "ew", "wd", "vbn", "ed", "rep", "st_p", "st_n", "vref", "vdd",
+            "pout", None, "pref", None, "bb_p", "bb_n", "ea_p", "ea_n", "eb_p", "eb_n", "rail", "railb", "za"),
+    channel("za", "ea_n", "za_s0", "za_s1", "za_s2", "za_g0", "za_g1", "za_g2", "vss", "trim0", "trim1", "trim2"),
+    channel("bb_p", "bb_n", "lb_s0", "lb_s1", "lb_s2", "vss", "trim0", "trim1", "trim2"),
 ]
 
 # The outputs and the weight bases run on lanes of their own, an empty lane from the others
