@@ -3,7 +3,7 @@ Klostrip tail-cancellation DC gain from pout against pref to the outputs
 .include ../circuits/channel.spice
 .include setup.inc
 
-* Supplies, bias block, pins and the preamplifier as the channel has them
+* Feed the supplies, bias block, pins and preamplifier as the channel does
 vdd      vdd 0 {vdd}
 ib       vdd ibias 10u
 vrange   range_hi 0 {range_hi*vdd}

@@ -19,7 +19,7 @@ block = Block("tailcancel", PORTS)
 # Weight devices: xq_w_p1..8 and xq_w_n1..8 the same, in the row above, on the same axis.
 # Resistors: xr_srca, xr_srcb, xr_ea, xr_eb and xr_l side by side in one row, sides alternating p n, n p, p n, n p, p n.
 # Fold sources xm_srca_p/n and xm_srcb_p/n side by side, and the cascodes, spills and holds of each pair in mirrored order.
-# Capacitors: the zero's (xc_za_*) and the filter's (xc_lb_*) with their trim segments and switches side by side in one row.
+# Capacitors: the zero's (xc_za_*) and the filter's (xc_lb_*), each with its trim segments and switches side by side in a row of its own.
 
 
 def npn(name, collector, base, emitter):
