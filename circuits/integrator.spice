@@ -12,11 +12,16 @@ xm_src_n sn vbp vdd vdd sg13_hv_pmos w=16u l=2u
 * 0.1 V with mismatch, and a low one put the pair in triode at fast_hot.
 xm_in_p outn inp sp vdd sg13_hv_pmos w=80u l=1u ng=4  ; wide, so 1/gm is a small part of the degeneration
 xm_in_n outp inn sn vdd sg13_hv_pmos w=80u l=1u ng=4
-xr_s    sp sn vss rppd w=1u l=94.4u                       ; 24.5 k, gain near 1.6 with 1/gm and gmb
+xr_s    sp sn vss rppd w=1u l=17.865u b=4 ps=0.18u        ; 24.5 k (94.4 um straight), gain near 1.6 with 1/gm and gmb
 
 * Integrate on the loads
-xr_l_p outp vss vss rppd w=1u l=115.4u                     ; 30.5 k, outputs near 1.2 V to keep the next pair out of triode at full scale
-xr_l_n outn vss vss rppd w=1u l=115.4u
+* Each load is two series halves, so that the layout can interleave them. The halves are
+* 0.045 um a stripe shorter than 57.7 um of straight stripe each would give, which pays for the
+* second pair of heads and keeps each load at 30.5 k.
+xr_l_p0 outp l_p_mid vss rppd w=1u l=18.345u b=2 ps=0.18u  ; 30.5 k with xr_l_p1, outputs near 1.2 V to keep the next pair out of triode at full scale
+xr_l_p1 l_p_mid vss vss rppd w=1u l=18.345u b=2 ps=0.18u
+xr_l_n0 outn l_n_mid vss rppd w=1u l=18.345u b=2 ps=0.18u
+xr_l_n1 l_n_mid vss vss rppd w=1u l=18.345u b=2 ps=0.18u
 
 * Trim the pole
 * The segments add 0.09, 0.19 and 0.36 pF to 0.22 pF (0.58 pF at code 4, sized for 100 ns

@@ -24,7 +24,7 @@ xr_mir_out mo vss vss rppd w=2u l=28.5u
 * resistor is sized against it and only a small capacitor is added here. It is
 * not trimmed, and the first integrator's larger steps make up for this pole.
 xm_base shp vbp vdd vdd sg13_hv_pmos w=19u l=2u          ; 47.5 uA into the load, 0.8 V baseline
-xr_l    shp vss vss rppd w=1u l=64.5u                    ; 16.8 k, 35 ns with 2.1 pF
+xr_l    shp vss vss rppd w=1u l=20.655u b=2 ps=0.18u     ; 16.8 k (64.5 um straight), 35 ns with 2.1 pF
 xc_l    shp vss cap_cmim w=8.28u l=8.28u                 ; 0.1 pF
 
 .ends integrator_se
