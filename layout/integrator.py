@@ -8,6 +8,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Block  # noqa: E402
 
+
 def pmos_on_well(block, name, w, l, drain, gate, source, well):
     """pmosHV whose well leaves on its own net instead of its source."""
     device = block.mos(name, "pmosHV", w, l, 1, drain, gate, source)
@@ -48,28 +49,41 @@ def idle_ports(block, nets):
         block.top.shapes(text).insert(pya.DText(net, pya.DTrans(pya.DVector(x, box.bottom + 1.0))))
 
 
-def input_pair(block, prefix, drain_p, drain_n, source_resistor):
-    """Both halves of the input pair in 20 um units, p n n p either side of the source resistor."""
+def input_pair(block, drain_p, drain_n, source_resistor):
+    """The input pair in 20 um units, p n n p either side of the source resistor, with end dummies."""
     def unit(side, number):
         drain = drain_p if side == "p" else drain_n
         source = "sp" if side == "p" else "sn"
         gate = "inp" if side == "p" else "inn"
-        return pmos_on_well(block, f"{prefix}_in_{side}{number}", "20u", "1u", drain, gate, source, "vdd")
+        return pmos_on_well(block, f"m_in_{side}{number}", "20u", "1u", drain, gate, source, "vdd")
 
     return [
+        dummy(block, "m_in_dummy0", "pmosHV", "20u", "1u"),
         unit("p", 0), unit("n", 0), unit("n", 1), unit("p", 1),
         source_resistor,
         unit("p", 2), unit("n", 2), unit("n", 3), unit("p", 3),
+        dummy(block, "m_in_dummy1", "pmosHV", "20u", "1u"),
     ]
+
+
+def dummy(block, name, kind, w, l):
+    """A unit with every terminal on its own supply, so that the end units of a group see a neighbour."""
+    supply = "vdd" if kind == "pmosHV" else "vss"
+    return block.mos(name, kind, w, l, 1, supply, supply, supply)
 
 
 # First integrator
 # Matched groups:
-# input pair xm_in_p/xm_in_n, 20 um units p n n p, xr_s, p n n p, so both share one centroid at xr_s
-# sources xm_src_p/xm_src_n, 8 um halves in A B B A
+# input pair xm_in_p/xm_in_n, 20 um units p n n p, xr_s, p n n p, dummies at both ends, one centroid at xr_s
+# sources xm_src_p/xm_src_n, 8 um halves in A B B A, dummies at both ends
 # loads xr_l_p/xr_l_n, series halves in A B B A beside the sources
-# trim capacitors xc_l_seg0..2 each beside its switch xm_l_trim0..2, then xc_l_base
+# trim capacitors xc_l_seg0..2 each beside its own switch xm_l_trim0..2, then xc_l_base
 first = Block("integrator", ["inp", "inn", "outp", "outn", "trim0", "trim1", "trim2", "vbp", "vdd", "vss"])
+
+
+def first_source(name, side):
+    return first.mos(name, "pmosHV", "8u", "2u", 1, "sp" if side == "p" else "sn", "vbp", "vdd")
+
 
 FIRST_ROWS = [
     [
@@ -88,12 +102,12 @@ FIRST_ROWS = [
         first.res("r_l_g2_top", "rhigh", 0.5, 4.695, 3, "trim2", "l_g2"),
         first.res("r_l_g2_bottom", "rhigh", 0.5, 18.78, 7, "l_g2", "vss"),
     ],
-    input_pair(first, "m", "outn", "outp", first.res("r_s", "rppd", 1, 17.865, 4, "sp", "sn")),
+    input_pair(first, "outn", "outp", first.res("r_s", "rppd", 1, 17.865, 4, "sp", "sn")),
     [
-        first.mos("m_src_p0", "pmosHV", "8u", "2u", 1, "sp", "vbp", "vdd"),
-        first.mos("m_src_n0", "pmosHV", "8u", "2u", 1, "sn", "vbp", "vdd"),
-        first.mos("m_src_n1", "pmosHV", "8u", "2u", 1, "sn", "vbp", "vdd"),
-        first.mos("m_src_p1", "pmosHV", "8u", "2u", 1, "sp", "vbp", "vdd"),
+        dummy(first, "m_src_dummy0", "pmosHV", "8u", "2u"),
+        first_source("m_src_p0", "p"), first_source("m_src_n0", "n"),
+        first_source("m_src_n1", "n"), first_source("m_src_p1", "p"),
+        dummy(first, "m_src_dummy1", "pmosHV", "8u", "2u"),
         first.res("r_l_p0", "rppd", 1, 18.345, 2, "outp", "l_p_mid"),
         first.res("r_l_n0", "rppd", 1, 18.345, 2, "outn", "l_n_mid"),
         first.res("r_l_n1", "rppd", 1, 18.345, 2, "l_n_mid", "vss"),
@@ -102,23 +116,26 @@ FIRST_ROWS = [
     ],
 ]
 
+# The outputs keep a track or a supply between them in every channel and a spare lane beside
+# outp, because their coupling adds twice over to the integrating capacitance.
 FIRST_TRACKS = [
-    {"vss": 0, "outp": 1, "outn": 2, "l_s0": 3, "l_s1": 3, "l_s2": 3, "l_g0": 4, "l_g1": 5, "l_g2": 6,
-     "trim0": 7, "trim1": 8, "trim2": 9},
-    {"vdd": 0, "inp": 1, "inn": 2, "sp": 3, "sn": 4, "outn": 5, "outp": 6},
-    {"vdd": 0, "vbp": 1, "sp": 2, "sn": 3, "outp": 4, "outn": 5, "l_p_mid": 6, "l_n_mid": 7, "vss": 8},
+    {"l_s0": 0, "l_s1": 0, "l_s2": 0, "outp": 1, "vss": 3, "outn": 5, "l_g0": 6, "l_g1": 7, "l_g2": 8,
+     "trim0": 9, "trim1": 10, "trim2": 11},
+    {"sp": 0, "inp": 1, "inn": 2, "sn": 3, "vdd": 4, "outn": 5, "outp": 7},
+    {"vdd": 0, "vbp": 1, "sp": 2, "sn": 3, "outp": 4, "l_p_mid": 5, "vss": 6, "l_n_mid": 7, "outn": 8},
 ]
 
-first.route(FIRST_ROWS, FIRST_TRACKS)
+first.route(FIRST_ROWS, FIRST_TRACKS, quiet={"outp"})
 idle_ports(first, ["vbn"])
 first.write()
 
 
 # Second integrator
 # Matched groups:
-# input pair xm_in_p/xm_in_n, 20 um units p n n p, xr_s, p n n p, so both share one centroid at xr_s
-# sources xm_src_p/xm_src_n, 16 um units in A B B A B A A B
-# mirror xm_mir_in/xm_mir_out, 8 um units in A B B A B A A B, with xr_mir_in/xr_mir_out as parallel halves in A B B A
+# input pair xm_in_p/xm_in_n, 20 um units p n n p, xr_s, p n n p, dummies at both ends, one centroid at xr_s
+# sources xm_src_p/xm_src_n, 16 um units in A B B A B A A B, dummies at both ends
+# mirror xm_mir_in/xm_mir_out, 8 um units in A B B A B A A B, dummies at both ends
+# mirror degeneration xr_mir_in/xr_mir_out, parallel halves in A B B A beside the mirror
 second = Block("integrator_se", ["inp", "inn", "shp", "vbp", "vdd", "vss"])
 
 
@@ -127,17 +144,19 @@ def mirror_unit(name, side):
     return second.mos(name, "nmosHV", "8u", "4u", 1, drain, "md", source)
 
 
-def source_unit(name, side):
+def second_source(name, side):
     return second.mos(name, "pmosHV", "16u", "4u", 1, "sp" if side == "p" else "sn", "vbp", "vdd")
 
 
 SECOND_ROWS = [
     [
         second.substrate_tap("tap_mirror"),
+        dummy(second, "m_mir_dummy0", "nmosHV", "8u", "4u"),
         mirror_unit("m_mir_in0", "in"), mirror_unit("m_mir_out0", "out"),
         mirror_unit("m_mir_out1", "out"), mirror_unit("m_mir_in1", "in"),
         mirror_unit("m_mir_out2", "out"), mirror_unit("m_mir_in2", "in"),
         mirror_unit("m_mir_in3", "in"), mirror_unit("m_mir_out3", "out"),
+        dummy(second, "m_mir_dummy1", "nmosHV", "8u", "4u"),
         straight_rppd(second, "r_mir_in0", 1, 28.5, "mi", "vss"),
         straight_rppd(second, "r_mir_out0", 1, 28.5, "mo", "vss"),
         straight_rppd(second, "r_mir_out1", 1, 28.5, "mo", "vss"),
@@ -145,19 +164,21 @@ SECOND_ROWS = [
         second.res("r_l", "rppd", 1, 20.655, 2, "shp", "vss"),
         second.capacitor("c_l", "8.28u", "shp", "vss"),
     ],
-    input_pair(second, "m", "md", "shp", straight_rppd(second, "r_s", 1, 23.2, "sp", "sn")),
+    input_pair(second, "md", "shp", straight_rppd(second, "r_s", 1, 23.2, "sp", "sn")),
     [
-        source_unit("m_src_p0", "p"), source_unit("m_src_n0", "n"),
-        source_unit("m_src_n1", "n"), source_unit("m_src_p1", "p"),
-        source_unit("m_src_n2", "n"), source_unit("m_src_p2", "p"),
-        source_unit("m_src_p3", "p"), source_unit("m_src_n3", "n"),
+        dummy(second, "m_src_dummy0", "pmosHV", "16u", "4u"),
+        second_source("m_src_p0", "p"), second_source("m_src_n0", "n"),
+        second_source("m_src_n1", "n"), second_source("m_src_p1", "p"),
+        second_source("m_src_n2", "n"), second_source("m_src_p2", "p"),
+        second_source("m_src_p3", "p"), second_source("m_src_n3", "n"),
+        dummy(second, "m_src_dummy1", "pmosHV", "16u", "4u"),
         second.mos("m_base", "pmosHV", "19u", "2u", 1, "shp", "vbp", "vdd"),
     ],
 ]
 
 SECOND_TRACKS = [
     {"vss": 0, "mi": 1, "mo": 2, "md": 3, "shp": 4},
-    {"vdd": 0, "inp": 1, "inn": 2, "sp": 3, "sn": 4, "md": 5, "shp": 6},
+    {"sp": 0, "inp": 1, "inn": 2, "sn": 3, "vdd": 4, "md": 5, "shp": 6},
     {"vdd": 0, "vbp": 1, "sp": 2, "sn": 3, "shp": 4},
 ]
 
