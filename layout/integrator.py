@@ -88,6 +88,12 @@ def first_source(name, side):
 FIRST_ROWS = [
     [
         first.substrate_tap("tap_trim"),
+        first.res("r_l_g0_top", "rhigh", 0.5, 4.695, 3, "trim0", "l_g0"),
+        first.res("r_l_g0_bottom", "rhigh", 0.5, 18.78, 7, "l_g0", "vss"),
+        first.res("r_l_g1_top", "rhigh", 0.5, 4.695, 3, "trim1", "l_g1"),
+        first.res("r_l_g1_bottom", "rhigh", 0.5, 18.78, 7, "l_g1", "vss"),
+        first.res("r_l_g2_top", "rhigh", 0.5, 4.695, 3, "trim2", "l_g2"),
+        first.res("r_l_g2_bottom", "rhigh", 0.5, 18.78, 7, "l_g2", "vss"),
         first.capacitor("c_l_seg0", "7.6u", "outp", "l_s0"),
         first.mos("m_l_trim0", "nmosHV", "2.5u", "0.45u", 1, "l_s0", "l_g0", "outn"),
         first.capacitor("c_l_seg1", "11.22u", "outp", "l_s1"),
@@ -95,12 +101,6 @@ FIRST_ROWS = [
         first.capacitor("c_l_seg2", "15.48u", "outp", "l_s2"),
         first.mos("m_l_trim2", "nmosHV", "10u", "0.45u", 1, "l_s2", "l_g2", "outn"),
         first.capacitor("c_l_base", "11.91u", "outp", "outn"),
-        first.res("r_l_g0_top", "rhigh", 0.5, 4.695, 3, "trim0", "l_g0"),
-        first.res("r_l_g0_bottom", "rhigh", 0.5, 18.78, 7, "l_g0", "vss"),
-        first.res("r_l_g1_top", "rhigh", 0.5, 4.695, 3, "trim1", "l_g1"),
-        first.res("r_l_g1_bottom", "rhigh", 0.5, 18.78, 7, "l_g1", "vss"),
-        first.res("r_l_g2_top", "rhigh", 0.5, 4.695, 3, "trim2", "l_g2"),
-        first.res("r_l_g2_bottom", "rhigh", 0.5, 18.78, 7, "l_g2", "vss"),
     ],
     input_pair(first, "outn", "outp", first.res("r_s", "rppd", 1, 17.865, 4, "sp", "sn")),
     [
@@ -119,8 +119,8 @@ FIRST_ROWS = [
 # The outputs keep a track or a supply between them in every channel and a spare lane beside
 # outp, because their coupling adds twice over to the integrating capacitance.
 FIRST_TRACKS = [
-    {"l_s0": 0, "l_s1": 0, "l_s2": 0, "outp": 1, "vss": 3, "outn": 5, "l_g0": 6, "l_g1": 7, "l_g2": 8,
-     "trim0": 9, "trim1": 10, "trim2": 11},
+    {"trim0": 0, "trim1": 1, "trim2": 2, "l_g0": 3, "l_g1": 4, "l_g2": 5, "vss": 6, "l_s0": 7, "l_s1": 7,
+     "l_s2": 7, "outp": 8, "outn": 10},
     {"sp": 0, "inp": 1, "inn": 2, "sn": 3, "vdd": 4, "outn": 5, "outp": 7},
     {"vdd": 0, "vbp": 1, "sp": 2, "sn": 3, "outp": 4, "l_p_mid": 5, "vss": 6, "l_n_mid": 7, "outn": 8},
 ]
