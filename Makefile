@@ -42,8 +42,8 @@ pytest: $(PYENV)
 
 # Drawn blocks: each script under layout/ writes the GDS of its cells, and each cell is
 # extracted by its own configuration (configuration:cell)
-LAYOUTS := preamp
-EXTRACTED := preamp:preamp
+LAYOUTS := preamp trackhold
+EXTRACTED := preamp:preamp trackhold:trackhold
 
 # Draw the blocks from the kit's PCells
 gds:

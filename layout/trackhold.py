@@ -1,0 +1,212 @@
+# Klostrip track-and-hold layout
+
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import METAL5_TEXT, PAD, Block, snap  # noqa: E402
+
+PORTS = ["out", "shp", "strobe", "vbn", "vdd", "vss"]
+
+block = Block("trackhold", PORTS)
+rect = block.rect
+
+# Arrangement, bottom row first
+# Hold row: the hold capacitor with the sampling switch at its left edge and the follower at its
+# right edge, so that held is the top plate and two short stubs between vss shields.
+# Hold row: the follower's source and mirror sit right of the follower, away from the boost path.
+# Logic row: dividers, strobe buffer, delay and phase gates between the hold and boost rows,
+# so that the boost capacitor and its switches lie a whole row away from the hold capacitor.
+# Boost row: the boost capacitor with its charge and pass switches, the gate pull-down and the
+# logic rail's MOS capacitor, which carries the boost recharge.
+
+
+def place(group, device, x, y, skip=()):
+    """Insert a device into a group at (x, y) and pass on its exits, less the nets in skip."""
+    group.cell.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    for net, exit_x, exit_y in device.exits:
+        if net not in skip:
+            group.exits.append((net, snap(x + exit_x), snap(y + exit_y)))
+
+
+def pmos_body(name, w, l, drain, gate, source, body):
+    """Single-finger pmosHV whose well goes to its own net, with its tap row brought out apart."""
+    device = block.device(name)
+    cell = device.cell
+    core = block.pcell(cell, "pmosHV", 0, 0, w=w, l=l, ng=1)
+    stripes = block.boxes(core, "Metal1")
+    finger = block.boxes(core, "GatPoly")[0]
+    width = block.boxes(core, "Activ")[0].top
+    right = max(stripes[-1].right, 0.6)
+    reach = 0.9
+
+    # Strap the source below and the drain above
+    rect(cell, "Metal1", stripes[0].left, -reach, stripes[0].right, 0)
+    rect(cell, "Metal1", stripes[1].left, width, stripes[1].right, width + reach)
+    rect(cell, "Metal1", -2.6, -reach - 0.5, right + 0.3, -reach)
+    rect(cell, "Metal1", -0.3, width + reach, right + 0.3, width + reach + 0.5)
+
+    # Contact the gate left of the active area
+    rect(cell, "GatPoly", finger.left, finger.top - 0.01, finger.right, width + 0.57)
+    rect(cell, "GatPoly", -1.0, width + 0.23, finger.right, width + 0.57)
+    rect(cell, "Cont", -0.86, width + 0.32, -0.70, width + 0.48)
+    rect(cell, "Metal1", -1.5, width + 0.15, -0.55, width + 0.65)
+
+    # Tap the well below the source strap
+    block.pcell(cell, "ntap1", 0, -3.0, w="1u", l="1u")
+    rect(cell, "Metal1", 0.08, -3.5, 0.92, -2.5)
+    rect(cell, "Metal1", -3.2, -3.75, right + 0.3, -3.25)
+    rect(cell, "NWell", -1.3, -4.3, max(right, 1.0) + 1.3, width + 1.3)
+
+    device.exit(gate, -1.1, width + 0.4)
+    device.exit(source, -2.1, -reach - 0.25)
+    device.exit(drain, max(right - 0.3, 0.3), width + reach + 0.25)
+    device.exit(body, -3.0, -3.5)
+    return device
+
+
+def series_rhigh(name, segments, stripe, plus, minus):
+    """rhigh of several straight stripes in series, joined head to head on Metal1, ends out on both sides."""
+    device = block.device(name)
+    cell = device.cell
+    pitch = 0.8
+    heads = []
+    for index in range(segments):
+        core = block.pcell(cell, "rhigh", index * pitch, 0, w="0.5u", l=f"{stripe}u", b="0", ps="0.18u")
+        bottom, top = sorted(block.boxes(core, "Metal1", 2), key=lambda box: box.bottom)
+        heads.append((bottom.moved(pya.DVector(index * pitch, 0)), top.moved(pya.DVector(index * pitch, 0))))
+
+    # Join neighbouring stripes alternately at the top and the bottom
+    for index in range(segments - 1):
+        first, second = heads[index][(index + 1) % 2], heads[index + 1][(index + 1) % 2]
+        rect(cell, "Metal1", first.left, first.bottom, second.right, first.top)
+
+    # Bring the free ends out beside the stripes
+    start = heads[0][0]
+    rect(cell, "Metal1", -1.3, start.bottom, start.right, start.top)
+    device.exit(plus, -1.05, start.center().y)
+    end = heads[-1][segments % 2]
+    rect(cell, "Metal1", end.left, end.bottom, end.right + 1.3, end.top)
+    device.exit(minus, end.right + 1.05, end.center().y)
+    return device
+
+
+def hold_group():
+    """Sampling switch, hold capacitor and follower, with held joined through the top plate."""
+    group = block.device("hold")
+    cell = group.cell
+    side = 36.5
+    middle = side / 2
+
+    # Place the capacitor and bring its bottom plate out below
+    block.pcell(cell, "cmim", 0, 0, w=f"{side}u", l=f"{side}u")
+    rect(cell, "Metal5", 0.5, -2.6, 1.5, 0)
+    block.via_stack(cell, 1.0, -2.1, "Metal3", "Metal5")
+    group.exits.append(("vss", 1.0, -2.1))
+
+    # Take the top plate out at both side edges through TopVia1
+    for direction in (-1, 1):
+        edge = 0 if direction < 0 else side
+        tab = edge + direction * 2.6
+        rect(cell, "TopMetal1", edge - direction * 1.0, middle - 1.0, edge + direction * 3.6, middle + 1.0)
+        rect(cell, "TopVia1", tab - 0.21, middle - 0.21, tab + 0.21, middle + 0.21)
+        rect(cell, "Metal5", tab - 0.5, middle - 0.5, tab + 0.5, middle + 0.5)
+        block.via_stack(cell, tab, middle, "Metal4", "Metal5")
+
+    # Put the switch left of the capacitor with its drain level with the tab
+    switch = block.mos("xm_sw", "nmosHV", "4u", "0.45u", 1, "held", "gate", "shp")
+    switch_x = -5.4
+    drain_x, drain_y = [(x, y) for net, x, y in switch.exits if net == "held"][0]
+    place(group, switch, switch_x, middle - drain_y, skip={"held"})
+
+    # Put the follower right of the capacitor with its gate level with the tab
+    follower = block.mos("xm_fol", "pmosHV", "100u", "1u", 10, "vss", "held", "follow")
+    follower_x = side + 7.5
+    gate_x, gate_y = [(x, y) for net, x, y in follower.exits if net == "held"][0]
+    place(group, follower, follower_x, middle - gate_y, skip={"held"})
+
+    # Run each held stub on Metal4 between vss shields, which leave by the tab's column
+    for near, tab in ((switch_x + drain_x, -2.6), (follower_x + gate_x, side + 2.6)):
+        block.via_stack(cell, near, middle, "Metal3", "Metal4")
+        low, high = min(near, tab), max(near, tab)
+        rect(cell, "Metal4", low - PAD / 2, middle - 0.25, high + PAD / 2, middle + 0.25)
+        for offset in (-1.2, 1.2):
+            rect(cell, "Metal4", low - 0.3, middle + offset - 0.25, high + 0.3, middle + offset + 0.25)
+            block.via_stack(cell, tab, middle + offset, "Metal3", "Metal4")
+            group.exits.append(("vss", tab, middle + offset))
+    return group
+
+
+# Placement table, bottom row first; each row's nets leave upwards to the channel above it
+ROWS = [
+    [
+        hold_group(),
+        block.mos("xm_msrc", "pmosHV", "180u", "2u", 18, "follow", "mirror", "vdd"),
+        block.mos("xm_mdio", "pmosHV", "20u", "2u", 2, "mirror", "mirror", "vdd"),
+        block.mos("xm_ref", "nmosHV", "2u", "2u", 1, "mirror", "vbn", "vss"),
+        pmos_body("xm_out", "10u", "0.45u", "out", "late_b", "follow", "vdd"),
+        block.substrate_tap("tap_output"),
+    ],
+    [
+        series_rhigh("xr_logic_top", 1, 15, "vdd", "vdd_logic"),
+        series_rhigh("xr_logic_bottom", 8, 25, "vdd_logic", "vss"),
+        series_rhigh("xr_strobe_top", 1, 15, "strobe", "strobe_in"),
+        series_rhigh("xr_strobe_bottom", 8, 25, "strobe_in", "vss"),
+        block.mos("xm_s1n", "nmosHV", "1u", "0.45u", 1, "strobe_b", "strobe_in", "vss"),
+        block.mos("xm_s1p", "pmosHV", "2u", "0.45u", 1, "strobe_b", "strobe_in", "vdd_logic"),
+        block.mos("xm_s2n", "nmosHV", "0.5u", "1u", 1, "hold", "strobe_b", "vss"),
+        block.mos("xm_s2p", "pmosHV", "4u", "0.45u", 1, "hold", "strobe_b", "vdd_logic"),
+        block.mos("xm_d1n", "nmosHV", "1u", "2u", 1, "delay_a", "hold", "vss"),
+        block.mos("xm_d1p", "pmosHV", "2u", "0.45u", 1, "delay_a", "hold", "vdd_logic"),
+        block.capacitor("xc_d1", "10u", "delay_a", "vss"),
+        block.mos("xm_d2n", "nmosHV", "1u", "0.45u", 1, "delay_b", "delay_a", "vss"),
+        block.mos("xm_d2p", "pmosHV", "2u", "0.45u", 1, "delay_b", "delay_a", "vdd_logic"),
+        block.mos("xm_l1n", "nmosHV", "2u", "0.45u", 1, "late_b", "hold", "late_x"),
+        block.mos("xm_l2n", "nmosHV", "2u", "0.45u", 1, "late_x", "delay_b", "vss"),
+        block.mos("xm_l1p", "pmosHV", "2u", "0.45u", 1, "late_b", "hold", "vdd_logic"),
+        block.mos("xm_l2p", "pmosHV", "2u", "0.45u", 1, "late_b", "delay_b", "vdd_logic"),
+        block.mos("xm_l3n", "nmosHV", "2u", "0.45u", 1, "late", "late_b", "vss"),
+        block.mos("xm_l3p", "pmosHV", "2u", "0.45u", 1, "late", "late_b", "vdd_logic"),
+        block.mos("xm_t1p", "pmosHV", "4u", "0.45u", 1, "track_x", "strobe_in", "vdd_logic"),
+        pmos_body("xm_t2p", "4u", "0.45u", "track", "hold", "track_x", "vdd_logic"),
+        block.mos("xm_t1n", "nmosHV", "1u", "0.45u", 1, "track", "strobe_in", "vss"),
+        block.mos("xm_t2n", "nmosHV", "1u", "0.45u", 1, "track", "hold", "vss"),
+        block.substrate_tap("tap_logic"),
+    ],
+    [
+        block.capacitor("xc_boost", "26u", "boost_top", "boost_bot"),
+        # The well of xm_top belongs on boost_top, so its drain is drawn as the strapped source
+        block.mos("xm_top", "pmosHV", "2u", "1u", 1, "vdd_logic", "gate", "boost_top"),
+        block.mos("xm_bot", "nmosHV", "6u", "0.45u", 1, "boost_bot", "late", "vss"),
+        block.mos("xm_pass", "pmosHV", "2u", "0.45u", 1, "gate", "pass_g", "boost_top"),
+        block.mos("xm_pgt", "pmosHV", "1u", "1u", 1, "pass_g", "gate", "boost_top"),
+        pmos_body("xm_pgp", "1u", "0.45u", "pass_g", "track", "vdd_logic", "boost_top"),
+        block.mos("xm_pgn", "nmosHV", "2u", "0.45u", 1, "pass_g", "track", "boost_bot"),
+        block.mos("xm_in", "nmosHV", "2u", "0.45u", 1, "boost_bot", "gate", "shp"),
+        block.mos("xm_gcas", "nmosHV", "6u", "0.45u", 1, "gate", "vdd_logic", "gate_x"),
+        block.mos("xm_goff", "nmosHV", "12u", "1u", 1, "gate_x", "hold", "vss"),
+        block.mos("xm_logic_cap", "nmosHV", "100u", "20u", 5, "vss", "vdd_logic", "vss"),
+        block.substrate_tap("tap_boost"),
+    ],
+]
+
+# Metal4 tracks of each row's channel, counted up from the row. The switch gate takes the top
+# track of the hold row with vss below it, so that no other strap of the row crosses it.
+TRACKS = [
+    {"shp": 0, "follow": 1, "mirror": 2, "vbn": 3, "vdd": 4, "late_b": 5, "out": 6, "vss": 7, "gate": 8},
+    {"vdd": 0, "vdd_logic": 1, "vss": 2, "strobe": 3, "strobe_in": 4, "strobe_b": 5, "hold": 6, "delay_a": 7,
+     "delay_b": 8, "late_x": 9, "late_b": 10, "late": 11, "track_x": 12, "track": 13},
+    {"vss": 0, "vdd_logic": 1, "boost_top": 2, "boost_bot": 3, "gate": 4, "pass_g": 5, "track": 6, "late": 7,
+     "shp": 8, "gate_x": 9, "hold": 10},
+]
+
+block.route(ROWS, TRACKS)
+
+# Label vbp on a stub of its own right of the lanes, because the block leaves it unused
+box = block.top.dbbox()
+rect(block.top, "Metal5", box.right + 2.0, 0, box.right + 2.6, 2.0)
+block.top.shapes(block.layout.layer(*METAL5_TEXT)).insert(pya.DText("vbp", pya.DTrans(pya.DVector(box.right + 2.3, 1.0))))
+
+block.write()
