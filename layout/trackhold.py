@@ -67,6 +67,23 @@ def pmos_body(name, w, l, drain, gate, source, body):
     return device
 
 
+def mirrored(device, name):
+    """A device mirrored left to right, with its exits."""
+    wrapper = block.device(name)
+    wrapper.cell.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(0, 0))))
+    wrapper.exits = [(net, -x, y) for net, x, y in device.exits]
+    return wrapper
+
+
+def raised(device, top):
+    """A device moved up until its top lies at top, so that its straps to the channel stay short."""
+    lift = snap(top - device.cell.dbbox().top)
+    wrapper = block.device(device.name + "_raised")
+    wrapper.cell.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(pya.DVector(0, lift))))
+    wrapper.exits = [(net, x, y + lift) for net, x, y in device.exits]
+    return wrapper
+
+
 def series_rhigh(name, segments, stripe, plus, minus):
     """rhigh of several straight stripes in series, joined head to head on Metal1, ends out on both sides."""
     device = block.device(name)
@@ -140,55 +157,59 @@ def hold_group():
 
 
 # Placement table, bottom row first; each row's nets leave upwards to the channel above it
+# Tops of the small devices in the logic and boost rows, just under the row's tallest device
+LOGIC_TOP = 25.0
+BOOST_TOP = 29.0
+
 ROWS = [
     [
-        hold_group(),
-        block.mos("xm_msrc", "pmosHV", "180u", "2u", 18, "follow", "mirror", "vdd"),
-        block.mos("xm_mdio", "pmosHV", "20u", "2u", 2, "mirror", "mirror", "vdd"),
         block.mos("xm_ref", "nmosHV", "2u", "2u", 1, "mirror", "vbn", "vss"),
+        block.mos("xm_mdio", "pmosHV", "20u", "2u", 2, "mirror", "mirror", "vdd"),
+        block.mos("xm_msrc", "pmosHV", "180u", "2u", 18, "follow", "mirror", "vdd"),
         pmos_body("xm_out", "10u", "0.45u", "out", "late_b", "follow", "vdd"),
         block.substrate_tap("tap_output"),
+        mirrored(hold_group(), "hold_mirrored"),
     ],
     [
         series_rhigh("xr_logic_top", 1, 15, "vdd", "vdd_logic"),
         series_rhigh("xr_logic_bottom", 8, 25, "vdd_logic", "vss"),
-        series_rhigh("xr_strobe_top", 1, 15, "strobe", "strobe_in"),
-        series_rhigh("xr_strobe_bottom", 8, 25, "strobe_in", "vss"),
-        block.mos("xm_s1n", "nmosHV", "1u", "0.45u", 1, "strobe_b", "strobe_in", "vss"),
-        block.mos("xm_s1p", "pmosHV", "2u", "0.45u", 1, "strobe_b", "strobe_in", "vdd_logic"),
-        block.mos("xm_s2n", "nmosHV", "0.5u", "1u", 1, "hold", "strobe_b", "vss"),
-        block.mos("xm_s2p", "pmosHV", "4u", "0.45u", 1, "hold", "strobe_b", "vdd_logic"),
-        block.mos("xm_d1n", "nmosHV", "1u", "2u", 1, "delay_a", "hold", "vss"),
-        block.mos("xm_d1p", "pmosHV", "2u", "0.45u", 1, "delay_a", "hold", "vdd_logic"),
+        raised(block.mos("xm_d1n", "nmosHV", "1u", "2u", 1, "delay_a", "hold", "vss"), LOGIC_TOP),
+        raised(block.mos("xm_d1p", "pmosHV", "2u", "0.45u", 1, "delay_a", "hold", "vdd_logic"), LOGIC_TOP),
         block.capacitor("xc_d1", "10u", "delay_a", "vss"),
-        block.mos("xm_d2n", "nmosHV", "1u", "0.45u", 1, "delay_b", "delay_a", "vss"),
-        block.mos("xm_d2p", "pmosHV", "2u", "0.45u", 1, "delay_b", "delay_a", "vdd_logic"),
-        block.mos("xm_l1n", "nmosHV", "2u", "0.45u", 1, "late_b", "hold", "late_x"),
-        block.mos("xm_l2n", "nmosHV", "2u", "0.45u", 1, "late_x", "delay_b", "vss"),
-        block.mos("xm_l1p", "pmosHV", "2u", "0.45u", 1, "late_b", "hold", "vdd_logic"),
-        block.mos("xm_l2p", "pmosHV", "2u", "0.45u", 1, "late_b", "delay_b", "vdd_logic"),
-        block.mos("xm_l3n", "nmosHV", "2u", "0.45u", 1, "late", "late_b", "vss"),
-        block.mos("xm_l3p", "pmosHV", "2u", "0.45u", 1, "late", "late_b", "vdd_logic"),
-        block.mos("xm_t1p", "pmosHV", "4u", "0.45u", 1, "track_x", "strobe_in", "vdd_logic"),
-        pmos_body("xm_t2p", "4u", "0.45u", "track", "hold", "track_x", "vdd_logic"),
-        block.mos("xm_t1n", "nmosHV", "1u", "0.45u", 1, "track", "strobe_in", "vss"),
-        block.mos("xm_t2n", "nmosHV", "1u", "0.45u", 1, "track", "hold", "vss"),
+        raised(block.mos("xm_d2n", "nmosHV", "1u", "0.45u", 1, "delay_b", "delay_a", "vss"), LOGIC_TOP),
+        raised(block.mos("xm_d2p", "pmosHV", "2u", "0.45u", 1, "delay_b", "delay_a", "vdd_logic"), LOGIC_TOP),
+        raised(block.mos("xm_l2n", "nmosHV", "2u", "0.45u", 1, "late_x", "delay_b", "vss"), LOGIC_TOP),
+        raised(block.mos("xm_l1n", "nmosHV", "2u", "0.45u", 1, "late_b", "hold", "late_x"), LOGIC_TOP),
+        raised(block.mos("xm_l1p", "pmosHV", "2u", "0.45u", 1, "late_b", "hold", "vdd_logic"), LOGIC_TOP),
+        raised(block.mos("xm_l2p", "pmosHV", "2u", "0.45u", 1, "late_b", "delay_b", "vdd_logic"), LOGIC_TOP),
+        raised(block.mos("xm_l3n", "nmosHV", "2u", "0.45u", 1, "late", "late_b", "vss"), LOGIC_TOP),
+        raised(block.mos("xm_l3p", "pmosHV", "2u", "0.45u", 1, "late", "late_b", "vdd_logic"), LOGIC_TOP),
+        series_rhigh("xr_strobe_bottom", 8, 25, "vss", "strobe_in"),
+        series_rhigh("xr_strobe_top", 1, 15, "strobe_in", "strobe"),
+        raised(block.mos("xm_s1n", "nmosHV", "1u", "0.45u", 1, "strobe_b", "strobe_in", "vss"), LOGIC_TOP),
+        raised(block.mos("xm_s1p", "pmosHV", "2u", "0.45u", 1, "strobe_b", "strobe_in", "vdd_logic"), LOGIC_TOP),
+        raised(block.mos("xm_t1p", "pmosHV", "4u", "0.45u", 1, "track_x", "strobe_in", "vdd_logic"), LOGIC_TOP),
+        raised(pmos_body("xm_t2p", "4u", "0.45u", "track", "hold", "track_x", "vdd_logic"), LOGIC_TOP),
+        raised(block.mos("xm_t1n", "nmosHV", "1u", "0.45u", 1, "track", "strobe_in", "vss"), LOGIC_TOP),
+        raised(block.mos("xm_t2n", "nmosHV", "1u", "0.45u", 1, "track", "hold", "vss"), LOGIC_TOP),
+        raised(block.mos("xm_s2n", "nmosHV", "0.5u", "1u", 1, "hold", "strobe_b", "vss"), LOGIC_TOP),
+        raised(block.mos("xm_s2p", "pmosHV", "4u", "0.45u", 1, "hold", "strobe_b", "vdd_logic"), LOGIC_TOP),
         block.substrate_tap("tap_logic"),
     ],
     [
-        block.capacitor("xc_boost", "26u", "boost_top", "boost_bot"),
-        # The well of xm_top belongs on boost_top, so its drain is drawn as the strapped source
-        block.mos("xm_top", "pmosHV", "2u", "1u", 1, "vdd_logic", "gate", "boost_top"),
-        block.mos("xm_bot", "nmosHV", "6u", "0.45u", 1, "boost_bot", "late", "vss"),
-        block.mos("xm_pass", "pmosHV", "2u", "0.45u", 1, "gate", "pass_g", "boost_top"),
-        block.mos("xm_pgt", "pmosHV", "1u", "1u", 1, "pass_g", "gate", "boost_top"),
-        pmos_body("xm_pgp", "1u", "0.45u", "pass_g", "track", "vdd_logic", "boost_top"),
-        block.mos("xm_pgn", "nmosHV", "2u", "0.45u", 1, "pass_g", "track", "boost_bot"),
-        block.mos("xm_in", "nmosHV", "2u", "0.45u", 1, "boost_bot", "gate", "shp"),
-        block.mos("xm_gcas", "nmosHV", "6u", "0.45u", 1, "gate", "vdd_logic", "gate_x"),
-        block.mos("xm_goff", "nmosHV", "12u", "1u", 1, "gate_x", "hold", "vss"),
         block.mos("xm_logic_cap", "nmosHV", "100u", "20u", 5, "vss", "vdd_logic", "vss"),
         block.substrate_tap("tap_boost"),
+        block.capacitor("xc_boost", "26u", "boost_top", "boost_bot"),
+        raised(block.mos("xm_bot", "nmosHV", "6u", "0.45u", 1, "boost_bot", "late", "vss"), BOOST_TOP),
+        # The well of xm_top belongs on boost_top, so its drain is drawn as the strapped source
+        raised(block.mos("xm_top", "pmosHV", "2u", "1u", 1, "vdd_logic", "gate", "boost_top"), BOOST_TOP),
+        raised(block.mos("xm_goff", "nmosHV", "12u", "1u", 1, "gate_x", "hold", "vss"), BOOST_TOP),
+        raised(block.mos("xm_gcas", "nmosHV", "6u", "0.45u", 1, "gate", "vdd_logic", "gate_x"), BOOST_TOP),
+        raised(block.mos("xm_in", "nmosHV", "2u", "0.45u", 1, "boost_bot", "gate", "shp"), BOOST_TOP),
+        raised(block.mos("xm_pass", "pmosHV", "2u", "0.45u", 1, "gate", "pass_g", "boost_top"), BOOST_TOP),
+        raised(block.mos("xm_pgt", "pmosHV", "1u", "1u", 1, "pass_g", "gate", "boost_top"), BOOST_TOP),
+        raised(pmos_body("xm_pgp", "1u", "0.45u", "pass_g", "track", "vdd_logic", "boost_top"), BOOST_TOP),
+        raised(block.mos("xm_pgn", "nmosHV", "2u", "0.45u", 1, "pass_g", "track", "boost_bot"), BOOST_TOP),
     ],
 ]
 
@@ -196,13 +217,13 @@ ROWS = [
 # track of the hold row with vss below it, so that no other strap of the row crosses it.
 TRACKS = [
     {"shp": 0, "follow": 1, "mirror": 2, "vbn": 3, "vdd": 4, "late_b": 5, "out": 6, "vss": 7, "gate": 8},
-    {"vdd": 0, "vdd_logic": 1, "vss": 2, "strobe": 3, "strobe_in": 4, "strobe_b": 5, "hold": 6, "delay_a": 7,
+    {"vdd": 0, "vdd_logic": 1, "strobe": 2, "strobe_in": 3, "vss": 4, "strobe_b": 5, "hold": 6, "delay_a": 7,
      "delay_b": 8, "late_x": 9, "late_b": 10, "late": 11, "track_x": 12, "track": 13},
-    {"vss": 0, "vdd_logic": 1, "boost_top": 2, "boost_bot": 3, "gate": 4, "pass_g": 5, "track": 6, "late": 7,
-     "shp": 8, "gate_x": 9, "hold": 10},
+    {"pass_g": 0, "vss": 1, "boost_top": 2, "gate": 3, "boost_bot": 4, "shp": 5, "gate_x": 6, "late": 7, "hold": 8,
+     "vdd_logic": 9, "track": 10},
 ]
 
-block.route(ROWS, TRACKS)
+block.route(ROWS, TRACKS, quiet={"gate"})
 
 # Label vbp on a stub of its own right of the lanes, because the block leaves it unused
 box = block.top.dbbox()
