@@ -13,14 +13,17 @@ PORTS = ["out", "shp", "strobe", "vbn", "vdd", "vss"]
 block = Block("trackhold", PORTS)
 rect = block.rect
 
-# Arrangement, bottom row first
-# Hold row: the hold capacitor with the sampling switch at its left edge and the follower at its
-# right edge, so that held is the top plate and two short stubs between vss shields.
-# Hold row: the follower's source and mirror sit right of the follower, away from the boost path.
-# Logic row: dividers, strobe buffer, delay and phase gates between the hold and boost rows,
-# so that the boost capacitor and its switches lie a whole row away from the hold capacitor.
-# Boost row: the boost capacitor with its charge and pass switches, the gate pull-down and the
-# logic rail's MOS capacitor, which carries the boost recharge.
+# Arrangement, bottom row first, a line for each group
+# Hold row: the hold capacitor at the right end, mirrored, with the sampling switch at its right edge next to the lanes.
+# Hold row: the follower at the capacitor's left edge, and held joined through the top plate by two short Metal4
+# stubs between vss shields, so that held never enters the shared channel.
+# Hold row: the follower's current source, its mirror and the output switch left of the follower, on the follow side.
+# Logic row: the supply divider and the delay and late-hold gates at the left.
+# Logic row: the strobe divider, the strobe buffer and the track-enable gates at the right, next to the lanes,
+# so that strobe_in and track stay short.
+# Boost row: the logic rail's MOS capacitor at the left, then the boost capacitor and its switches towards the lanes,
+# a whole row away from the hold capacitor and with the short gate, pass_g and track wiring that the pedestal needs.
+# Logic and boost rows: the small devices are raised to the row's top, so that their straps to the channel stay short.
 
 
 def place(group, device, x, y, skip=()):
@@ -111,7 +114,10 @@ def series_rhigh(name, segments, stripe, plus, minus):
 
 
 def hold_group():
-    """Sampling switch, hold capacitor and follower, with held joined through the top plate."""
+    """Sampling switch, hold capacitor and follower, with held joined through the top plate.
+
+    The group is drawn with the switch on the left, and the hold row places it mirrored.
+    """
     group = block.device("hold")
     cell = group.cell
     side = 36.5
@@ -156,11 +162,11 @@ def hold_group():
     return group
 
 
-# Placement table, bottom row first; each row's nets leave upwards to the channel above it
 # Tops of the small devices in the logic and boost rows, just under the row's tallest device
 LOGIC_TOP = 25.0
 BOOST_TOP = 29.0
 
+# Placement table, bottom row first; each row's nets leave upwards to the channel above it
 ROWS = [
     [
         block.mos("xm_ref", "nmosHV", "2u", "2u", 1, "mirror", "vbn", "vss"),
@@ -214,7 +220,10 @@ ROWS = [
 ]
 
 # Metal4 tracks of each row's channel, counted up from the row. The switch gate takes the top
-# track of the hold row with vss below it, so that no other strap of the row crosses it.
+# track of the hold row with vss below it, so that no other strap of the row crosses it. In the
+# boost row pass_g lies next to the row under vss, and track lies at the top, because a falling
+# track enable coupled into pass_g keeps xm_pass open at hold start and makes the pedestal
+# change with the level.
 TRACKS = [
     {"shp": 0, "follow": 1, "mirror": 2, "vbn": 3, "vdd": 4, "late_b": 5, "out": 6, "vss": 7, "gate": 8},
     {"vdd": 0, "vdd_logic": 1, "strobe": 2, "strobe_in": 3, "vss": 4, "strobe_b": 5, "hold": 6, "delay_a": 7,
@@ -223,11 +232,13 @@ TRACKS = [
      "vdd_logic": 9, "track": 10},
 ]
 
+# Keep an empty lane beside the switch gate
 block.route(ROWS, TRACKS, quiet={"gate"})
 
 # Label vbp on a stub of its own right of the lanes, because the block leaves it unused
 box = block.top.dbbox()
 rect(block.top, "Metal5", box.right + 2.0, 0, box.right + 2.6, 2.0)
-block.top.shapes(block.layout.layer(*METAL5_TEXT)).insert(pya.DText("vbp", pya.DTrans(pya.DVector(box.right + 2.3, 1.0))))
+label = pya.DText("vbp", pya.DTrans(pya.DVector(box.right + 2.3, 1.0)))
+block.top.shapes(block.layout.layer(*METAL5_TEXT)).insert(label)
 
 block.write()
