@@ -17,7 +17,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
-KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
+# The kit's PCell library writes fixed file names into the temporary folder, so builds that
+# run at once (the sign-off's fault copies) each get a folder of their own under build/
+KLAYOUT_RUN = mkdir -p $(CURDIR)/build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
 .PHONY: test signoff pending pytest demo demo_plot probes gds extract layout-image crossings long_runs enc_sweep tail_setting pulse_shapes model_records trim_search clean
 
@@ -75,19 +77,19 @@ demo: extract
 demo_plot: demo
 	cp build/demo/channel_tt.png doc/channel_tt.png
 
-# Run each block's shortest bench at the crossings and write doc/crossings.rst (outside CI)
+# Run each block's shortest bench at the crossings and write their tables (outside CI)
 crossings: extract
 	$(PYTHON) -m scripts.crossings -j $(JOBS) --parallel $(PARALLEL)
 
-# Run the range change, overload and long-track records and write doc/long_runs.rst (outside CI)
+# Run the range change, overload and long-track records and write their plots and tables (outside CI)
 long_runs: extract
 	$(PYTHON) -m scripts.long_runs run $(JOBS)
 
-# Run the enc bench from 0 to 200 pF at three corners and write doc/enc_sweep.rst (outside CI)
+# Run the enc bench from 0 to 200 pF at three corners and write its plot and tables (outside CI)
 enc_sweep: extract
 	$(PYTHON) -m scripts.enc_sweep run $(JOBS)
 
-# Run the tail bench over the tail setting at three corners and write doc/tail_setting.rst (outside CI)
+# Run the tail bench over the tail setting at three corners and write its plot and tables (outside CI)
 tail_setting: extract
 	$(PYTHON) -m scripts.tail_setting run $(JOBS)
 
@@ -95,12 +97,12 @@ tail_setting: extract
 pulse_shapes: extract
 	$(PYTHON) -m scripts.pulse_shapes run $(JOBS)
 
-# Run the model bench at every corner and the model's linearity sweep, and write doc/model.rst (outside CI)
+# Run the model bench at every corner and the model's linearity sweep, and write its plot and tables (outside CI)
 model_records: extract
 	$(PYTHON) -m scripts.model_records run $(JOBS)
 
 # Run the pulse bench at every trim code at 27 C and 3.3 V at five corners, and write
-# records/trim_codes.csv and doc/trim_search.rst (outside CI)
+# records/trim_codes.csv and its tables (outside CI)
 trim_search: extract
 	$(PYTHON) -m scripts.trim_search run -j $(JOBS) $(TRIM_OPTIONS)
 

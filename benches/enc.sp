@@ -26,18 +26,44 @@ cdet     in 0 {cstrip}
 cout     out 0 50p
 xdut     in shp out range_hi trim0 trim1 trim2 vtail strobe ibias vdd 0 channel
 
-* Start the operating point with the sampling switch on, as in track after power-up.
-* Without these hints ngspice settles on a state with the boost capacitor empty,
-* which leaves the hold capacitor off shp and reads the gain high.
+* Start the operating point with the sampling switch on, as in track after a strobe.
+* The boost capacitor's charge is not fixed at DC, so the operating point has a second
+* state with the boost empty, which leaves the hold capacitor off shp and reads the gain
+* high. The hints below do not always hold it, because the operating point of the whole
+* channel comes from gmin stepping, so the control block below steps gmin again with
+* other factors until the switch is on.
 .nodeset v(xdut.xhold.gate)={vdd+0.5} v(xdut.xhold.boost_top)={vdd+0.5} v(xdut.xhold.gate_x)={vdd-0.6}
 .nodeset v(xdut.xhold.boost_bot)=0.8 v(xdut.xhold.pass_g)=0.8 v(xdut.xhold.held)=0.8
 
 .control
-op
-let switch_vgs = v(xdut.xhold.gate) - v(shp)
+* Find the operating point with the sampling switch on
+foreach factor 10 5 3 20 2 7 15
+  option gminfactor=$factor
+  op
+  let switch_vgs = v(xdut.xhold.gate) - v(shp)
+  if switch_vgs > 1
+    break
+  end
+  echo "note: the sampling switch is off at gmin factor $factor, stepping again"
+  destroy $curplot
+end
 print v(in) v(xdut.pout) v(xdut.pref) v(shp)
 print switch_vgs
+
+* Void the run if the switch is off anyway, because the figures would not be the channel's
+if switch_vgs < 1
+  echo "error: the sampling switch is off at every gmin factor tried"
+  let op_check = switch_off
+end
+
+* Gain from the same settings, so the transient starts from the same operating point
 tran 0.5n 1.2u
+meas tran gate_start find v(xdut.xhold.gate) at=100n
+meas tran shp_start find v(shp) at=100n
+if gate_start - shp_start < 1
+  echo "error: the transient started with the sampling switch off"
+  let op_check = switch_off
+end
 meas tran base avg v(shp) from=100n to=195n
 meas tran top max v(shp) from=200n to=1.2u
 let volts_per_e = (top - base) / (qtest / 1.602177e-19)

@@ -71,7 +71,7 @@ cwire_pout pout 0 10f
 cwire_pref pref 0 10f
 icharge 0 in pwl(0 0 100n 0 101n {charge/3n} 103n {charge/3n} 104n 0)
 
-.options reltol=1e-4 method=gear gmin=1e-11
+.options reltol=1e-4 method=gear gmin=1e-11 gminfactor=3
 
 * Start every copy of the preamplifier near its operating point and raise gmin
 * tenfold, because Newton otherwise stalls on the bias block's npn13G2 at some
@@ -79,6 +79,8 @@ icharge 0 in pwl(0 0 100n 0 101n {charge/3n} 103n {charge/3n} 104n 0)
 * them stalled the operating point at fast_hot in the low range. The closed
 * preamplifier's inner nodes are named both ways, because the extracted netlist is
 * flat (xstage_hz) and ngspice ignores a nodeset on a node that does not exist.
+* With the bias block extracted, the gmin steps also shrink by 3 and not by 10 at a
+* time, because the coarser steps failed at fast_hot in the low range.
 .nodeset v(in)=0.73 v(xdut.replica_in)=0.73 v(xdut.pfb)=0.85 v(xdut.replica_pfb)=0.85 v(xdut.xstage.hz)=1.68 v(xdut.xreplica.hz)=1.68 v(xdut.pcas)={vdd - 1.75} v(xdut.gclamp)=1.6
 .nodeset v(xdut.xstage_hz)=1.68 v(xdut.xreplica_hz)=1.68
 .nodeset v(xmain_v.in)=0.73 v(xmain_v.replica_in)=0.73 v(main_v_pfb)=0.85 v(xmain_v.replica_pfb)=0.85 v(xmain_v.xstage.hz)=1.68 v(xmain_v.xreplica.hz)=1.68 v(xmain_v.xstage.coll)=0.9 v(xmain_v.pcas)={vdd - 1.75} v(xmain_v.gclamp)=1.6

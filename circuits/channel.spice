@@ -16,15 +16,10 @@ xint1     tail_p tail_n int_p int_n trim0 trim1 trim2 vbn vbp vdd vss integrator
 xint2     int_p int_n shp trim0 trim1 trim2 vbn vbp vdd vss integrator_se
 xhold     shp out strobe vbn vbp vdd vss trackhold
 
-* Wire loads, 10 fF a net until the layout gives real ones; the bias lines keep theirs
-* for the runs between the blocks, and pout and pref come from the drawn preamplifier
+* Bias lines between the blocks, 10 fF each until the array's layout draws them. The
+* signal nets between the blocks carry only the blocks' own extracted wiring.
 cw_vbn    vbn vss 10f
 cw_vbp    vbp vss 10f
 cw_vcas   vcas vss 10f
-cw_tail_p tail_p vss 10f
-cw_tail_n tail_n vss 10f
-cw_int_p  int_p vss 10f
-cw_int_n  int_n vss 10f
-cw_shp    shp vss 10f
 
 .ends channel

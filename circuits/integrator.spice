@@ -24,13 +24,14 @@ xr_l_n0 outn l_n_mid vss rppd w=1u l=18.345u b=2 ps=0.18u
 xr_l_n1 l_n_mid vss vss rppd w=1u l=18.345u b=2 ps=0.18u
 
 * Trim the pole
-* The segments add 0.09, 0.19 and 0.36 pF to 0.22 pF (0.58 pF at code 4, sized for 100 ns
-* peaking with the wells on vdd). They step the pole by about half again the code's own,
+* The segments add 0.09, 0.19 and 0.36 pF to 77 fF (0.44 pF at code 4, sized for 100 ns
+* peaking of the drawn channel, whose wiring adds about 77 fF to each output here and
+* slows the tail stage's outputs and shp). They step the pole by about half again the code's own,
 * because the hold capacitor in the second integrator's pole does not scale.
 * The gates take the pins through dividers to 0.9 of vdd: the outputs sit at ground until
 * the bias arrives and dip 0.2 mV below it after the supply ramp, which put 3.6002 V
 * across a gate driven by the pin at 3.6 V.
-xc_l_base outp outn cap_cmim w=11.91u l=11.91u             ; 0.22 pF
+xc_l_base outp outn cap_cmim w=7u l=7u                    ; 77 fF
 xc_l_seg0 outp l_s0 cap_cmim w=7.6u l=7.6u                  ; 88 fF
 xc_l_seg1 outp l_s1 cap_cmim w=11.22u l=11.22u              ; 0.19 pF
 xc_l_seg2 outp l_s2 cap_cmim w=15.48u l=15.48u              ; 0.36 pF

@@ -21,10 +21,10 @@ xr_mir_out mo vss vss rppd w=2u l=28.5u
 
 * Set the baseline and integrate on the hold capacitor
 * The track-and-hold's 2 pF hold capacitor sits on shp in track, so the load
-* resistor is sized against it and only a small capacitor is added here. It is
-* not trimmed, and the first integrator's larger steps make up for this pole.
+* resistor is sized against it, and no capacitor is added because the drawn wiring
+* on shp gives about 0.1 pF. The pole is not trimmed, and the first integrator's
+* larger steps make up for it.
 xm_base shp vbp vdd vdd sg13_hv_pmos w=19u l=2u          ; 47.5 uA into the load, 0.8 V baseline
 xr_l    shp vss vss rppd w=1u l=20.655u b=2 ps=0.18u     ; 16.8 k (64.5 um straight), 35 ns with 2.1 pF
-xc_l    shp vss cap_cmim w=8.28u l=8.28u                 ; 0.1 pF
 
 .ends integrator_se

@@ -72,7 +72,7 @@ xr_lb_n pref bb_n vss rppd w=1u l=37.145u b=19 ps=0.18u
 * difference at code 4. The switches sit near pout, 2.0 V at slow_cold, where a 3.0 V gate
 * leaves them in moderate inversion, so they are wide enough to stay under 0.2 ns with
 * their segments.
-xc_lb_base bb_p bb_n cap_cmim w=25.27u l=25.27u             ; 0.96 pF
+xc_lb_base bb_p bb_n cap_cmim w=24.3u l=24.3u             ; 0.89 pF, less half the drawn filter nodes' 140 fF to ground
 xc_lb_seg0 bb_p lb_s0 cap_cmim w=7.1u l=7.1u                ; 76 fF
 xc_lb_seg1 bb_p lb_s1 cap_cmim w=10.04u l=10.04u            ; 0.15 pF
 xc_lb_seg2 bb_p lb_s2 cap_cmim w=14.2u l=14.2u              ; 0.3 pF

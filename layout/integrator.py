@@ -100,7 +100,7 @@ FIRST_ROWS = [
         first.mos("m_l_trim1", "nmosHV", "5u", "0.45u", 1, "l_s1", "l_g1", "outn"),
         first.capacitor("c_l_seg2", "15.48u", "outp", "l_s2"),
         first.mos("m_l_trim2", "nmosHV", "10u", "0.45u", 1, "l_s2", "l_g2", "outn"),
-        first.capacitor("c_l_base", "11.91u", "outp", "outn"),
+        first.capacitor("c_l_base", "7u", "outp", "outn"),
     ],
     input_pair(first, "outn", "outp", first.res("r_s", "rppd", 1, 17.865, 4, "sp", "sn")),
     [
@@ -162,7 +162,6 @@ SECOND_ROWS = [
         straight_rppd(second, "r_mir_out1", 1, 28.5, "mo", "vss"),
         straight_rppd(second, "r_mir_in1", 1, 28.5, "mi", "vss"),
         second.res("r_l", "rppd", 1, 20.655, 2, "shp", "vss"),
-        second.capacitor("c_l", "8.28u", "shp", "vss"),
     ],
     input_pair(second, "md", "shp", straight_rppd(second, "r_s", 1, 23.2, "sp", "sn")),
     [

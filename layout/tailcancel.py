@@ -182,7 +182,7 @@ ROWS = [
         block.substrate_tap("tap_dividers"),
     ],
     [
-        block.capacitor("c_lb_base", "25.27u", "bb_p", "bb_n"),
+        block.capacitor("c_lb_base", "24.3u", "bb_p", "bb_n"),
         block.capacitor("c_lb_seg0", "7.1u", "bb_p", "lb_s0"),
         block.mos("m_lb_trim0", "nmosHV", "5u", "0.45u", 1, "lb_s0", "trim0", "bb_n"),
         block.capacitor("c_lb_seg1", "10.04u", "bb_p", "lb_s1"),

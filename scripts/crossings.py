@@ -1,21 +1,15 @@
-"""Run each block's shortest bench at the crossings of the ranges and write doc/crossings.rst."""
+"""Run each block's shortest bench at the crossings of the ranges and write their tables."""
 
 import argparse
-import concurrent.futures
-import datetime
 import math
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
+from scripts.records import list_table, read_stamp, run_all, run_table, write_tables
 from scripts.trim_search import CODES, UNIT_CODE, code_figures, corner_code, read_printed, scale
-from scripts.vce_probes import netlist_words
 
-CONFIG = "crossings/klostrip_crossings.toml"
-NOTES = Path("crossings/analysis.rst")
-DOC = Path("doc/crossings.rst")
+CONFIG = "records/klostrip_crossings.toml"
 OUT = Path("build/crossings")
 CODE_TABLE = Path("records/trim_codes.csv")
 SEARCH_LOG = Path("build/trim_search/tt.log")
@@ -49,27 +43,6 @@ RECORDS = [("pulse_unit", "pulse"), ("enc", "enc"), ("power", "power")]
 # Unit-code runs at the sign-off corners, whose worst ENC, tail residual and power bound the crossings' at their code
 BOUNDS = [("enc", "enc_e"), ("tail", "resid_pct"), ("power", "power_mw")]
 SIGNOFF_CORNERS = ["tt", "slow_cold", "fast_hot"]
-
-
-def run_one(crossing, corner, settings, bench, jobs, name=None):
-    """Run one bench at one crossing; return (folder, seconds, exit code)."""
-    folder = OUT / crossing / (name or bench)
-    # The device-limit rows set their own 3.6 V supply, so pass only the temperature to the vce bench.
-    if bench == "vce":
-        settings = [item for item in settings if not item.startswith("vdd=")]
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(jobs), "--out", str(folder)]
-    for item in settings:
-        command += ["--at", item]
-    bench = name or bench
-    print(f"running {bench} at {crossing}: {' '.join(command)}", flush=True)
-    started = time.monotonic()
-    folder.parent.mkdir(parents=True, exist_ok=True)
-    with open(f"{folder}.log", "w") as log:
-        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - started
-    print(f"  {bench} at {crossing}: exit {done.returncode} after {seconds:.0f} s", flush=True)
-    (folder.parent / f"{bench}.seconds").write_text(f"{seconds:.0f} {done.returncode}\n")
-    return folder, seconds, done.returncode
 
 
 def read_table(folder):
@@ -119,43 +92,32 @@ def shown(value, digits):
     return "no figure" if value is None else f"{value:.{digits}f}"
 
 
-def trim_section():
-    """Lines of the page on the chosen codes: the crossings trimmed and untrimmed, and every code at tt."""
+def trim_tables():
+    """Tables of the crossings at their codes and of every code at tt; also the number of crossings outside."""
     bounds = {}
     for bench, name in BOUNDS:
         values = [(figure(OUT / f"corner_{corner}" / f"{bench}.log", bench, name), corner) for corner in SIGNOFF_CORNERS]
         values = [item for item in values if item[0] is not None]
         bounds[name] = max(values) if len(values) == len(SIGNOFF_CORNERS) else None
-    lines = [
-        "Time-constant trim",
-        "------------------",
-        "",
-        "Each crossing runs at the trim code chosen for its process and passives at 27 C and 3.3 V "
-        f"(``{CODE_TABLE}``, written by ``make trim_search``), held at the crossing's temperature and supply as a chip "
-        "would hold it. The untrimmed peaking time is the pulse bench at the unit code 4. ENC (high range), the "
-        "tail residual and the power (the larger of the two ranges) at the code are bounded by the worst unit-code "
-        "value over the three sign-off corners, from the same run.",
-        "",
-    ]
-    bound_words = []
+    bound_rows = []
     for (bench, name), unit, digits in zip(BOUNDS, ("e", "% of peak", "mW"), (0, 2, 2)):
         if bounds[name] is None:
-            bound_words.append(f"{bench}: no figure")
+            bound_rows.append([bench, "no figure", ""])
         else:
-            bound_words.append(f"{bench} {bounds[name][0]:.{digits}f} {unit} ({bounds[name][1]})")
-    lines += ["The bounds are " + ", ".join(bound_words) + ".", ""]
-    lines += [".. list-table::", "   :header-rows: 1", ""]
+            bound_rows.append([bench, f"{bounds[name][0]:.{digits}f} {unit}", bounds[name][1]])
+    tables = [list_table(["Bench", "Worst at the unit code", "Corner"], bound_rows,
+                         "Bounds from the sign-off corners at the unit code")]
+
     heads = ["Crossing", "Code (scale)", "Peaking untrimmed, high / low (ns)", "Peaking at the code, high / low (ns)",
              "Gain at the code, high / low (mV/fC)", "ENC (e)", "Tail residual (%)", "Power (mW)", "Within"]
-    lines.append(f"   * - {heads[0]}")
-    lines += [f"     - {head}" for head in heads[1:]]
+    rows = []
     outside = 0
     for crossing, words, corner, _ in CROSSINGS:
         folder = OUT / crossing
         try:
             code = corner_code(CODE_TABLE, corner)
         except Exception as problem:
-            lines += [f"   * - {words}", f"     - {cell(str(problem))}"] + ["     - "] * (len(heads) - 2)
+            rows.append([words, cell(str(problem))] + [" "] * (len(heads) - 2))
             outside += 1
             continue
         unit_high = figure(folder / "pulse_unit.log", "pulse", "tpeak_ns", 1)
@@ -174,40 +136,29 @@ def trim_section():
             if value is None or bounds[name] is None or value > bounds[name][0]:
                 misses.append(name.split("_")[0])
         outside += bool(misses)
-        row = [words, f"{code} ({scale(code):.2f})", f"{shown(unit_high, 1)} / {shown(unit_low, 1)}",
-               f"{shown(high, 1)} / {shown(low, 1)}", f"{shown(gain_high, 2)} / {shown(gain_low, 2)}",
-               shown(enc, 0), shown(tail, 2), shown(power, 2), "yes" if not misses else "no: " + ", ".join(misses)]
-        lines.append(f"   * - {cell(row[0])}")
-        lines += [f"     - {cell(value)}" for value in row[1:]]
-    lines += ["", f"{outside} of {len(CROSSINGS)} crossings miss the peaking window of 80 to 120 ns or a bound at their code, "
-              "or gave no figure.", ""]
+        rows.append([cell(words), f"{code} ({scale(code):.2f})", f"{shown(unit_high, 1)} / {shown(unit_low, 1)}",
+                     f"{shown(high, 1)} / {shown(low, 1)}", f"{shown(gain_high, 2)} / {shown(gain_low, 2)}",
+                     shown(enc, 0), shown(tail, 2), shown(power, 2), "yes" if not misses else "no: " + ", ".join(misses)])
+    tables.append(list_table(heads, rows, f"Crossings at their trim code ({outside} of {len(CROSSINGS)} outside)"))
 
-    lines += ["Every code at tt", "~~~~~~~~~~~~~~~~", ""]
     if not SEARCH_LOG.exists():
-        lines += [f"No trim search has run here ({SEARCH_LOG} is missing), so the table of every code is not given.", ""]
-        return lines, outside
+        tables.append([f"No trim search has run here ({SEARCH_LOG} is missing), so the table of every code is not given.", ""])
+        return tables, outside
     codes = code_figures(read_printed(SEARCH_LOG.read_text()), "tt")
-    lines += ["From the trim search at tt (27 C, 3.3 V), whose page gives its commit.", "",
-              ".. list-table::", "   :header-rows: 1", "",
-              "   * - Code", "     - Scale", "     - Peaking, high / low (ns)", "     - Gain, high / low (mV/fC)",
-              "     - Gain against the unit code, high / low"]
     unit = codes.get(UNIT_CODE, {})
+    code_rows = []
     for code in CODES:
         values = codes.get(code, {})
         ratios = [values.get(name) / unit[name] if values.get(name) and unit.get(name) else None
                   for name in ("gain_high_mv_fc", "gain_low_mv_fc")]
-        lines += [f"   * - {code}", f"     - {scale(code):.2f}",
-                  f"     - {shown(values.get('tpeak_high_ns'), 1)} / {shown(values.get('tpeak_low_ns'), 1)}",
-                  f"     - {shown(values.get('gain_high_mv_fc'), 3)} / {shown(values.get('gain_low_mv_fc'), 3)}",
-                  f"     - {shown(ratios[0], 4)} / {shown(ratios[1], 4)}"]
-    lines.append("")
-    return lines, outside
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout
-    return head + (" with uncommitted changes" if dirty.strip() else "")
+        code_rows.append([str(code), f"{scale(code):.2f}",
+                          f"{shown(values.get('tpeak_high_ns'), 1)} / {shown(values.get('tpeak_low_ns'), 1)}",
+                          f"{shown(values.get('gain_high_mv_fc'), 3)} / {shown(values.get('gain_low_mv_fc'), 3)}",
+                          f"{shown(ratios[0], 4)} / {shown(ratios[1], 4)}"])
+    tables.append(list_table(["Code", "Scale", "Peaking, high / low (ns)", "Gain, high / low (mV/fC)",
+                              "Gain against the unit code, high / low"], code_rows,
+                             "Every code at tt, 27 C, 3.3 V, from the trim search"))
+    return tables, outside
 
 
 def cell(text):
@@ -215,70 +166,36 @@ def cell(text):
 
 
 def write_doc():
-    stamp_file = OUT / "stamp"
-    stamp = stamp_file.read_text().split("\n")[:4] if stamp_file.exists() else ["no recorded run", "unknown", "?", "?"]
-    when, made_at, jobs, parallel = (stamp + ["?", "?", "1"])[:4]
-    lines = []
+    """Write doc/tables/crossings.rst; return the number of rows that missed or gave no figure."""
+    rows = []
     misses = 0
+    missing = []
     for crossing, words, corner, settings in CROSSINGS:
         for bench, block in BENCHES:
             folder = OUT / crossing / bench
             timing = folder.parent / f"{bench}.seconds"
             seconds, code = (timing.read_text().split() + ["?", "?"])[:2] if timing.exists() else ("?", "not run")
-            rows = read_table(folder)
-            if not rows:
+            found = read_table(folder)
+            if not found:
                 misses += 1
-                lines.append((words, block, "no figure", "", "", "", f"failed to run (exit {code}, see {folder}.log)"))
+                missing.append(f"{bench} at {crossing} (exit {code})")
+                rows.append([cell(words), block, "no figure", " ", " ", " ", f"failed to run (exit {code})"])
                 continue
-            for about, limit, worst, unit, where, _, _, status in (row[:8] for row in rows):
+            for about, limit, worst, unit, where, _, _, status in (row[:8] for row in found):
                 if not status.startswith("met"):
                     misses += 1
-                lines.append((words, block, about, limit, f"{worst} {unit}".strip(), where, status))
-
-    text = [
-        "Crossings",
-        "=========",
-        "",
-        "The three corners of the sign-off (tt, slow_cold and fast_hot) hold process, passives, supply and temperature "
-        "together. Each block's shortest bench was also run once at the crossings of the specification's ranges below, "
-        "outside CI, so that a block which stops working between the corners is seen. The crossings are corners of "
-        "``crossings/klostrip_crossings.toml``, which includes the locked limits, adds the crossing corners and repeats the "
-        "project's own rows, so that every figure is judged against the same row as in the sign-off.",
-        "",
-        f"The table comes from ``make crossings JOBS={jobs} PARALLEL={parallel}`` started on {when} (commit {made_at}), "
-        f"{netlist_words(CONFIG)}. "
-        "Each status is signoff's own. Mismatch is left out (``--samples 0``), so the gain and tail rows judge the nominal circuit. The vce bench runs at 3.6 V at every crossing, as its rows demand, "
-        "and the power row is judged at typical only, so power has no row here and is run at each crossing's code as a record "
-        "(section Time-constant trim).",
-        "",
-        "To rerun all of it, use ``make crossings`` (``JOBS=2`` by default). "
-        "To rewrite this page from the runs under ``build/crossings``, use ``python3 -m scripts.crossings --write-only``.",
-        "",
-        "Results",
-        "-------",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Crossing",
-        "     - Block",
-        "     - Row",
-        "     - Limit",
-        "     - Worst",
-        "     - Where",
-        "     - Status",
-    ]
-    for row in lines:
-        text.append(f"   * - {cell(row[0])}")
-        text += [f"     - {cell(value)}" for value in row[1:]]
+                rows.append([cell(value) for value in (words, block, about, limit, f"{worst} {unit}".strip(), where,
+                                                       status)])
     total = sum(int(path.read_text().split()[0]) for path in OUT.glob("*/*.seconds"))
-    text += ["", f"{misses} of {len(lines)} rows missed or gave no figure. The benches took {total / 60:.0f} minutes in all.", ""]
-    trim_lines, outside = trim_section()
-    text += trim_lines
-    if NOTES.exists():
-        text += [NOTES.read_text().rstrip(), ""]
-    DOC.write_text("\n".join(text))
-    print(f"wrote {DOC}: {misses} of {len(lines)} rows missed or gave no figure, {outside} crossings outside at their code")
+    tables = [list_table(["Crossing", "Block", "Row", "Limit", "Worst", "Where", "Status"], rows,
+                         f"Rows at the crossings ({misses} of {len(rows)} missed or gave no figure)")]
+    trim, outside = trim_tables()
+    tables += trim
+    command = f"python3 -m scripts.crossings -j J --parallel P, each run signoff sim {CONFIG} BENCH --corner CORNER --samples 0"
+    tables.append(run_table(command, OUT, CONFIG, missing, len(CROSSINGS) * len(BENCHES),
+                            [["Bench time, all runs (minutes)", f"{total / 60:.0f}"]]))
+    write_tables("crossings", "scripts/crossings.py", OUT, tables)
+    print(f"{misses} of {len(rows)} rows missed or gave no figure, {outside} crossings outside at their code")
     return misses
 
 
@@ -292,12 +209,8 @@ def main():
     arguments = parser.parse_args()
 
     if not arguments.write_only:
-        OUT.mkdir(parents=True, exist_ok=True)
         if arguments.only or arguments.benches:
             print("note: a partial run keeps the stamp of the last full run")
-        else:
-            started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-            (OUT / "stamp").write_text(f"{started}\n{commit()}\n{arguments.jobs}\n{arguments.parallel}\n")
         wanted = set(arguments.only.split(",")) if arguments.only else None
         benches = set(arguments.benches.split(",")) if arguments.benches else None
         runs = []
@@ -306,19 +219,19 @@ def main():
                 continue
             trimmed = settings + [f"trim_code={corner_code(CODE_TABLE, corner)}"]
             for bench, _ in BENCHES:
-                runs.append((crossing, corner, trimmed, bench, None))
-            runs.append((crossing, corner, settings + [f"trim_code={UNIT_CODE}"], "pulse", "pulse_unit"))
-            runs += [(crossing, corner, trimmed, bench, None) for name, bench in RECORDS if name != "pulse_unit"]
+                # The device-limit rows set their own 3.6 V supply, so the vce bench takes only the temperature
+                given = [item for item in trimmed if not item.startswith("vdd=")] if bench == "vce" else trimmed
+                runs.append((f"{crossing}/{bench}", bench, corner, given))
+            runs.append((f"{crossing}/pulse_unit", "pulse", corner, settings + [f"trim_code={UNIT_CODE}"]))
+            runs += [(f"{crossing}/{bench}", bench, corner, trimmed) for name, bench in RECORDS if name != "pulse_unit"]
         if not wanted:
             for corner in SIGNOFF_CORNERS:
-                runs += [(f"corner_{corner}", corner, [f"trim_code={UNIT_CODE}"], bench, None) for bench, _ in BOUNDS]
-        runs = [run for run in runs if not benches or (run[4] or run[3]) in benches]
+                runs += [(f"corner_{corner}/{bench}", bench, corner, [f"trim_code={UNIT_CODE}"]) for bench, _ in BOUNDS]
+        runs = [run for run in runs if not benches or run[0].split("/")[1] in benches]
         print(f"{len(runs)} bench runs, {arguments.parallel} at once", flush=True)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.parallel) as pool:
-            futures = [pool.submit(run_one, crossing, corner, settings, bench, arguments.jobs, name)
-                       for crossing, corner, settings, bench, name in runs]
-            for future in futures:
-                future.result()
+        OUT.mkdir(parents=True, exist_ok=True)
+        stage = "minutes" if not (arguments.only or arguments.benches) else "partial_minutes"
+        run_all(runs, OUT, arguments.parallel, stage=stage, config=CONFIG, run_jobs=arguments.jobs)
     write_doc()
     # A miss is a result, not a failure of the run, so the target succeeds once the page is written.
     return 0

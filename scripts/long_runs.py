@@ -1,21 +1,16 @@
-"""Figures of the long runs, their make target and doc/long_runs.rst."""
+"""Figures of the long runs, their make target, their plots and their table."""
 
-import concurrent.futures
-import datetime
 import os
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy
 
 from scripts.figures import BadInput, read_values, read_wave
-from scripts.vce_probes import netlist_words
+from scripts.records import list_table, run_all, run_table, write_tables
+from scripts.vce_probes import channel_words
 
-CONFIG = "long_runs/klostrip_long_runs.toml"
-NOTES = Path("long_runs/analysis.rst")
-DOC = Path("doc/long_runs.rst")
+CONFIG = "records/klostrip_long_runs.toml"
 OUT = Path("build/long_runs")
 FULL_SCALE_LOW = 0.8
 SETTLE_BAND = 0.001 * FULL_SCALE_LOW
@@ -96,38 +91,15 @@ def overload(folder):
         print(f"baseline_{delay}us_mv = {(before - rest) * 1e3:.3f}")
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout
-    return head + (" with uncommitted changes" if dirty.strip() else "")
-
-
-def run_one(name, bench, corner, settings):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(OUT / name)]
-    if settings:
-        command += ["--at", settings]
-    print(f"running {name}: {' '.join(command)}", flush=True)
-    begun = time.monotonic()
-    with open(OUT / f"{name}.log", "w") as log:
-        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - begun
-    (OUT / f"{name}.seconds").write_text(f"{seconds:.0f} {done.returncode}\n")
-    print(f"  {name}: exit {done.returncode} after {seconds:.0f} s", flush=True)
-
-
-def run_all(jobs, names=()):
+def run_long(jobs, names=()):
     """Run every long run, or the named ones, jobs of them at a time, each on one core."""
-    OUT.mkdir(parents=True, exist_ok=True)
     if names:
         print("note: a partial run keeps the stamp of the last full run")
-    else:
-        started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        (OUT / "stamp").write_text(f"{started}\n{commit()}\n")
-    # Start the longest first, so that the others fill the second core
+    # Start the longest first, so that the others fill the other cores
     order = sorted((run for run in RUNS if not names or run[0] in names), key=lambda run: run[0] != "long_track")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        for future in [pool.submit(run_one, *run[:4]) for run in order]:
-            future.result()
+    runs = [(name, bench, corner, [settings] if settings else []) for name, bench, corner, settings, _ in order]
+    OUT.mkdir(parents=True, exist_ok=True)
+    return run_all(runs, OUT, jobs, stage="partial_minutes" if names else "minutes", config=CONFIG)
 
 
 def figures_of(name):
@@ -160,10 +132,11 @@ def plot(name, folder, picture):
         axes.set_xlim(75, time_s[-1] * 1e6)
         level = numpy.median(shp[late])
         axes.set_ylim(level - 0.02, level + 0.02)
-        axes.set_title("Baseline after the range change, slow_cold (schematic); pulses clipped")
+        axes.set_title(f"Baseline after the range change, slow_cold ({channel_words(CONFIG)}); pulses clipped",
+                       fontsize=9)
     else:
         axes.set_xlim(time_s[-1] * 1e6 - 36, time_s[-1] * 1e6)
-        axes.set_title(f"Overload and 75 fC hits, {name.split('_', 1)[1]} (schematic)")
+        axes.set_title(f"Overload and 75 fC hits, {name.split('_', 1)[1]} ({channel_words(CONFIG)})", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture, dpi=80)
     pyplot.close(figure)
@@ -171,53 +144,29 @@ def plot(name, folder, picture):
 
 
 def write_doc():
-    stamp = (OUT / "stamp").read_text().split("\n") if (OUT / "stamp").exists() else ["no recorded run", "unknown"]
-    rows = []
+    """Write the plots and doc/tables/long_runs.rst; return the number of runs without figures."""
+    rows, missing = [], []
     for name, bench, corner, settings, words in RUNS:
         values, folder = figures_of(name)
         seconds = (OUT / f"{name}.seconds").read_text().split()[0] if (OUT / f"{name}.seconds").exists() else "?"
         if not values:
-            rows.append((words, "no figure", f"the run failed, see build/long_runs/{name}.log", seconds))
+            missing.append(f"{name}, see build/long_runs/{name}.log")
+            rows.append([words, "no figure", "the run failed", seconds])
             continue
         shown = {key: value for key, value in values.items()
                  if key.endswith(("_us", "_mv", "_pct", "_pct_fs")) and not key.startswith(("first", "from", "upto"))}
         if not shown:
-            rows.append((words, "no figure", "the run printed none of its figures", seconds))
+            missing.append(f"{name} printed none of its figures")
+            rows.append([words, "no figure", "the run printed none of its figures", seconds])
         for key, value in shown.items():
-            rows.append((words, key, f"{value:.4g}", seconds))
+            rows.append([words, f"``{key}``", f"{value:.4g}", seconds])
         if name != "long_track":
             plot(name, folder, Path("doc") / f"long_run_{name}.png")
-
-    text = [
-        "Long runs",
-        "=========",
-        "",
-        "These runs are too long for CI. Each is a plain ngspice deck in ``benches/`` that ``signoff sim`` runs "
-        "through ``long_runs/klostrip_long_runs.toml``, so that the corners and models are the sign-off's own. "
-        f"Every figure comes from runs {netlist_words(CONFIG)}.",
-        "",
-        f"The figures come from ``make long_runs`` started on {stamp[0]} (commit {stamp[1]}). "
-        "To rerun them, use ``make long_runs`` (``JOBS=2`` by default). "
-        "To rewrite this page from the runs under ``build/long_runs``, use ``python3 -m scripts.long_runs doc``.",
-        "",
-        "Results",
-        "-------",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Run",
-        "     - Figure",
-        "     - Value",
-        "     - Run time (s)",
-    ]
-    for words, key, value, seconds in rows:
-        text += [f"   * - {words}", f"     - ``{key}``", f"     - {value}", f"     - {seconds}"]
-    text.append("")
-    if NOTES.exists():
-        text += [NOTES.read_text().rstrip(), ""]
-    DOC.write_text("\n".join(text))
-    print(f"wrote {DOC} with {len(rows)} figures")
+    tables = [list_table(["Run", "Figure", "Value", "Run time (s)"], rows, "Figures of the long runs")]
+    command = f"signoff sim {CONFIG} BENCH --corner CORNER --samples 0 [--at SETTING]"
+    tables.append(run_table(command, OUT, CONFIG, missing, len(RUNS)))
+    write_tables("long_runs", "scripts/long_runs.py", OUT, tables)
+    return len(missing)
 
 
 def main(arguments):
@@ -231,10 +180,10 @@ def main(arguments):
             print(f"reading {folder}")
             {"range_change": range_change, "overload": overload}[action](folder)
         elif action == "run":
-            run_all(int(arguments[1]) if len(arguments) > 1 else 2, arguments[2:])
-            write_doc()
+            failed = run_long(int(arguments[1]) if len(arguments) > 1 else 2, arguments[2:])
+            return 1 if write_doc() or failed else 0
         elif action == "doc":
-            write_doc()
+            return 1 if write_doc() else 0
         else:
             print(f"error: unknown action {action}")
             return 2

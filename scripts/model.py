@@ -174,9 +174,12 @@ def dc_deck(header, netlist, range_hi, vdd, nodesets):
     """DC sweep of the input current for the static limits, started from the nominal operating point.
 
     The boost path is held as in the other small-signal runs: left to itself it came up with the
-    switch off, which moved the shp baseline by 14 to 53 mV through the boost path.
+    switch off, which moved the shp baseline by 14 to 53 mV through the boost path. The sweep
+    allows 200 iterations a step, because with every block extracted the default 50 stalled at
+    6 uA in the low range at tt, on the bias block's cascode diode.
     """
     return fixture(header, netlist, range_hi, vdd, small_signal_pins(vdd)) + f"""{nodesets}
+.options itl2=200
 .control
 set wr_singlescale
 dc iin 0 8u 0.05u

@@ -1,4 +1,4 @@
-"""Tail residual against the tail setting, its make target and doc/tail_setting.rst."""
+"""Tail residual against the tail setting, its make target, its plot and its tables."""
 
 import datetime
 import math
@@ -8,10 +8,9 @@ from pathlib import Path
 import numpy
 
 from scripts.figures import BadInput, need, read_wave, tail_figures
-from scripts.records import CONFIG, commit, deck_parameter, list_table, read_stamp, rewritten_note, run_all, run_folder, run_values
-from scripts.vce_probes import netlist_words
+from scripts.records import CONFIG, commit, deck_parameter, list_table, read_stamp, run_all, run_folder, run_table, run_values, write_tables
+from scripts.vce_probes import channel_words
 
-DOC = Path("doc/tail_setting.rst")
 PICTURE = Path("doc/tail_residual_vs_vtail.png")
 OUT = Path("build/tail_setting")
 FRACTIONS = [round(0.30 + 0.025 * step, 3) for step in range(13)]
@@ -183,8 +182,7 @@ def plot(points, chosen, caption):
     axes.set_ylim(0, 7)
     axes.grid(linewidth=0.3)
     axes.legend(fontsize=8, loc="upper center", ncol=2)
-    axes.set_title("Tail residual against vtail, chamber input, extracted preamplifier and schematic shaper",
-                   fontsize=10)
+    axes.set_title(f"Tail residual against vtail, chamber input, {channel_words()}", fontsize=10)
     figure.text(0.01, 0.01, caption, fontsize=7, color="gray")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(PICTURE, dpi=100)
@@ -193,7 +191,8 @@ def plot(points, chosen, caption):
 
 
 def write_doc():
-    started, made_at, jobs, minutes = read_stamp(OUT)
+    """Write the plot and doc/tables/tail_setting.rst; return the number of runs without figures."""
+    started, made_at, _, _ = read_stamp(OUT)
     points, missing = collect()
     for line in missing:
         print(f"error: no figure for {line}")
@@ -215,6 +214,26 @@ def write_doc():
     def cell(point, key, digits=2):
         return f"{point[key]:.{digits}f}" if point else "no figure"
 
+    summary = [["Chosen vtail_frac", f"{chosen:g}"],
+               ["vtail at tt, slow_cold and fast_hot (V)",
+                f"{chosen * 3.3:.3f}, {chosen * 3.0:.3f}, {chosen * 3.6:.3f}"],
+               ["Worst residual over the three corners, high range (% of peak)", f"{worst[chosen]:.2f}"],
+               [f"Worst residual at the benches' setting {PRESENT:g} (% of peak)",
+                f"{worst[PRESENT]:.2f}" if worst.get(PRESENT) is not None else "no figure"]]
+    estimate = grid_estimate(points)
+    refine = read_refine()
+    if estimate is None:
+        summary.append(["Setting between the steps", "not estimated, a run is missing"])
+    else:
+        summary.append(["Setting between the steps, from straight lines (worst residual, %)",
+                        f"{estimate[0]:.3f} ({estimate[1]:.2f})"])
+        if refine is None:
+            summary.append(["Check runs at that setting", "not run"])
+        else:
+            summary.append([f"Check runs at {refine[0]:g}, residual (%)", ", ".join(
+                f"{corner} {point['resid_pct']:.2f}" if point else f"{corner} no figure"
+                for corner, point in refine[1].items())])
+
     at_chosen = []
     for corner, range_hi, supply in CASES:
         point = points[(corner, range_hi, chosen)]
@@ -225,144 +244,32 @@ def write_doc():
     worst_rows = [[f"{fraction:.3f}", f"{fraction * 3.3:.3f}", f"{worst[fraction]:.2f}" if worst[fraction] is not None
                    else "no figure"] + [cell(points[(corner, 1, fraction)], "resid_pct") for corner in CHOSEN_FROM]
                   for fraction in FRACTIONS]
-    sweep_rows = {}
+    tables = [
+        list_table(["Item", "Value"], summary, "Chosen setting"),
+        list_table(["Corner and range", "vtail (V)", "Residual (% of peak)", "At 600 ns, signed (%)",
+                    "Undershoot (%)", "Change per 10 mV of vtail (% of peak)"], at_chosen, "At the chosen setting"),
+        list_table(["vtail_frac", "vtail at tt (V)", "Worst", "tt", "slow_cold", "fast_hot"], worst_rows,
+                   "Worst residual over the three corners, high range (% of peak)"),
+    ]
     for corner, range_hi, supply in CASES:
-        sweep_rows[(corner, range_hi)] = [
-            [f"{fraction:.3f}", f"{fraction * supply:.3f}", cell(points[(corner, range_hi, fraction)], "resid_pct"),
-             cell(points[(corner, range_hi, fraction)], "at_600_pct"),
-             cell(points[(corner, range_hi, fraction)], "undershoot_pct"),
-             cell(points[(corner, range_hi, fraction)], "peak_mv", 1)]
-            for fraction in FRACTIONS]
+        rows = [[f"{fraction:.3f}", f"{fraction * supply:.3f}", cell(points[(corner, range_hi, fraction)], "resid_pct"),
+                 cell(points[(corner, range_hi, fraction)], "at_600_pct"),
+                 cell(points[(corner, range_hi, fraction)], "undershoot_pct"),
+                 cell(points[(corner, range_hi, fraction)], "peak_mv", 1)] for fraction in FRACTIONS]
+        tables.append(list_table(["vtail_frac", "vtail (V)", "Residual (%)", "At 600 ns, signed (%)",
+                                  "Undershoot (%)", "Peak (mV)"], rows,
+                                 f"Sweep, {case_name(corner, range_hi)} range, vdd {supply:g} V"))
 
-    estimate = grid_estimate(points)
-    refine = read_refine()
-    if estimate is None:
-        estimate_words = " A setting between the steps is not estimated, because a run is missing."
-    else:
-        estimate_words = (f" Straight lines between the steps put the smallest worst residual near "
-                          f"{estimate[0]:.3f} ({estimate[1]:.2f} percent).")
-        if refine is None:
-            estimate_words += " No run has checked that estimate."
-        elif None in refine[1].values():
-            estimate_words += f" The check runs at {refine[0]:g} did not all give a figure."
-        else:
-            checked = {corner: point["resid_pct"] for corner, point in refine[1].items()}
-            estimate_words += (f" Check runs at {refine[0]:g} gave " + ", ".join(
-                f"{value:.2f} percent at {corner}" for corner, value in checked.items())
-                + f", so a worst residual of {max(checked.values()):.2f} percent there.")
-            if max(checked.values()) < worst[chosen]:
-                estimate_words += (f" That setting lowers the worst residual by "
-                                   f"{worst[chosen] - max(checked.values()):.2f} percent of the peak, which is small "
-                                   "against the specification's 5 percent.")
-    expected = len(FRACTIONS) * len(CASES) * SECONDS_PER_RUN / int(jobs) / 60 if jobs.isdigit() else float("nan")
     refine_file = OUT / "refine_minutes"
-    refine_minutes = refine_file.read_text().strip() if refine_file.exists() else "?"
     refine_stamp = OUT / "refine_stamp"
-    refine_when = (refine_stamp.read_text().split("\n") + ["?", "?"])[:2] if refine_stamp.exists() else None
-    tt_slope = slopes[("tt", 1)]
-    text = [
-        "Setting the tail pin",
-        "====================",
-        "",
-        ".. Generated by scripts/tail_setting.py from the runs under build/tail_setting. Do not edit.",
-        "",
-        "The tail-cancellation stage subtracts the output of pair B, whose inputs are low-passed at about "
-        "500 ns, from that of pair A with a weight set by the voltage on ``vtail``. The weight sets a zero that "
-        "cancels the slow ion tail of the chamber signal, so the right setting depends on the chamber's tail. "
-        "``vtail`` is set as a fraction of vdd (``vtail_frac`` in the benches), and the setting is chosen once "
-        "and held at every corner. The specification's tail row asks that ``shp`` return within 5 percent of "
-        "its peak by 600 ns after the peak, for a current with 10 ns and 1 us time constants whose slow part "
-        "has 1 percent of the fast part's amplitude.",
-        "",
-        "Procedure",
-        "---------",
-        "",
-        "Set the tail pin for a chamber as follows.",
-        "",
-        "1. Measure the pulse at ``shp`` in track (``strobe`` low), in the range you will use, either from a "
-        "chamber signal or from a pulser whose current has the chamber's tail (in the simulation, the stepped RC "
-        "network of ``benches/tail.sp``, which you can give the chamber's two time constants and charge split).",
-        "2. Take the baseline as the mean over the 200 ns before the pulse, and the residual as the largest "
-        "distance of ``shp`` from the baseline from 600 ns after the peak on, in percent of the peak height. "
-        "Note the undershoot, the deepest dip below the baseline after the peak, as well.",
-        "3. Step ``vtail`` over 0.30 to 0.60 times vdd. A single chip at room temperature shows only its own "
-        "shaping, but over process and temperature the shaping time moves by a factor of about 0.82 to 1.2, "
-        "which is what the fast_hot and slow_cold corners give. Choose the setting with the smallest worst "
-        "residual over tt, slow_cold and fast_hot, not the minimum at tt alone.",
-        "4. Hold that fraction of vdd at every corner, and check the residual of the other range at it.",
-        "",
-        "For the specified chamber input, ``make tail_setting`` does steps 1 to 3 in simulation and writes "
-        "this page.",
-        "",
-        "Result for the specified input",
-        "------------------------------",
-        "",
-        f"The smallest worst residual over the three corners in the high range is {worst[chosen]:.2f} percent "
-        f"of the peak, at ``vtail_frac`` = {chosen:g} ({chosen * 3.3:.3f} V at tt, {chosen * 3.0:.3f} V at "
-        f"slow_cold, {chosen * 3.6:.3f} V at fast_hot), against the specification's 5 percent.",
-        (f"This is the setting that the benches already use." if math.isclose(chosen, PRESENT)
-         else f"The benches use {PRESENT:g}, which gives {worst[PRESENT]:.2f} percent."
-         if worst.get(PRESENT) is not None else f"The benches use {PRESENT:g}, which gave no figure."),
-        f"The grid steps by 0.025 of vdd ({0.025 * 3.3 * 1e3:.1f} mV at tt), so the setting is known to that step."
-        + estimate_words,
-        "",
-        "At the chosen setting:",
-        "",
-    ]
-    text += list_table(["Corner and range", "vtail (V)", "Residual (% of peak)", "At 600 ns, signed (%)",
-                        "Undershoot (%)", "Change per 10 mV of vtail (% of peak)"], at_chosen)
-    text += [
-        "The signed value at 600 ns is ``shp`` less its baseline exactly 600 ns after the peak. It is positive "
-        "where the tail is left over and negative in an undershoot. Its change per 10 mV of ``vtail`` is "
-        "fitted over the settings within 0.05 of vdd of the chosen one"
-        + (f", and at tt in the high range it is {tt_slope:+.3f} percent of the peak per 10 mV, "
-           f"so a setting that is off by {0.025 * 3.3 * 1e3:.0f} mV (one step of the grid) moves the residual by about "
-           f"{abs(tt_slope) * 8.25:.2f} percent of the peak." if tt_slope is not None else "."),
-        "",
-        ".. image:: tail_residual_vs_vtail.png",
-        "",
-        "Worst residual over the three corners, high range, in percent of the peak (vtail at tt):",
-        "",
-    ]
-    text += list_table(["vtail_frac", "vtail at tt (V)", "Worst", "tt", "slow_cold", "fast_hot"], worst_rows)
-    text += ["Sweeps", "------", ""]
-    for corner, range_hi, supply in CASES:
-        text += [f"{case_name(corner, range_hi).capitalize()} range, vdd {supply:g} V:", ""]
-        text += list_table(["vtail_frac", "vtail (V)", "Residual (%)", "At 600 ns, signed (%)", "Undershoot (%)",
-                            "Peak (mV)"], sweep_rows[(corner, range_hi)])
-    text += [
-        "Run",
-        "---",
-        "",
-        f"The figures and the plot come from ``make tail_setting JOBS={jobs}`` started on {started} "
-        f"(commit {made_at}). The grid took {minutes} minutes"
-        + (f" and the check runs {refine_minutes} minutes. " if refine_when else ", and no check run was made. ")
-        + "For each corner, range and setting it runs "
-        f"``signoff sim {CONFIG} tail --corner CORNER --samples 0 --at range_hi=R --at vtail_frac=F``, whose post "
-        "script (``scripts.tail``) prints the residual, undershoot and peak. The script checks in each run's deck "
-        "that both settings reached it, reads the signed value at 600 ns from the run's ``shp``, and then runs "
-        "the three corners once more at the estimated setting between the steps, rounded to 0.0025 "
-        "(``python3 -m scripts.tail_setting refine`` runs these alone)"
-        + (f", here started on {refine_when[0]} (commit {refine_when[1]}). " if refine_when else ". ")
-        + "``scripts/tail_setting.py`` writes this page and ``tail_residual_vs_vtail.png``. "
-        "To rewrite them from the runs under ``build/tail_setting``, use ``python3 -m scripts.tail_setting doc``."
-        + rewritten_note(made_at),
-        "",
-        f"Every figure comes from runs {netlist_words(CONFIG)}. Mismatch is left out, so these are the "
-        "nominal circuit's figures, while the sign-off's tail row adds 10 mismatch samples at each corner.",
-        "",
-        f"One tail run at tt took {SECONDS_PER_RUN} s on one core before the sweep was sized, so the "
-        f"{len(FRACTIONS) * len(CASES)} runs of {len(FRACTIONS)} settings at {len(CASES)} corners and ranges were "
-        f"expected to take about {expected:.0f} minutes at {jobs} jobs, and the grid was not thinned.",
-        "",
-    ]
-    if missing:
-        text += [f"{len(missing)} of {len(FRACTIONS) * len(CASES)} runs gave no figure:", ""]
-        text += [f"* {line}" for line in missing] + [""]
-    else:
-        text += [f"Every one of the {len(FRACTIONS) * len(CASES)} runs gave its figures.", ""]
-    DOC.write_text("\n".join(text))
-    print(f"wrote {DOC}")
+    more = []
+    if refine_stamp.exists():
+        when, at = (refine_stamp.read_text().split("\n") + ["?", "?"])[:2]
+        minutes = refine_file.read_text().strip() if refine_file.exists() else "?"
+        more = [["Check runs", f"started {when}, commit {at}, {minutes} minutes"]]
+    command = f"signoff sim {CONFIG} tail --corner CORNER --samples 0 --at range_hi=R --at vtail_frac=F"
+    tables.append(run_table(command, OUT, CONFIG, missing, len(FRACTIONS) * len(CASES), more))
+    write_tables("tail_setting", "scripts/tail_setting.py", OUT, tables)
     return len(missing)
 
 

@@ -11,14 +11,13 @@ import time
 from pathlib import Path
 
 from scripts.figures import NUMBER, BadInput
-from scripts.records import commit, list_table
+from scripts.records import TABLES, commit, list_table
 from scripts.vce_probes import netlist_words
 
 TABLE = Path("records/trim_codes.csv")
-DOC = Path("doc/trim_search.rst")
 OUT = Path("build/trim_search")
 CONFIG = "signoff/klostrip.toml"
-CROSSINGS = "crossings/klostrip_crossings.toml"
+CROSSINGS = "records/klostrip_crossings.toml"
 
 # Corner, its configuration, and its process and passives in words
 CORNERS = [
@@ -257,6 +256,7 @@ def netlists(schematic, config):
 
 
 def write_doc(results, rows):
+    """Write doc/tables/trim_search.rst: the chosen codes, every code at each corner and the runs."""
     def value(figures, name, digits):
         return f"{figures[name]:.{digits}f}" if name in figures else "no figure"
 
@@ -264,72 +264,40 @@ def write_doc(results, rows):
         return "not run" if number is None else f"{number:.2f}"
 
     words = {corner: described for corner, _, described in CORNERS}
-    text = [
-        WRITER.replace("# ", ".. ", 1),
-        "",
-        "Trim search",
-        "===========",
-        "",
-        "The trim pins ``trim0``, ``trim1`` and ``trim2`` set a code c = trim0 + 2 trim1 + 4 trim2, which scales "
-        f"every shaping time constant by 0.76 + 0.06 c. Code {UNIT_CODE} is the untrimmed channel. The code of a "
-        f"chip is chosen from its peaking time at {TEMP} C and {VDD} V and is held over temperature and supply. "
-        "This page gives the peaking time and gain of the ``pulse`` bench at every code in both ranges at five "
-        f"corners of process and passives, all at {TEMP} C and {VDD} V, and the code chosen for each corner.",
-        "",
-        "The chosen code is the one whose larger distance from 100 ns over the two ranges is smallest. A tie goes "
-        f"to the code nearer the unit code {UNIT_CODE}, then to the lower code. The codes are kept in "
-        "``records/trim_codes.csv``, from which the sign-off's ``trim`` bench takes each corner's code. A corner "
-        f"that was not searched stands there at code {UNIT_CODE} with its peaking times given as not run.",
-        "",
-        "Chosen codes",
-        "------------",
-        "",
-    ]
+    text = [WRITER.replace("# ", ".. ", 1).replace("Do not edit.", "Do not edit; the page that includes it is "
+                                                   "written by hand."), ""]
     text += list_table(["Corner", "Process and passives", "Code", "Scale", "Peaking, high (ns)", "Peaking, low (ns)",
                         "Commit"],
                        [[row["corner"], words[row["corner"]], str(row["code"]), f"{scale(row['code']):.2f}",
-                         peaking(row["tpeak_high_ns"]), peaking(row["tpeak_low_ns"]), row["commit"]] for row in rows])
-    text += ["Every code", "----------", ""]
+                         peaking(row["tpeak_high_ns"]), peaking(row["tpeak_low_ns"]), row["commit"]] for row in rows],
+                       "Chosen codes")
     for corner, _, described in CORNERS:
-        text += [corner, "~" * len(corner), ""]
         if corner not in results:
-            text += [f"Not run ({described}).", ""]
+            text += list_table(["Corner", "Result"], [[corner, f"not run ({described})"]], f"Every code, {corner}")
             continue
         figures, chosen, problem = results[corner]
-        if problem:
-            text += [f"The runs at {corner} give no choice: {problem}.", ""]
-        else:
-            text += [f"{described}. Code {chosen} is chosen, {distance(figures[chosen]):.2f} ns from 100 ns at most.",
-                     ""]
+        title = f"Every code, {corner} ({described})" + (f", no choice: {problem}" if problem else
+                                                          f", code {chosen} chosen, "
+                                                          f"{distance(figures[chosen]):.2f} ns from 100 ns at most")
         if figures:
             text += list_table(["Code", "Scale", "Peaking, high (ns)", "Peaking, low (ns)", "Gain, high (mV/fC)",
                                 "Gain, low (mV/fC)"],
                                [[str(code) + (" (chosen)" if code == chosen else ""), f"{scale(code):.2f}",
                                  value(figures[code], "tpeak_high_ns", 2), value(figures[code], "tpeak_low_ns", 2),
                                  value(figures[code], "gain_high_mv_fc", 3), value(figures[code], "gain_low_mv_fc", 3)]
-                                for code in CODES])
-    text += ["Run", "---", ""]
-    text += [
-        "The whole search is ``make trim_search``, which runs ``python3 -m scripts.trim_search run -j JOBS``. "
-        "For each corner it runs the ``pulse`` bench once over both ranges and every code with the command below, "
-        "at most JOBS runs at a time, and reads the figures from what ``signoff sim`` prints. Use ``--corners`` "
-        "with a list of corners to run only those, and ``--schematic`` to simulate every block from its schematic "
-        "(``make trim_search TRIM_OPTIONS=\"--corners tt\"`` passes them on). "
-        "To rewrite this page and the table from the runs under ``build/trim_search``, use "
-        "``python3 -m scripts.trim_search write``.",
-        "",
-    ]
+                                for code in CODES], title)
+        else:
+            text += list_table(["Corner", "Result"], [[corner, "no figures"]], title)
     stamped = [(corner, config, read_stamp(corner)) for corner, config, _ in CORNERS if read_stamp(corner)]
-    if stamped:
-        text += list_table(["Corner", "Started", "Commit", "Minutes", "Exit", "Netlists"],
-                           [[corner, stamp["started"], stamp["commit"], stamp["minutes"], stamp["exit"],
-                             netlists("--schematic" in stamp["command"], config)] for corner, config, stamp in stamped])
-        text += ["Each corner was started by the first command below and ran the second:", "",
-                 ".. code-block:: none", ""]
-        for _, _, stamp in stamped:
-            text += [f"   {stamp['invocation']}", f"   {stamp['command']}", ""]
-    DOC.write_text("\n".join(text))
-    print(f"wrote {DOC}")
+    text += list_table(["Corner", "Started", "Commit", "Minutes", "Exit", "Netlists", "Command"],
+                       [[corner, stamp["started"], stamp["commit"], stamp["minutes"], stamp["exit"],
+                         netlists("--schematic" in stamp["command"], config).removeprefix("on "),
+                         f"``{stamp['invocation']}`` ran ``{stamp['command']}``"]
+                        for corner, config, stamp in stamped], "Runs")
+    TABLES.mkdir(parents=True, exist_ok=True)
+    path = TABLES / "trim_search.rst"
+    path.write_text("\n".join(text))
+    print(f"wrote {path}")
 
 
 def write_records():

@@ -31,10 +31,26 @@ def drawn_cells(config="signoff/klostrip.toml"):
 def netlist_words(config):
     """Say which netlists a configuration simulates, for the records that its runs make."""
     drawn = sorted(drawn_cells(config))
+    with open(config, "rb") as file:
+        cells = tomllib.load(file).get("library", {}).get("cells", [])
     if not drawn:
         return "on the schematics with estimated wire loads"
+    if set(cell.lower() for cell in cells) <= set(drawn):
+        return "on the extracted layout of every block, with estimated loads on the bias lines between blocks"
     return (f"on the extracted layout of {', '.join(drawn)} and the schematics of the other blocks, "
             "with estimated wire loads between them")
+
+
+def channel_words(config="signoff/klostrip.toml"):
+    """A few words for a plot's title on the netlists of a configuration."""
+    drawn = sorted(drawn_cells(config))
+    with open(config, "rb") as file:
+        cells = tomllib.load(file).get("library", {}).get("cells", [])
+    if not drawn:
+        return "schematic"
+    if set(cell.lower() for cell in cells) <= set(drawn):
+        return "extracted blocks"
+    return "extracted " + ", ".join(drawn) + ", other blocks schematic"
 
 
 def device_probes(subcircuits, top="channel", prefix="xdut", drawn=()):
