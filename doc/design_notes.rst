@@ -82,7 +82,31 @@ Decay constant at the process corners
    The committed circuit stays as it is, and the row stays listed. Attempt 3 with the resistor to ground is the one to take further, but it moves other rows. With it, the whole channel on the schematic gave 4.83 and 1.99 mV/fC and 102.1 and 98.9 ns of peaking at tt (``signoff sim signoff/klostrip.toml pulse --corner tt --schematic --samples 0 -j 2``, against 5.10 and 2.04 mV/fC and 99.0 and 98.0 ns from the same kind of run in the note "Collectors lifted at power-up"). At fast_hot the tail stage's zero, still rppd and cap_cmim, no longer tracks the longer decay, so the chamber pulse's peak fell from 189.9 to 169.7 mV in the high range and from 203.3 to 193.7 mV in the low range, while the undershoot fell from 1.08 and 0.86 to 0.57 and 0.65 percent and the residual stayed at 0.40 and 0.33 percent (``tail`` bench, same command at fast_hot, committed circuit and attempt 3). Cf must therefore be re-centred for the gain, the tail stage's zero may need the same loop share, and the gain, peaking, ENC, linearity, tail and loop rows must be run again at every corner with mismatch, before the layout takes the two resistors (19.4 k on the main stage, 155 k on the replica) and LVS is run. None of that was run.
 
 Area
-   The stretch of 40000 um2 is missed. The first layout took 120261 um2 with rows of uneven width, balancing the rows brought it to 93341 um2, the empty track and lane kept beside ``in`` made it 94482 um2, and the range inverter's two dividers made it 95027 um2. The MIM capacitors alone cover about 18000 um2, and each row has its own routing channel with every net on a Metal5 lane at the right.
+   The stretch of 40000 um2 is missed. The first layout took 120261 um2 with rows of uneven width, balancing the rows brought it to 93341 um2, the empty track and lane kept beside ``in`` made it 94482 um2, the range inverter's two dividers made it 95027 um2, and the trim network 96997 um2. The rows were then packed at the closest spacing that the kit's deck takes (0.8 um between devices, a 0.8 um track pitch, 1.0 um between a row and its channel and a 1.0 um lane pitch), which gives 258.2 um by 322.7 um, 83310 um2, with zero DRC errors and LVS matched. The extracted ENC and peaking times moved by less than 0.3 percent (2288.9 e, 100.49 and 99.41 ns against 2289 e, 100.2 and 99.3 ns, ``signoff sim signoff/klostrip.toml enc pulse --corner tt --samples 0 -j 2``, extracted preamplifier with the other blocks as schematics). The devices' own boxes add up to 34243 um2, and the routing channels and lanes take about 40 percent of the block, so the stretch would need routing over the devices.
+
+Drawn channel
+-------------
+
+Peaking time with every block drawn
+   With all six blocks extracted the peaking time at tt rose from 100.5 and 99.4 ns to 107.4 and 106.4 ns (high and low range, ``signoff sim signoff/klostrip.toml pulse --corner tt --samples 0``), which would have put slow_cold at its unit code past the 120 ns limit. Extracting one block at a time beside the preamplifier gave +2.8 ns from the tail stage, +1.6 ns from the second integrator, +0.5 ns each from the first integrator and the track-and-hold, and -0.4 ns from the bias block. The model bench's fits at tt in the high range (schematic against extracted) named the poles: the tail stage's output pole went from 4.8 to 7.9 ns, pair B's filter from 503 to 537 ns, the first integrator from 41.0 to 43.4 ns and the second from 37.2 to 40.9 ns. The drawn outputs of the first integrator carry about 77 fF each, pair B's filter nodes about 140 fF each and ``shp`` about 90 fF, where the schematics had 10 fF a net. The shaper's capacitors now pay for the wiring: pair B's base capacitor is 0.89 pF in place of 0.96 pF, the first integrator's base capacitor 77 fF in place of 0.22 pF, and the second integrator's 0.1 pF capacitor on ``shp`` is gone. The tail stage's output pole has no capacitor of its own, so the first integrator takes up its share. The peaking time at tt is then 100.05 and 99.09 ns, and the sign-off's rows hold at every corner (86.6 to 115.0 ns). The gain rose by about 8 percent with the shorter integration, to 5.39 mV/fC at tt in the high range, inside the 4.0 to 6.0 mV/fC row.
+
+Operating point of the enc bench with every block drawn
+   The enc bench's hints no longer held the sampling switch on at slow_cold once the other blocks were extracted: ngspice's gmin stepping released the hints and settled with 0.87 V of gate drive, the boost capacitor half empty, and the bench would have read the noise with the switch barely on. Other hint values, a raised gmin, more Newton iterations and ngspice's transient operating point each moved the failure to another corner or netlist. The bench now tries the operating point with gmin shrinking by 10, 5, 3, 20, 2, 7 and 15 at a time until the switch has more than 1 V of drive, and voids the run when none does or when its transient starts with the switch off. The noise analysis takes its own operating point with the same settings, so it finds the same state. The first or second factor served at each corner, on the schematic and on the extracted netlists (2271.3, 2175.0 and 2476.2 e at tt, slow_cold and fast_hot before the capacitors were retuned).
+
+Loop bench on the drawn bias block
+   With the bias block extracted the loop bench found no operating point at fast_hot in the low range, after dynamic and true gmin stepping, source stepping and the transient operating point had all failed on the bias block's npn13G2. Shrinking gmin by 3 and not by 10 at a time converges at every corner and range (phase margins 74.1 to 83.2 deg). A raised gmin and more Newton iterations did not.
+
+DC sweep of the model bench
+   The model bench's DC sweep of the input current stalled at 6 uA in the low range at tt on the extracted bias block's cascode diode. It now allows 200 iterations a step in place of 50.
+
+Builds that ran at once
+   The sign-off builds the layout of each planted fault in its own copy of the project, two at a time. The kit's PCell library writes a fixed file name into the temporary folder, so one build deleted the file while the other read it, and that fault's build failed. Every KLayout run of the Makefile now has a temporary folder of its own under ``build/``.
+
+Track-and-hold layout
+   The first arrangement of the drawn track-and-hold changed its pedestal by 0.39 percent of full scale from the baseline to full scale at tt, against 0.15 percent on the schematic, because wiring coupled into ``pass_g`` and ``track`` slowed the blocking of the boost path's pass device at hold start. Shorter ``pass_g``, ``track`` and gate runs with vss tracks beside them brought it to 0.175 percent (block bench, extracted). The hold node itself couples only to vss and the follower's source.
+
+Integrator outputs side by side
+   The first integrator's outputs first ran on neighbouring tracks with 42 fF between them, which adds to the trimmed capacitor across them. A free track or a supply now lies between them in every channel, which leaves 6 fF.
 
 Tail cancellation and integrators
 ---------------------------------
