@@ -16,4 +16,6 @@ xdut     in shp out range_hi trim0 trim1 trim2 vtail strobe ibias vdd 0 channel
 
 * Raise gmin tenfold, as the loop bench does, because Newton otherwise stalls at fast_hot
 * in the low range. Some mismatch samples still stall there, so the range pin starts high.
-.options gmin=1e-11
+* With every block extracted, gmin also shrinks by 3 and not by 10 at a time, because the
+* coarser steps found no operating point with ff devices at 85 C and 3.0 V.
+.options gmin=1e-11 gminfactor=3

@@ -11,7 +11,7 @@ xm_src_n sn vbp vdd vdd sg13_hv_pmos w=64u l=4u ng=4
 * 0.45 V (fast_hot) and keeps the pair out of triode at the top of a pulse at shp.
 xm_in_p md inp sp vdd sg13_hv_pmos w=80u l=1u ng=4       ; wide, so 1/gm is a small part of the degeneration
 xm_in_n shp inn sn vdd sg13_hv_pmos w=80u l=1u ng=4
-xr_s    sp sn vss rppd w=1u l=23.2u                      ; 6.13 k, sets the gain into the 16.8 k load with gmb
+xr_s    sp sn vss rppd w=1u l=25.5u                      ; 6.74 k, sets the gain into the 16.8 k load with gmb, so the drawn channel sits near 5.0 mV/fC
 
 * Mirror one side onto the output
 xm_mir_in  md md mi vss sg13_hv_nmos w=32u l=4u ng=4     ; large, the mirror offset reaches shp directly

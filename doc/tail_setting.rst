@@ -29,4 +29,4 @@ The signed value at 600 ns is ``shp`` less its baseline exactly 600 ns after the
 Reading
 -------
 
-The chosen setting is the grid step with the smallest worst residual over tt, slow_cold and fast_hot in the high range, and the benches hold it at every corner. The residual is far inside the specification's 5 percent at every corner and in both ranges, and the check runs between the steps show how much a finer setting could still gain. Over the whole sweep the residual stays within the limit, so the setting is not critical for the specified chamber, but a chamber with another tail needs its own setting by the procedure above.
+The benches hold ``vtail`` at 0.45 of vdd, the setting chosen when the channel was simulated from its schematics. On the drawn channel the grid's best step is 0.475, and the check runs between the steps confirm it, but it lowers the worst residual over the three corners by only about 0.15 percent of the peak (tables above). That is small against the specification's 5 percent and against the spread that mismatch adds in the sign-off's tail row, so the benches and the datasheet keep 0.45. The residual stays inside the limit over the whole sweep at every corner and in both ranges, so the setting is not critical for the specified chamber, but a chamber with another tail needs its own setting by the procedure above.

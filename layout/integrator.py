@@ -163,7 +163,7 @@ SECOND_ROWS = [
         straight_rppd(second, "r_mir_in1", 1, 28.5, "mi", "vss"),
         second.res("r_l", "rppd", 1, 20.655, 2, "shp", "vss"),
     ],
-    input_pair(second, "md", "shp", straight_rppd(second, "r_s", 1, 23.2, "sp", "sn")),
+    input_pair(second, "md", "shp", straight_rppd(second, "r_s", 1, 25.5, "sp", "sn")),
     [
         dummy(second, "m_src_dummy0", "pmosHV", "16u", "4u"),
         second_source("m_src_p0", "p"), second_source("m_src_n0", "n"),

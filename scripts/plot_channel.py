@@ -10,15 +10,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
 import numpy
 
-from scripts.vce_probes import drawn_cells
+from scripts.vce_probes import channel_words
 
 
 def netlists():
     """Say which blocks the run took from their layout, and at which commit."""
-    drawn = sorted(drawn_cells())
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    words = f"{', '.join(drawn)} extracted" if drawn else "schematic"
-    return f"{words}, {head or 'no commit'}"
+    return f"{channel_words()}, {head or 'no commit'}"
 
 
 def main(folder, picture):

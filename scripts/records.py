@@ -102,7 +102,7 @@ def run_table(command, out, config, missing, total, more=()):
     rows.append(["Runs without a figure", f"{len(missing)} of {total}" + "".join(f"; {line}" for line in missing)])
     now = commit()
     if now.split()[0] != made_at.split()[0] or "uncommitted" in now:
-        rows.append(["Tables written again from the same runs at", now])
+        rows.append(["Tables written at", now])
     return list_table(["Item", "Value"], rows, "Run")
 
 
