@@ -14,39 +14,39 @@
      - tt, typical passives and bipolars
      - 4
      - 1.00
-     - 100.05
-     - 99.09
-     - cebabc5
+     - 99.97
+     - 98.98
+     - 0ddbc70
    * - slow_cold
      - ss, wcs passives and bipolars
      - 2
      - 0.88
-     - 101.85
-     - 100.96
-     - cebabc5
+     - 101.75
+     - 100.89
+     - 0ddbc70
    * - fast_hot
      - ff, bcs passives and bipolars
      - 7
      - 1.18
-     - 98.66
-     - 97.42
-     - cebabc5
+     - 98.60
+     - 97.38
+     - 0ddbc70
    * - fast_devices_slow_passives
      - ff and hbt bcs, res and cap wcs
      - 2
      - 0.88
-     - 101.65
-     - 100.75
-     - cebabc5
+     - 101.56
+     - 100.67
+     - 0ddbc70
    * - slow_devices_fast_passives
      - ss and hbt wcs, res and cap bcs
      - 7
      - 1.18
-     - 98.76
-     - 97.64
-     - cebabc5
+     - 98.68
+     - 97.57
+     - 0ddbc70
 
-.. list-table:: Every code, tt (tt, typical passives and bipolars), code 4 chosen, 0.91 ns from 100 ns at most
+.. list-table:: Every code, tt (tt, typical passives and bipolars), code 4 chosen, 1.02 ns from 100 ns at most
    :header-rows: 1
 
    * - Code
@@ -57,54 +57,54 @@
      - Gain, low (mV/fC)
    * - 0
      - 0.76
-     - 73.18
-     - 72.24
-     - 5.441
-     - 2.182
+     - 73.05
+     - 72.13
+     - 5.103
+     - 2.046
    * - 1
      - 0.82
-     - 80.39
-     - 79.44
-     - 5.456
-     - 2.185
+     - 80.28
+     - 79.35
+     - 5.116
+     - 2.049
    * - 2
      - 0.88
-     - 87.94
-     - 86.99
-     - 5.412
-     - 2.167
+     - 87.83
+     - 86.89
+     - 5.074
+     - 2.031
    * - 3
      - 0.94
-     - 94.06
-     - 93.10
-     - 5.396
-     - 2.158
+     - 93.99
+     - 93.02
+     - 5.058
+     - 2.023
    * - 4 (chosen)
      - 1.00
-     - 100.05
-     - 99.09
-     - 5.388
-     - 2.157
+     - 99.97
+     - 98.98
+     - 5.050
+     - 2.023
    * - 5
      - 1.06
-     - 105.66
-     - 104.64
-     - 5.365
-     - 2.147
+     - 105.58
+     - 104.57
+     - 5.029
+     - 2.013
    * - 6
      - 1.12
-     - 111.72
-     - 110.75
-     - 5.319
-     - 2.127
+     - 111.68
+     - 110.65
+     - 4.984
+     - 1.995
    * - 7
      - 1.18
-     - 116.94
-     - 115.81
-     - 5.296
-     - 2.119
+     - 116.85
+     - 115.79
+     - 4.964
+     - 1.985
 
-.. list-table:: Every code, slow_cold (ss, wcs passives and bipolars), code 2 chosen, 1.85 ns from 100 ns at most
+.. list-table:: Every code, slow_cold (ss, wcs passives and bipolars), code 2 chosen, 1.75 ns from 100 ns at most
    :header-rows: 1
 
    * - Code
@@ -115,226 +115,226 @@
      - Gain, low (mV/fC)
    * - 0
      - 0.76
-     - 83.73
-     - 82.88
-     - 5.081
+     - 83.60
+     - 82.77
+     - 4.755
+     - 1.906
+   * - 1
+     - 0.82
+     - 92.44
+     - 91.59
+     - 4.764
+     - 1.908
+   * - 2 (chosen)
+     - 0.88
+     - 101.75
+     - 100.89
+     - 4.721
+     - 1.890
+   * - 3
+     - 0.94
+     - 109.21
+     - 108.35
+     - 4.702
+     - 1.881
+   * - 4
+     - 1.00
+     - 116.56
+     - 115.65
+     - 4.695
+     - 1.880
+   * - 5
+     - 1.06
+     - 123.36
+     - 122.41
+     - 4.672
+     - 1.870
+   * - 6
+     - 1.12
+     - 130.82
+     - 129.83
+     - 4.627
+     - 1.852
+   * - 7
+     - 1.18
+     - 137.05
+     - 135.98
+     - 4.605
+     - 1.843
+
+.. list-table:: Every code, fast_hot (ff, bcs passives and bipolars), code 7 chosen, 2.62 ns from 100 ns at most
+   :header-rows: 1
+
+   * - Code
+     - Scale
+     - Peaking, high (ns)
+     - Peaking, low (ns)
+     - Gain, high (mV/fC)
+     - Gain, low (mV/fC)
+   * - 0
+     - 0.76
+     - 63.45
+     - 62.39
+     - 5.456
+     - 2.189
+   * - 1
+     - 0.82
+     - 69.20
+     - 68.12
+     - 5.476
+     - 2.194
+   * - 2
+     - 0.88
+     - 75.23
+     - 74.15
+     - 5.437
+     - 2.176
+   * - 3
+     - 0.94
+     - 80.16
+     - 79.03
+     - 5.426
+     - 2.171
+   * - 4
+     - 1.00
+     - 84.95
+     - 83.87
+     - 5.417
+     - 2.170
+   * - 5
+     - 1.06
+     - 89.48
+     - 88.33
+     - 5.400
+     - 2.162
+   * - 6
+     - 1.12
+     - 94.41
+     - 93.25
+     - 5.355
+     - 2.143
+   * - 7 (chosen)
+     - 1.18
+     - 98.60
+     - 97.38
+     - 5.335
+     - 2.134
+
+.. list-table:: Every code, fast_devices_slow_passives (ff and hbt bcs, res and cap wcs), code 2 chosen, 1.56 ns from 100 ns at most
+   :header-rows: 1
+
+   * - Code
+     - Scale
+     - Peaking, high (ns)
+     - Peaking, low (ns)
+     - Gain, high (mV/fC)
+     - Gain, low (mV/fC)
+   * - 0
+     - 0.76
+     - 83.42
+     - 82.57
+     - 5.032
+     - 2.015
+   * - 1
+     - 0.82
+     - 92.26
+     - 91.45
+     - 5.046
+     - 2.018
+   * - 2 (chosen)
+     - 0.88
+     - 101.56
+     - 100.67
+     - 4.999
+     - 2.000
+   * - 3
+     - 0.94
+     - 109.06
+     - 108.19
+     - 4.983
+     - 1.990
+   * - 4
+     - 1.00
+     - 116.32
+     - 115.44
+     - 4.969
+     - 1.988
+   * - 5
+     - 1.06
+     - 123.14
+     - 122.19
+     - 4.950
+     - 1.979
+   * - 6
+     - 1.12
+     - 130.59
+     - 129.64
+     - 4.901
+     - 1.959
+   * - 7
+     - 1.18
+     - 136.87
+     - 135.80
+     - 4.881
+     - 1.951
+
+.. list-table:: Every code, slow_devices_fast_passives (ss and hbt wcs, res and cap bcs), code 7 chosen, 2.43 ns from 100 ns at most
+   :header-rows: 1
+
+   * - Code
+     - Scale
+     - Peaking, high (ns)
+     - Peaking, low (ns)
+     - Gain, high (mV/fC)
+     - Gain, low (mV/fC)
+   * - 0
+     - 0.76
+     - 63.60
+     - 62.56
+     - 5.139
+     - 2.064
+   * - 1
+     - 0.82
+     - 69.33
+     - 68.27
+     - 5.154
+     - 2.068
+   * - 2
+     - 0.88
+     - 75.36
+     - 74.30
+     - 5.119
+     - 2.052
+   * - 3
+     - 0.94
+     - 80.29
+     - 79.21
+     - 5.103
+     - 2.045
+   * - 4
+     - 1.00
+     - 85.13
+     - 84.07
+     - 5.101
+     - 2.046
+   * - 5
+     - 1.06
+     - 89.62
+     - 88.52
+     - 5.084
      - 2.037
-   * - 1
-     - 0.82
-     - 92.55
-     - 91.72
-     - 5.091
-     - 2.038
-   * - 2 (chosen)
-     - 0.88
-     - 101.85
-     - 100.96
-     - 5.045
-     - 2.020
-   * - 3
-     - 0.94
-     - 109.32
-     - 108.42
-     - 5.025
-     - 2.010
-   * - 4
-     - 1.00
-     - 116.63
-     - 115.68
-     - 5.019
-     - 2.010
-   * - 5
-     - 1.06
-     - 123.40
-     - 122.43
-     - 4.994
-     - 1.999
    * - 6
      - 1.12
-     - 130.88
-     - 129.87
-     - 4.946
-     - 1.980
-   * - 7
-     - 1.18
-     - 137.11
-     - 136.06
-     - 4.922
-     - 1.970
-
-.. list-table:: Every code, fast_hot (ff, bcs passives and bipolars), code 7 chosen, 2.58 ns from 100 ns at most
-   :header-rows: 1
-
-   * - Code
-     - Scale
-     - Peaking, high (ns)
-     - Peaking, low (ns)
-     - Gain, high (mV/fC)
-     - Gain, low (mV/fC)
-   * - 0
-     - 0.76
-     - 63.57
-     - 62.51
-     - 5.805
-     - 2.329
-   * - 1
-     - 0.82
-     - 69.31
-     - 68.23
-     - 5.825
-     - 2.333
-   * - 2
-     - 0.88
-     - 75.33
-     - 74.24
-     - 5.785
-     - 2.316
-   * - 3
-     - 0.94
-     - 80.25
-     - 79.11
-     - 5.774
-     - 2.310
-   * - 4
-     - 1.00
-     - 85.04
-     - 83.95
-     - 5.764
-     - 2.309
-   * - 5
-     - 1.06
-     - 89.56
-     - 88.42
-     - 5.747
-     - 2.300
-   * - 6
-     - 1.12
-     - 94.49
-     - 93.34
-     - 5.698
-     - 2.280
+     - 94.57
+     - 93.47
+     - 5.040
+     - 2.019
    * - 7 (chosen)
      - 1.18
-     - 98.66
-     - 97.42
-     - 5.681
-     - 2.272
-
-.. list-table:: Every code, fast_devices_slow_passives (ff and hbt bcs, res and cap wcs), code 2 chosen, 1.65 ns from 100 ns at most
-   :header-rows: 1
-
-   * - Code
-     - Scale
-     - Peaking, high (ns)
-     - Peaking, low (ns)
-     - Gain, high (mV/fC)
-     - Gain, low (mV/fC)
-   * - 0
-     - 0.76
-     - 83.55
-     - 82.68
-     - 5.380
-     - 2.155
-   * - 1
-     - 0.82
-     - 92.38
-     - 91.51
-     - 5.394
-     - 2.158
-   * - 2 (chosen)
-     - 0.88
-     - 101.65
-     - 100.75
-     - 5.345
-     - 2.137
-   * - 3
-     - 0.94
-     - 109.17
-     - 108.26
-     - 5.327
-     - 2.128
-   * - 4
-     - 1.00
-     - 116.41
-     - 115.49
-     - 5.314
-     - 2.126
-   * - 5
-     - 1.06
-     - 123.21
-     - 122.28
-     - 5.293
-     - 2.116
-   * - 6
-     - 1.12
-     - 130.67
-     - 129.71
-     - 5.240
-     - 2.094
-   * - 7
-     - 1.18
-     - 136.95
-     - 135.92
-     - 5.221
-     - 2.085
-
-.. list-table:: Every code, slow_devices_fast_passives (ss and hbt wcs, res and cap bcs), code 7 chosen, 2.36 ns from 100 ns at most
-   :header-rows: 1
-
-   * - Code
-     - Scale
-     - Peaking, high (ns)
-     - Peaking, low (ns)
-     - Gain, high (mV/fC)
-     - Gain, low (mV/fC)
-   * - 0
-     - 0.76
-     - 63.70
-     - 62.67
-     - 5.468
-     - 2.195
-   * - 1
-     - 0.82
-     - 69.42
-     - 68.37
-     - 5.483
-     - 2.199
-   * - 2
-     - 0.88
-     - 75.44
-     - 74.42
-     - 5.446
-     - 2.182
-   * - 3
-     - 0.94
-     - 80.36
-     - 79.30
-     - 5.432
-     - 2.175
-   * - 4
-     - 1.00
-     - 85.21
-     - 84.14
-     - 5.429
-     - 2.177
-   * - 5
-     - 1.06
-     - 89.70
-     - 88.59
-     - 5.409
-     - 2.167
-   * - 6
-     - 1.12
-     - 94.64
-     - 93.51
-     - 5.364
-     - 2.149
-   * - 7 (chosen)
-     - 1.18
-     - 98.76
-     - 97.64
-     - 5.344
-     - 2.139
+     - 98.68
+     - 97.57
+     - 5.021
+     - 2.010
 
 .. list-table:: Runs
    :header-rows: 1
@@ -347,37 +347,37 @@
      - Netlists
      - Command
    * - tt
-     - 2026-12-25 00:30 UTC
-     - cebabc5
+     - 2026-12-25 01:03 UTC
+     - 0ddbc70
      - 0.5
      - 1
      - the extracted layout of every block, with estimated loads on the bias lines between blocks
      - ``python3 -m scripts.trim_search run -j 8`` ran ``signoff sim signoff/klostrip.toml pulse --corner tt --samples 0 --at range_hi=1,0 --at trim_code=0,1,2,3,4,5,6,7 --at temp=27 --at vdd=3.3 -j 8 --out build/trim_search/tt``
    * - slow_cold
-     - 2026-12-25 00:31 UTC
-     - cebabc5
+     - 2026-12-25 01:03 UTC
+     - 0ddbc70
      - 0.5
      - 1
      - the extracted layout of every block, with estimated loads on the bias lines between blocks
      - ``python3 -m scripts.trim_search run -j 8`` ran ``signoff sim signoff/klostrip.toml pulse --corner slow_cold --samples 0 --at range_hi=1,0 --at trim_code=0,1,2,3,4,5,6,7 --at temp=27 --at vdd=3.3 -j 8 --out build/trim_search/slow_cold``
    * - fast_hot
-     - 2026-12-25 00:31 UTC
-     - cebabc5
+     - 2026-12-25 01:04 UTC
+     - 0ddbc70
      - 0.5
      - 1
      - the extracted layout of every block, with estimated loads on the bias lines between blocks
      - ``python3 -m scripts.trim_search run -j 8`` ran ``signoff sim signoff/klostrip.toml pulse --corner fast_hot --samples 0 --at range_hi=1,0 --at trim_code=0,1,2,3,4,5,6,7 --at temp=27 --at vdd=3.3 -j 8 --out build/trim_search/fast_hot``
    * - fast_devices_slow_passives
-     - 2026-12-25 00:32 UTC
-     - cebabc5
-     - 0.4
+     - 2026-12-25 01:04 UTC
+     - 0ddbc70
+     - 0.5
      - 1
      - the extracted layout of every block, with estimated loads on the bias lines between blocks
      - ``python3 -m scripts.trim_search run -j 8`` ran ``signoff sim records/klostrip_crossings.toml pulse --corner fast_devices_slow_passives --samples 0 --at range_hi=1,0 --at trim_code=0,1,2,3,4,5,6,7 --at temp=27 --at vdd=3.3 -j 8 --out build/trim_search/fast_devices_slow_passives``
    * - slow_devices_fast_passives
-     - 2026-12-25 00:32 UTC
-     - cebabc5
-     - 0.5
+     - 2026-12-25 01:05 UTC
+     - 0ddbc70
+     - 0.4
      - 1
      - the extracted layout of every block, with estimated loads on the bias lines between blocks
      - ``python3 -m scripts.trim_search run -j 8`` ran ``signoff sim records/klostrip_crossings.toml pulse --corner slow_devices_fast_passives --samples 0 --at range_hi=1,0 --at trim_code=0,1,2,3,4,5,6,7 --at temp=27 --at vdd=3.3 -j 8 --out build/trim_search/slow_devices_fast_passives``
