@@ -93,7 +93,8 @@ def shown(value, digits):
 
 
 def trim_tables():
-    """Tables of the crossings at their codes and of every code at tt; also the number of crossings outside."""
+    """Tables of the crossings at their codes and of every code at tt, the number of crossings outside, and the
+    record runs that gave no figure."""
     bounds = {}
     for bench, name in BOUNDS:
         values = [(figure(OUT / f"corner_{corner}" / f"{bench}.log", bench, name), corner) for corner in SIGNOFF_CORNERS]
@@ -112,6 +113,7 @@ def trim_tables():
              "Gain at the code, high / low (mV/fC)", "ENC (e)", "Tail residual (%)", "Power (mW)", "Within"]
     rows = []
     outside = 0
+    unmeasured = []
     for crossing, words, corner, _ in CROSSINGS:
         folder = OUT / crossing
         try:
@@ -129,6 +131,9 @@ def trim_tables():
         enc = figure(folder / "enc.log", "enc", "enc_e")
         tail = figure(folder / "tail.log", "tail", "resid_pct")
         power = figure(folder / "power.log", "power", "power_mw")
+        for value, run in ((unit_high, "pulse_unit"), (enc, "enc"), (power, "power")):
+            if value is None:
+                unmeasured.append(f"{run} at {crossing} (no figure)")
         misses = []
         if high is None or low is None or not all(80 <= value <= 120 for value in (high, low)):
             misses.append("peaking")
@@ -143,7 +148,7 @@ def trim_tables():
 
     if not SEARCH_LOG.exists():
         tables.append([f"No trim search has run here ({SEARCH_LOG} is missing), so the table of every code is not given.", ""])
-        return tables, outside
+        return tables, outside, unmeasured
     codes = code_figures(read_printed(SEARCH_LOG.read_text()), "tt")
     unit = codes.get(UNIT_CODE, {})
     code_rows = []
@@ -158,7 +163,7 @@ def trim_tables():
     tables.append(list_table(["Code", "Scale", "Peaking, high / low (ns)", "Gain, high / low (mV/fC)",
                               "Gain against the unit code, high / low"], code_rows,
                              "Every code at tt, 27 C, 3.3 V, from the trim search"))
-    return tables, outside
+    return tables, outside, unmeasured
 
 
 def cell(text):
@@ -181,6 +186,8 @@ def write_doc():
                 missing.append(f"{bench} at {crossing} (exit {code})")
                 rows.append([cell(words), block, "no figure", " ", " ", " ", f"failed to run (exit {code})"])
                 continue
+            if any(row[7].startswith("not measured") for row in found):
+                missing.append(f"{bench} at {crossing} (a run gave no value)")
             for about, limit, worst, unit, where, _, _, status in (row[:8] for row in found):
                 if not status.startswith("met"):
                     misses += 1
@@ -189,10 +196,12 @@ def write_doc():
     total = sum(int(path.read_text().split()[0]) for path in OUT.glob("*/*.seconds"))
     tables = [list_table(["Crossing", "Block", "Row", "Limit", "Worst", "Where", "Status"], rows,
                          f"Rows at the crossings ({misses} of {len(rows)} missed or gave no figure)")]
-    trim, outside = trim_tables()
+    trim, outside, unmeasured = trim_tables()
     tables += trim
+    missing += unmeasured
     command = f"python3 -m scripts.crossings -j J --parallel P, each run signoff sim {CONFIG} BENCH --corner CORNER --samples 0"
-    tables.append(run_table(command, OUT, CONFIG, missing, len(CROSSINGS) * len(BENCHES),
+    runs = len(CROSSINGS) * (len(BENCHES) + len(RECORDS)) + len(SIGNOFF_CORNERS) * len(BOUNDS)
+    tables.append(run_table(command, OUT, CONFIG, missing, runs,
                             [["Bench time, all runs (minutes)", f"{total / 60:.0f}"]]))
     write_tables("crossings", "scripts/crossings.py", OUT, tables)
     print(f"{misses} of {len(rows)} rows missed or gave no figure, {outside} crossings outside at their code")
