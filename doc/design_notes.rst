@@ -88,13 +88,16 @@ Drawn channel
 -------------
 
 Peaking time with every block drawn
-   With all six blocks extracted the peaking time at tt rose from 100.5 and 99.4 ns to 107.4 and 106.4 ns (high and low range, ``signoff sim signoff/klostrip.toml pulse --corner tt --samples 0``), which would have put slow_cold at its unit code past the 120 ns limit. Extracting one block at a time beside the preamplifier gave +2.8 ns from the tail stage, +1.6 ns from the second integrator, +0.5 ns each from the first integrator and the track-and-hold, and -0.4 ns from the bias block. The model bench's fits at tt in the high range (schematic against extracted) named the poles: the tail stage's output pole went from 4.8 to 7.9 ns, pair B's filter from 503 to 537 ns, the first integrator from 41.0 to 43.4 ns and the second from 37.2 to 40.9 ns. The drawn outputs of the first integrator carry about 77 fF each, pair B's filter nodes about 140 fF each and ``shp`` about 90 fF, where the schematics had 10 fF a net. The shaper's capacitors now pay for the wiring: pair B's base capacitor is 0.89 pF in place of 0.96 pF, the first integrator's base capacitor 77 fF in place of 0.22 pF, and the second integrator's 0.1 pF capacitor on ``shp`` is gone. The tail stage's output pole has no capacitor of its own, so the first integrator takes up its share. The peaking time at tt is then 100.05 and 99.09 ns, and the sign-off's rows hold at every corner (86.6 to 115.0 ns). The gain rose by about 8 percent with the shorter integration, to 5.39 mV/fC at tt in the high range, inside the 4.0 to 6.0 mV/fC row.
+   With all six blocks extracted the peaking time at tt rose from 100.5 and 99.4 ns to 107.4 and 106.4 ns (high and low range, ``signoff sim signoff/klostrip.toml pulse --corner tt --samples 0``), which would have put slow_cold at its unit code past the 120 ns limit. Extracting one block at a time beside the preamplifier gave +2.8 ns from the tail stage, +1.6 ns from the second integrator, +0.5 ns each from the first integrator and the track-and-hold, and -0.4 ns from the bias block. The model bench's fits at tt in the high range (schematic against extracted) named the poles: the tail stage's output pole went from 4.8 to 7.9 ns, pair B's filter from 503 to 537 ns, the first integrator from 41.0 to 43.4 ns and the second from 37.2 to 40.9 ns. The drawn outputs of the first integrator carry about 77 fF each, pair B's filter nodes about 140 fF each and ``shp`` about 90 fF, where the schematics had 10 fF a net. The shaper's capacitors now pay for the wiring: pair B's base capacitor is 0.89 pF in place of 0.96 pF, the first integrator's base capacitor 77 fF in place of 0.22 pF, and the second integrator's 0.1 pF capacitor on ``shp`` is gone. The tail stage's output pole has no capacitor of its own, so the first integrator takes up its share. The peaking time at tt was then 100.05 and 99.09 ns, and the sign-off's peaking rows held at every corner (86.6 to 115.0 ns). The gain rose by about 8 percent with the shorter integration, to 5.39 mV/fC at tt in the high range, and with ff devices at -20 C and 3.6 V (a crossing, at its code 7) to 6.12 and 2.44 mV/fC, past the gain rows' 6.0 and 2.4 mV/fC. The second integrator's source resistor is now 6.74 k in place of 6.13 k, which brings tt back to 5.05 and 2.02 mV/fC and that crossing to 5.74 and 2.29 mV/fC, with the peaking time at tt 99.97 and 98.98 ns (``signoff sim`` of ``pulse``, extracted).
 
 Operating point of the enc bench with every block drawn
    The enc bench's hints no longer held the sampling switch on at slow_cold once the other blocks were extracted: ngspice's gmin stepping released the hints and settled with 0.87 V of gate drive, the boost capacitor half empty, and the bench would have read the noise with the switch barely on. Other hint values, a raised gmin, more Newton iterations and ngspice's transient operating point each moved the failure to another corner or netlist. The bench now tries the operating point with gmin shrinking by 10, 5, 3, 20, 2, 7 and 15 at a time until the switch has more than 1 V of drive, and voids the run when none does or when its transient starts with the switch off. The noise analysis takes its own operating point with the same settings, so it finds the same state. The first or second factor served at each corner, on the schematic and on the extracted netlists (2271.3, 2175.0 and 2476.2 e at tt, slow_cold and fast_hot before the capacitors were retuned).
 
 Loop bench on the drawn bias block
    With the bias block extracted the loop bench found no operating point at fast_hot in the low range, after dynamic and true gmin stepping, source stepping and the transient operating point had all failed on the bias block's npn13G2. Shrinking gmin by 3 and not by 10 at a time converges at every corner and range (phase margins 74.1 to 83.2 deg). A raised gmin and more Newton iterations did not.
+
+Operating point with ff devices at 85 C and 3.0 V
+   At the crossing with ff devices, bcs passives, 85 C and 3.0 V the benches that start from the operating point (``pulse``, ``tail``, ``hold``) found none on the drawn channel, after gmin stepping, source stepping and the transient operating point had failed (``make crossings``). As in the loop bench, gmin now shrinks by 3 at a time in ``benches/steady.inc``, which finds the point there (4.85 mV/fC and 101.8 ns at code 7) and leaves the three corners' pulse figures unchanged within 0.05 percent.
 
 DC sweep of the model bench
    The model bench's DC sweep of the input current stalled at 6 uA in the low range at tt on the extracted bias block's cascode diode. It now allows 200 iterations a step in place of 50.

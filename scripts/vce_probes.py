@@ -28,14 +28,20 @@ def drawn_cells(config="signoff/klostrip.toml"):
     return {cell["name"].lower() for cell in cells if cell.get("layout")}
 
 
-def netlist_words(config):
-    """Say which netlists a configuration simulates, for the records that its runs make."""
+def every_block_drawn(config):
+    """Return the drawn cells of a configuration and whether they are all of its cells."""
     drawn = sorted(drawn_cells(config))
     with open(config, "rb") as file:
         cells = tomllib.load(file).get("library", {}).get("cells", [])
+    return drawn, bool(drawn) and {cell.lower() for cell in cells} <= set(drawn)
+
+
+def netlist_words(config):
+    """Say which netlists a configuration simulates, for the records that its runs make."""
+    drawn, every = every_block_drawn(config)
     if not drawn:
         return "on the schematics with estimated wire loads"
-    if set(cell.lower() for cell in cells) <= set(drawn):
+    if every:
         return "on the extracted layout of every block, with estimated loads on the bias lines between blocks"
     return (f"on the extracted layout of {', '.join(drawn)} and the schematics of the other blocks, "
             "with estimated wire loads between them")
@@ -43,12 +49,10 @@ def netlist_words(config):
 
 def channel_words(config="signoff/klostrip.toml"):
     """A few words for a plot's title on the netlists of a configuration."""
-    drawn = sorted(drawn_cells(config))
-    with open(config, "rb") as file:
-        cells = tomllib.load(file).get("library", {}).get("cells", [])
+    drawn, every = every_block_drawn(config)
     if not drawn:
         return "schematic"
-    if set(cell.lower() for cell in cells) <= set(drawn):
+    if every:
         return "extracted blocks"
     return "extracted " + ", ".join(drawn) + ", other blocks schematic"
 

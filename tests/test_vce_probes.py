@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from scripts.figures import read_values
-from scripts.vce_probes import device_probes, drawn_cells, npn_probes, probe_file, probe_lines, read_subcircuits
+from scripts.vce_probes import (channel_words, device_probes, drawn_cells, netlist_words, npn_probes, probe_file,
+                                probe_lines, read_subcircuits)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "probes"
@@ -23,6 +24,18 @@ def test_probes_follow_ports_and_inner_nodes():
     devices = device_probes(subcircuits)
     assert [base for _, _, base, _ in devices["npn"]] == ["in", "vtail", "ibias"]
     assert devices["mos"] == [("xdut.xm1", "xdut.inner", "strobe", "0")]
+
+
+def test_records_name_their_netlists(tmp_path):
+    config = tmp_path / "records.toml"
+    cell = '[[cell]]\nname = "{}"\nlayout = "build/gds/{}.gds"\n'
+    config.write_text('[library]\ncells = ["bias", "preamp"]\n' + cell.format("preamp", "preamp"))
+    assert netlist_words(config).startswith("on the extracted layout of preamp and the schematics")
+    assert channel_words(config) == "extracted preamp, other blocks schematic"
+    config.write_text('[library]\ncells = ["bias", "preamp"]\n' + cell.format("preamp", "preamp")
+                      + cell.format("bias", "bias"))
+    assert netlist_words(config).startswith("on the extracted layout of every block")
+    assert channel_words(config) == "extracted blocks"
 
 
 def test_drawn_cells_get_flat_names():
