@@ -68,8 +68,10 @@ def list_table(header, rows, title=""):
 
 
 def commit():
+    """Return HEAD, and say so where files outside doc/ differ from it; the records' own pages and plots do not count."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                           capture_output=True, text=True).stdout
     return head + (" with uncommitted changes" if dirty.strip() else "")
 
 
