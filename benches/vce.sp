@@ -21,6 +21,12 @@ vinj     inj_src 0 pwl(0 0 {t0} 0 {t0+1n} {vunit} {t0+3u} {vunit} {t0+3.001u} {3
 rinj     inj_src inj 50
 cinj     inj in 1p
 
+* Raise gmin tenfold, as the other benches do, and allow 50 Newton iterations a time point.
+* With every block extracted and the defaults, the power-up stalled at 11 us on the tail
+* stage's output clamp at slow_cold in the high range (timestep too small), and the larger
+* iteration limit alone did not help.
+.options itl4=50 gmin=1e-11
+
 .control
 tran 5n $&tend 0 uic
 .include vce_probes.inc
