@@ -99,6 +99,9 @@ Loop bench on the drawn bias block
 Operating point with ff devices at 85 C and 3.0 V
    At the crossing with ff devices, bcs passives, 85 C and 3.0 V the benches that start from the operating point (``pulse``, ``tail``, ``hold``) found none on the drawn channel, after gmin stepping, source stepping and the transient operating point had failed (``make crossings``). As in the loop bench, gmin now shrinks by 3 at a time in ``benches/steady.inc``, which finds the point there (4.85 mV/fC and 101.8 ns at code 7) and leaves the three corners' pulse figures unchanged within 0.05 percent.
 
+Power-up of the vce bench
+   After the gain was recentred, the vce bench's power-up at slow_cold in the high range stalled 11 us into the run on the tail stage's output clamp npn13G2 (timestep too small, clean-clone ``.ci/run`` at commit db6c452), and ``make crossings`` had met the same stall with ff devices at -20 C and 3.6 V in the low range. Allowing 50 Newton iterations a time point alone did not help. With gmin raised tenfold, as in the other benches, and the 50 iterations, all six runs at the three corners and the crossing finish, with 1.404 V, 0.794 V and 3.5999 V as the worst Vce, reverse Vbe and gate voltage, unchanged from the run before the recentring (``signoff sim signoff/klostrip.toml vce --corner tt,slow_cold,fast_hot --samples 0``, every block extracted).
+
 DC sweep of the model bench
    The model bench's DC sweep of the input current stalled at 6 uA in the low range at tt on the extracted bias block's cascode diode. It now allows 200 iterations a step in place of 50.
 
@@ -356,6 +359,8 @@ The cost of CI
    3. Not taken, because they saved little or moved a figure: steps up to 100 ns in ``pulse`` (9.2 and 13.7 s became 7.6 and 9.6 s, about 2 CPU-minutes over its 66 runs, but the high range's gain moved by 0.05 percent, and 50 ns gave no steady saving) and in ``tail`` (no change); a quiet 100 ns step in the model's pile-up record 6 us after a hit (13 percent shorter, and its figure moved from 0.0027 to 0.0022 % FS over 3000 hits); exponentials of the model bench's step computed once a step size (no measurable change). The operating point of every transient bench takes about 1850 Newton iterations of dynamic gmin stepping (1.8 s at tt), and Newton alone did not converge in 1000 iterations. The model's block runs start from the nominal operating point's 399 node voltages as ``.nodeset``, which makes each iteration about four times slower (1857 iterations in 6.8 s against 1725 in 1.7 s without them at tt), but without them the runs at fast_hot in the low range found no operating point, and with the 86 nodes outside the preamplifier and the tail stage the sweep at slow_cold in the high range took 6.7 s against 0.7 s, and the pulse run found no operating point at all three corners tried. The model's own ngspice runs now set ``num_threads=1``, as the sign-off's runs do; that changed nothing in their time, because they already ran on one thread.
 
    With the first two, ``.ci/run`` on a clean clone of commit ff86b04 took 19.6 minutes and 143.3 CPU-minutes (user 142.5, sys 0.8): the spec check 17.7 minutes and the faults 0.8. By the file times the spec check's runs took about 139 CPU-minutes: ``hold`` 48, ``model`` 30, ``linearity`` 15, ``pulse`` 15, ``tail`` 14, ``vce`` 7, ``loop`` 4, ``channel`` 2 and the rest 4. ``pulse`` and ``tail`` did not change and took 30 and 23 percent more than in the run of commit 69a1209, so the spread between runs under load is larger than the margin of 6.7 CPU-minutes. The budget is met in this run, so ``ci_time`` has left ``signoff/pending``; a later run that passes 150 CPU-minutes puts it back.
+
+   With every block drawn and extracted, ``.ci/run`` on a clean clone of commit dafe328 took 19.1 minutes and 131.8 CPU-minutes (user 130.8, sys 1.0), with the five block configurations and their layout fault added. The run of commit db6c452 before it stopped after 19.8 minutes at the vce bench's stall (Power-up of the vce bench), having spent 136.2 CPU-minutes by then. Records ran beside neither run.
 
 Pedestal strobe before the chain is up
    The early strobe of the channel bench at 5 us found ``shp`` and ``out`` at 0 V, because the bias lines and the preamplifier take about 20 us to come up. It now comes at 30 us, and the bench prints the hold node against ``shp``.

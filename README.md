@@ -14,36 +14,36 @@ Klostrip is a readout channel for cathode strip chambers, delivered as analog IP
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone on 2026-12-24 (commit ff86b04, 19.6 minutes and 143.3 CPU-minutes on 8 cores), at the unit trim code unless a row names the corner's code, with the drawn preamplifier extracted and the other blocks as schematics with estimated wire loads of 10 fF a net. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). Gain, tail, the baseline rows and the mismatch rows include 10 fixed mismatch samples at each of their corners. `signoff run signoff/klostrip.toml` ends with SIGNOFF PASS, and `signoff run signoff/preamp.toml` with SIGNOFF OPEN, its decay row being listed in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone on 2026-12-25 (commit dafe328, 19.1 minutes and 131.8 CPU-minutes on 8 cores), at the unit trim code unless a row names the corner's code, with every block simulated from its extracted layout and estimated loads of 10 fF on the bias lines between the blocks. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3.0 V, -20 C) and fast_hot (ff, bcs, 3.6 V, 85 C). Gain, tail, the baseline rows and the mismatch rows include 10 fixed mismatch samples at each of their corners. `signoff run signoff/klostrip.toml` ends with SIGNOFF PASS, and `signoff run signoff/preamp.toml` with SIGNOFF OPEN, its decay row being listed in `signoff/pending`.
 
 | Row | Limit | Over corners and samples | Worst at | Status |
 | --- | --- | --- | --- | --- |
-| ENC, 150 pF, high range | at most 4500 e (stretch 3500) | 2289 to 2513 e | fast_hot | met |
-| Gain, high range | 4.0 to 6.0 mV/fC | 4.90 to 5.25 | fast_hot, sample 7 | met |
-| Gain, low range | 1.6 to 2.4 mV/fC | 1.97 to 2.11 | fast_hot, sample 7 | met |
-| Peaking time, both ranges | 80 to 120 ns | 85.8 to 116.3 | slow_cold, high range | met |
-| Peaking time at the corner's trim code, both ranges (own rows) | 90 to 110 ns | 98.9 to 102.3 | slow_cold, high range, code 2 | met |
-| Gain at the corner's trim code against the unit code (own row) | 0.98 to 1.02 | 0.993 to 1.000 | fast_hot, code 7 | met |
-| Nonlinearity, six charges | at most 1 % FS | 0.05 to 0.12 | tt, low range | met |
-| Tail residual from 600 ns after the peak | at most 5 % of peak | 0.18 to 1.74 | slow_cold, low range, sample 6 | met |
-| Undershoot of the tail input (own row) | at most 5 % of peak | 0.08 to 1.23 | fast_hot, high range | met |
-| Held step against the shaper peak after 10 us | at most 1 % FS | 0.046 to 0.113 | slow_cold, low range | met |
-| Power at typical | at most 8 mW | 7.07 to 7.14 mW | tt, high range | met |
-| Largest npn13G2 Vce at 3.6 V, power-up and pulses | at most 1.5 V | 1.17 to 1.40 V | slow_cold, high range | met |
-| Largest reverse Vbe at 3.6 V (own row) | at most 1.0 V | 0.65 to 0.79 V | slow_cold, low range | met |
-| Largest MOS gate-source or gate-drain voltage at 3.6 V (own row) | at most 3.6 V | 3.5996 to 3.5999 V | slow_cold, high range | met |
-| Loop phase margin, main and replica loop | at least 60 deg | 74.1 to 82.8 | fast_hot, low range | met |
-| Channel from power-up, 75 fC, held step | 300 to 450 mV | 362 to 386 mV | slow_cold | met |
-| Nonlinearity with 10 mismatch samples, both ranges (own row) | at most 1 % FS | 0.03 to 0.18 | fast_hot, low range, sample 2 | met |
-| Hold error with 10 mismatch samples, both ranges (own row) | at most 1 % FS | 0.039 to 0.134 | fast_hot, high range, sample 5 | met |
-| `shp` baseline, mean and 3 sigma of 10 samples (own rows) | a window for each corner and range | 0.608 to 0.989 V | fast_hot, low edge | met |
-| Model against transistors, half-scale pulse peak (model) | at most 3 % | 0.02 to 0.52 % | fast_hot, high range | met |
-| Baseline shift at 100 kHz, full-scale hits outside pile-up (model, stretch) | at most 1 % FS | 0.003 to 0.045 % FS | slow_cold | met |
-| Preamplifier area (layout, stretch) | at most 40000 um2 | 96997 um2 | | missed, listed |
+| ENC, 150 pF, high range | at most 4500 e (stretch 3500) | 2155 to 2502 e | fast_hot | met |
+| Gain, high range | 4.0 to 6.0 mV/fC | 4.83 to 5.16 | slow_cold, sample 3 | met |
+| Gain, low range | 1.6 to 2.4 mV/fC | 1.94 to 2.07 | fast_hot, sample 7 | met |
+| Peaking time, both ranges | 80 to 120 ns | 86.5 to 115.0 | slow_cold, high range | met |
+| Peaking time at the corner's trim code, both ranges (own rows) | 90 to 110 ns | 99.0 to 101.5 | fast_hot, high range, code 7 | met |
+| Gain at the corner's trim code against the unit code (own row) | 0.98 to 1.02 | 0.984 to 1.006 | fast_hot, code 7 | met |
+| Nonlinearity, six charges | at most 1 % FS | 0.036 to 0.164 | fast_hot, low range | met |
+| Tail residual from 600 ns after the peak | at most 5 % of peak | 0.13 to 2.21 | slow_cold, low range, sample 2 | met |
+| Undershoot of the tail input (own row) | at most 5 % of peak | 0.04 to 0.90 | fast_hot, high range | met |
+| Held step against the shaper peak after 10 us | at most 1 % FS | 0.079 to 0.172 | fast_hot, high range | met |
+| Power at typical | at most 8 mW | 7.06 to 7.13 mW | tt, high range | met |
+| Largest npn13G2 Vce at 3.6 V, power-up and pulses | at most 1.5 V | 1.18 to 1.40 V | slow_cold, low range | met |
+| Largest reverse Vbe at 3.6 V (own row) | at most 1.0 V | 0.66 to 0.79 V | slow_cold, low range | met |
+| Largest MOS gate-source or gate-drain voltage at 3.6 V (own row) | at most 3.6 V | 3.5995 to 3.5999 V | slow_cold, high range | met |
+| Loop phase margin, main and replica loop | at least 60 deg | 74.1 to 83.2 | fast_hot, low range | met |
+| Channel from power-up, 75 fC, held step | 300 to 450 mV | 356 to 378 mV | slow_cold | met |
+| Nonlinearity with 10 mismatch samples, both ranges (own row) | at most 1 % FS | 0.013 to 0.268 | fast_hot, low range, sample 10 | met |
+| Hold error with 10 mismatch samples, both ranges (own row) | at most 1 % FS | 0.066 to 0.220 | fast_hot, high range, sample 6 | met |
+| `shp` baseline, mean and 3 sigma of 10 samples (own rows) | a window for each corner and range | 0.664 to 0.964 V | fast_hot, low edge | met |
+| Model against transistors, half-scale pulse peak (model) | at most 3 % | 0.02 to 0.51 % | slow_cold, high range | met |
+| Baseline shift at 100 kHz, full-scale hits outside pile-up (model, stretch) | at most 1 % FS | 0.0008 to 0.038 % FS | slow_cold | met |
+| Preamplifier area (layout, stretch) | at most 40000 um2 | 83310 um2 | | missed, listed |
 
-The model rows come from the sign-off's `model` bench in the same run. The model matches the transistors' half-scale peak within 0.41 percent at every corner and range. The pile-up row is the size of the mean level that the hits with no other hit in the 2 us before them find. The mean level over all hits, 1.38 to 1.95 % FS, is the rate times the area of one hit's response and is kept as a record on the model page (`doc/model.rst`), whose figures come from an earlier `make model_records` named there.
+The model rows come from the sign-off's `model` bench in the same run. The model matches the transistors' half-scale peak within 0.51 percent at every corner and range. The pile-up row is the size of the mean level that the hits with no other hit in the 2 us before them find. The mean level over all hits, 1.32 to 1.89 % FS, is the rate times the area of one hit's response and is kept as a record on the model page (`doc/model.rst`, `make model_records` at commit 4814d6d, every block extracted).
 
-The baseline rows bound the spread of the `shp` baseline by the headroom that the second integrator and the track-and-hold leave for a full-scale pulse at each corner. The design notes give how the windows were derived. The table gives the mean and 3 sigma of the ten samples and the room from the mean to the nearer edge of the window, which is at least 1.6 times the 3 sigma at every corner and range. The table below comes from the earlier clean-clone run at commit c9813d4, before the trim. In the run above the mean minus 3 sigma reaches 0.608 V at fast_hot against the window's 0.580 V (28 mV of room), and the mean plus 3 sigma 0.989 V at slow_cold against 1.060 V (low range).
+The baseline rows bound the spread of the `shp` baseline by the headroom that the second integrator and the track-and-hold leave for a full-scale pulse at each corner. The design notes give how the windows were derived. The table gives the mean and 3 sigma of the ten samples and the room from the mean to the nearer edge of the window, which is at least 1.6 times the 3 sigma at every corner and range. The table below comes from the earlier clean-clone run at commit c9813d4, before the trim. In the run above the mean minus 3 sigma reaches 0.667 V at fast_hot against the window's 0.580 V in the high range (87 mV of room) and 0.664 V against 0.570 V in the low range, and the mean plus 3 sigma 0.964 V at slow_cold against 1.060 V (low range).
 
 | Corner and range | Window | Mean | 3 sigma | Room to the nearer edge |
 | --- | --- | --- | --- | --- |
@@ -54,7 +54,7 @@ The baseline rows bound the spread of the `shp` baseline by the headroom that th
 | fast_hot, high | 0.580 to 1.275 V | 0.731 V | 92 mV | 151 mV (low edge) |
 | fast_hot, low | 0.570 to 1.225 V | 0.732 V | 93 mV | 162 mV (low edge) |
 
-CI took 19.6 minutes on an 8-core machine and 143.3 CPU-minutes (user plus sys of `time .ci/run`, clean clone, commit ff86b04): the spec check of `signoff/klostrip.toml` took 17.7 minutes and its two faults 0.8, and the preamplifier's configuration, the build, the Python environment and pytest the rest. That meets the budget of 30 minutes and 150 CPU-minutes, which keeps CI within its two-hour limit on a 2-core machine. The margin is 6.7 CPU-minutes, and unchanged benches took up to 30 percent more CPU time from one run to the next under load (design notes, The cost of CI). The benches whose subject is not the power-up start from the operating point (design notes, Benches that waited for the power-up), and `channel`, `vce` and `power` keep the supply ramp.
+CI took 19.1 minutes on an 8-core machine and 131.8 CPU-minutes (user plus sys of `time .ci/run`, clean clone, commit dafe328): the spec check of `signoff/klostrip.toml` and its two faults about 18 minutes, and the five block configurations, the build, the Python environment and pytest the rest. That meets the budget of 30 minutes and 150 CPU-minutes, which keeps CI within its two-hour limit on a 2-core machine. The margin is 18.2 CPU-minutes, and unchanged benches took up to 30 percent more CPU time from one run to the next under load (design notes, The cost of CI). The benches whose subject is not the power-up start from the operating point (design notes, Benches that waited for the power-up), and `channel`, `vce` and `power` keep the supply ramp.
 
 ## Pins
 
@@ -74,7 +74,7 @@ The top subcircuit is `channel` in `circuits/channel.spice`, with the ports `in 
 
 ## Operation
 
-Set `vtail` to 0.45 times vdd. That setting was chosen at typical as the smallest worst tail residual with the shaping scaled by 0.8, 1.0 and 1.2, and it is held at every corner. After power-up the baseline settles within 0.1 percent of full scale in about 72 us at slow_cold, so wait 80 us before the first measurement, and discard the first strobe after power-up, whose pedestal differs from later ones (by 1.6 mV at slow_cold in the hold bench). After a change of `range_hi` the baseline is back within 0.1 percent of full scale by 26 us at slow_cold, so wait 30 us before the next measurement. After an overload of 1.5 pC the baseline is 55 mV (tt) to 92 mV (slow_cold) low 2 us later and recovered within 0.2 percent of full scale by 5 us. These figures come from the long runs (`make long_runs`, results in `doc/long_runs.rst`). Keep at least 150 ns from the end of a hold (the falling edge of `strobe`) to the peak of the next hit, because the track-start kick on `shp` takes that long to settle.
+Set `vtail` to 0.45 times vdd. That setting was chosen at typical on the schematics as the smallest worst tail residual with the shaping scaled by 0.8, 1.0 and 1.2, and it is held at every corner; on the drawn channel the sweep's best step is 0.475, which lowers the worst residual by 0.15 percent of the peak only (page "Setting the tail pin"). After power-up the baseline settles within 0.1 percent of full scale in about 72 us at slow_cold, so wait 80 us before the first measurement, and discard the first strobe after power-up, whose pedestal differs from later ones. After a change of `range_hi` the baseline is back within 0.1 percent of full scale by 26 us at slow_cold, so wait 30 us before the next measurement. After an overload of 1.5 pC the baseline is 50 mV (tt) to 73 mV (slow_cold) low 2 us later and within 0.2 percent of full scale by 5 us. These figures come from the long runs (`make long_runs` started 2026-12-25 01:06 UTC at commit 4814d6d, every block extracted, page "Long runs"), except the 72 us of settling after power-up, which was measured before the other blocks were drawn and was not run again. Keep at least 150 ns from the end of a hold (the falling edge of `strobe`) to the peak of the next hit, because the track-start kick on `shp` takes that long to settle.
 
 ## Time-constant trim
 
@@ -84,84 +84,101 @@ Choose a chip's code from its peaking time at 27 C and 3.3 V, the code nearest 1
 
 | Corner | Code (scale) | Peaking at the code, high / low range | Gain against the unit code |
 | --- | --- | --- | --- |
-| tt, 27 C, 3.3 V | 4 (1.00) | 100.2 / 99.3 ns | 1.000 |
-| slow_cold, -20 C, 3.0 V | 2 (0.88) | 102.3 / 101.3 ns | 0.999 |
-| fast_hot, 85 C, 3.6 V | 7 (1.18) | 100.2 / 98.9 ns | 0.993 |
+| tt, 27 C, 3.3 V | 4 (1.00) | 99.97 / 98.98 ns | 1.000 |
+| slow_cold, -20 C, 3.0 V | 2 (0.88) | 100.15 / 99.04 ns | 1.006 |
+| fast_hot, 85 C, 3.6 V | 7 (1.18) | 101.53 / 100.12 ns | 0.984 |
 
-These come from `signoff sim signoff/klostrip.toml trim --corner C --samples 0` at commit 7947a56, with the preamplifier extracted, against a window of 90 to 110 ns and a gain ratio of 0.98 to 1.02. At the unit code the same runs peak at 116.3 ns (slow_cold) and 87.0 ns (fast_hot) in the high range. `make crossings` runs each crossing of the ranges at the code of its process (page "Crossings").
+These come from the `trim` bench in the clean-clone run above (commit dafe328, every block extracted), against a window of 90 to 110 ns and a gain ratio of 0.98 to 1.02. At the unit code the same run peaks at 115.0 ns (slow_cold) and 87.8 ns (fast_hot) in the high range. `make crossings` runs each crossing of the ranges at the code of its process (page "Crossings").
 
-The channel holds 9494 um2 of cap_cmim, on the signal path only: the bias decoupling and the DC filters are MOS capacitors biased well into inversion. `python3 -m scripts.mim_area` counts it from the circuits, and the tests hold it below 10000 um2.
+The channel holds 9284 um2 of cap_cmim, on the signal path only: the bias decoupling and the DC filters are MOS capacitors biased well into inversion. `python3 -m scripts.mim_area` counts it from the circuits, and the tests hold it below 10000 um2.
 
 | Block | cap_cmim |
 | --- | --- |
 | `preamp` | 3108 um2 (Cf of both ranges, the loop's compensation, the replica's Cf) |
-| `tailcancel` | 3644 um2 (pair A's zero and pole, pair B's filter, with their trim segments) |
-| `integrator` | 565 um2 |
-| `integrator_se` | 69 um2 |
+| `tailcancel` | 3596 um2 (pair A's zero and pole, pair B's filter, with their trim segments) |
+| `integrator` | 472 um2 |
+| `integrator_se` | 0 um2 (the hold capacitor and the wiring on `shp` set its pole) |
 | `trackhold` | 2108 um2 (hold and boost capacitors) |
 | `bias` | 0 um2 |
-| `channel` | 9494 um2 |
+| `channel` | 9284 um2 |
 
-## Drawn preamplifier
+## Drawn blocks
 
-The preamplifier (`circuits/preamp.spice`) is drawn from the kit's PCells by `layout/preamp.py`, which places each device with its straps, wires the nets on straight Metal1 to Metal5, and writes `build/gds/preamp.gds`. The devices stand in seven rows: the eight input fingers and the replica finger (npn13G2, Nx 10) in the bottom row with their bases joined on a 2 um Metal1 bus, the feedback resistors, capacitors and range switches of both ranges directly above them, then the NMOS, the load PMOS with the trim inverters, the two output followers side by side with the smaller resistors, the replica feedback with its trim segments, and the MOS capacitors of the bias and replica lines at the top. Each trimmed Rf is a base and three folded segments at its `pfb` end, each with its switch beside it. Each row has a routing channel of Metal4 tracks above it, and nets that leave a row run on Metal5 lanes at the right edge, where the ports are labelled. The input keeps an empty track and lane beside it, to keep its coupling to `pfb` out of Cf.
+Every block is drawn from the kit's PCells by a short KLayout script in `layout/`, on the device, strap and wiring helpers of `layout/draw.py`. Each script places its devices in rows, bottom row first, with the matched devices interleaved in the row and a routing channel of Metal4 tracks above each row, and the nets that leave a row run on Metal5 lanes at the right edge, where the ports are labelled. The script says, a line a group, which devices are matched and how. The channel's configurations simulate every block from its extracted netlist, Magic's with the fingers of each MOS joined again (`make extract`).
+
+| Block | Script | Size | Area | Matching and placement |
+| --- | --- | --- | --- | --- |
+| `preamp` | `layout/preamp.py` | 258.2 x 322.7 um | 83310 um2 | eight input fingers and the replica finger in one row, the feedback of both ranges directly above, an empty track and lane beside `in` |
+| `bias` | `layout/bias.py` | 230.9 x 92.2 um | 21284 um2 | NMOS reference and its mirror in 2 um units ref pn pn ref with a dummy at each end, the PMOS reference split about the cascode rail's source, each MOS capacitor beside the line it holds |
+| `tailcancel` | `layout/tailcancel.py` | 252.3 x 401.2 um | 101240 um2 | each side of pair A and of pair B ABBA BAAB in its own row, the weight diodes and weight devices in common centroid about one axis with end dummies, the emitter, degeneration and load resistors interleaved, the zero's and the filter's capacitors with their trim segments side by side, outputs and weight bases on quiet lanes |
+| `integrator` | `layout/integrator.py` | 149.1 x 114.7 um | 17101 um2 | input pair p n n p, source resistor, p n n p, sources and loads ABBA, each trim capacitor beside its switch, a free track between the outputs |
+| `integrator_se` | `layout/integrator.py` | 163.7 x 118.6 um | 19411 um2 | input pair as above, sources and mirror in 8 and 16 um units ABBA BAAB with end dummies |
+| `trackhold` | `layout/trackhold.py` | 238.7 x 145.2 um | 34657 um2 | the hold capacitor with the sampling switch at its edge and the follower's gate beside it, `held` on the top plate and two short stubs between vss shields, the boost capacitor and its switches a row away |
+
+Every block has zero DRC errors in the kit's KLayout deck, and LVS matches (`signoff run signoff/NAME.toml`). The pictures are `doc/NAME_layout.png`.
 
 ![Drawn preamplifier](doc/preamp_layout.png)
 
 ```
-make gds                              # build/gds/preamp.gds with the kit's KLayout
-make layout-image                     # doc/preamp_layout.png
-make extract                          # build/extracted/preamp.spice and its joined-finger copy for the channel
-signoff run signoff/preamp.toml       # DRC, LVS, extraction, the preamplifier's rows and its layout fault
+make gds                              # build/gds/NAME.gds of every block with the kit's KLayout
+make layout-image                     # doc/NAME_layout.png of every drawn cell
+make extract                          # build/extracted/NAME.spice and its joined-finger copy for the channel
+signoff run signoff/NAME.toml         # DRC, LVS, extraction, the block's own rows and its layout fault
 ```
 
-The layout is 280.2 um by 346.2 um, 96997 um2 (`make extract`, which prints it), which misses the 40000 um2 stretch. It grew by 545 um2 when the range inverter got its dividers (design notes, Gates at the supply's top), and by 1970 um2 with the trim network, whose inverters, folded Rf segments and switches stand beside the feedback, and the MOS capacitors that replaced the bias and replica MIM capacitors in the top row. It has zero DRC errors in the kit's KLayout deck, and LVS matches.
+Each block's own configuration judges it alone, on its extracted netlist, with a row from its own short bench (clean-clone run above):
 
-`signoff/preamp.toml` holds the preamplifier alone with the bias block in `benches/preamp_step.sp`, on the extracted netlist at the three corners:
+| Configuration | Row | Limit | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- |
+| `signoff/preamp.toml` | Step at `pout`, high range | 0.72 to 1.07 mV/fC | 0.872 | 0.810 | 0.924 |
+| `signoff/preamp.toml` | Decay constant, high / low range | 80 to 120 ns | 98.7 / 97.2 | 120.4 / 118.3 (high missed) | 79.6 / 78.1 (missed) |
+| `signoff/bias.toml` | Unit NMOS / PMOS current | 9 to 11 uA | 10.24 / 10.13 | 10.50 / 10.07 | 10.02 / 10.17 |
+| `signoff/tailcancel.toml` | DC gain from `pout` to the outputs | 0.88 to 1.32 | 1.068 | 1.120 | 1.017 |
+| `signoff/integrator.toml` | First integrator's DC gain | 1.29 to 1.92 | 1.561 | 1.568 | 1.541 |
+| `signoff/integrator.toml` | Second integrator's `shp` baseline | 0.58 to 1.06 V | 0.806 | 0.873 | 0.740 |
+| `signoff/trackhold.toml` | Pedestal change from baseline to full scale | -0.3 to 0.3 % FS | 0.175 | 0.159 | 0.142 |
 
-| Row | Limit | tt | slow_cold | fast_hot |
-| --- | --- | --- | --- | --- |
-| Step at `pout`, high range | 0.72 to 1.07 mV/fC | 0.880 | 0.817 | 0.935 |
-| Decay constant, high range | 80 to 120 ns | 98.0 | 119.7 | 78.9 (missed) |
-| Decay constant, low range | 80 to 120 ns | 96.9 | 117.9 | 77.8 (missed) |
+The decay row is listed in `signoff/pending`. Its band equals the joint spread of Rf and Cf over the corners, and the design notes record the analysis and three attempts (Decay constant at the process corners). The packed layout moved slow_cold's high-range decay from 119.7 to 120.4 ns. Each configuration's reasons for its band stand beside its row. The tail stage's configuration also plants a layout fault, an emitter resistor's head left off its net (`tests/faults/floating_tail_resistor.patch`), which LVS catches.
 
-These come from the clean-clone run above. The decay row is listed in `signoff/pending`. Its band equals the joint spread of Rf and Cf over the corners, and the design notes record the analysis and three attempts (Decay constant at the process corners). On the schematic the same bench gives 0.892 mV/fC and 96.6 ns (high range) at tt.
+The preamplifier's rows are packed at the closest spacing that the kit's deck takes, which brought it from 96997 um2 to 83310 um2 against the 40000 um2 stretch row. Its routing channels and lanes take about 40 percent of the block (design notes, Area).
 
-The channel's ENC and peaking time at tt at the unit trim code, with the preamplifier extracted and on the schematic, come from `signoff sim signoff/klostrip.toml enc pulse --corner tt --samples 0 -j 2` and the same with `--schematic -j 1`, on 2026-12-24 at commit dc888e2. The extracted netlist is Magic's with the fingers of each MOS joined again (`make extract`), which gives the same figures in half the run time (design notes, run time of the extracted preamplifier).
+The channel's figures at tt at the unit trim code, with every block extracted and on the schematics, come from `signoff sim signoff/klostrip.toml enc pulse tail hold trim channel --corner tt -j 2` and the same with `--schematic`, on 2026-12-25 at commit 4814d6d. The tail row carries its 10 mismatch samples, the others none.
 
-| Figure at tt | Preamplifier extracted | Schematic |
+| Figure at tt | Every block extracted | Schematics |
 | --- | --- | --- |
-| ENC, 150 pF, high range | 2289 e | 2287 e |
-| Peaking time, high range | 100.2 ns | 99.6 ns |
-| Peaking time, low range | 99.3 ns | 99.0 ns |
-| Gain, high range | 5.14 mV/fC | 5.19 mV/fC |
-| Gain, low range | 2.06 mV/fC | 2.07 mV/fC |
+| ENC, 150 pF, high range | 2274 e | 2297 e |
+| Peaking time, high / low range | 99.97 / 98.98 ns | 91.65 / 91.05 ns |
+| Gain, high / low range | 5.050 / 2.023 mV/fC | 5.277 / 2.109 mV/fC |
+| Tail residual, worst of 10 samples in both ranges | 1.22 % of peak | 0.91 % of peak |
+| Held step against the shaper peak, high / low range | 0.083 / 0.079 % FS | 0.045 / 0.043 % FS |
+| Channel from power-up, 75 fC, held step | 378.5 mV | 391.3 mV |
+| `trim` bench at code 4: peaking, high / low range, and gain against the unit code | 99.97 / 98.98 ns, 1.000 | 91.65 / 91.05 ns, 1.000 |
 
-The extracted and schematic figures agree within 1 percent. Against the extracted run before the trim (2290 e, 99.1 and 99.8 ns, 5.04 and 2.03 mV/fC, commit 03e4833 and earlier) the ENC is the same, the peaking times moved by +1.1 and -0.5 percent and the gains by +2.0 and +1.7 percent. The peaking times are read where the slope of `shp` crosses zero. The ENC shares of the extracted run are 2088 e from the preamplifier, 719 e from the tail stage, 480 e from the first integrator, 262 e from the bias block, 242 e from the second integrator and 102 e from the track-and-hold, and they add up in quadrature to the ENC.
+The schematics are no longer the reference for timing: the shaper's capacitors were cut to pay for the drawn wiring, whose poles moved the peaking time by 7 percent (design notes, Peaking time with every block drawn), so the schematic channel now peaks 8 percent early and reads 4 percent more gain. The held step's error nearly doubles on the drawn track-and-hold, through the wiring of its hold node and boost path, and stays far inside the 1 percent row. The ENC shares at tt and 150 pF are 2083 e from the preamplifier, 695 e from the tail stage, 470 e from the first integrator, 255 e from the bias block, 239 e from the second integrator and 101 e from the track-and-hold (`make enc_sweep` at commit 4814d6d, every block extracted, page "ENC against strip capacitance").
 
-The folded resistors of `circuits/preamp.spice` give the PCell's stripe length and bends, with the same model length as before. The schematic figures above come after that change, and `signoff sim signoff/klostrip.toml loop --corner tt -j 2` gives a phase margin of 77.3 deg (low range) with the closed preamplifier extracted (commit d4ccf47). The loop bench opens both loops in copies built from the schematic's sub-blocks, so its margin is a schematic figure in either run.
-
-Note that `benches/vce_probes.inc` names the nets of the extracted preamplifier (`xdut.xpreamp.xstage_coll`), so the vce bench needs the extracted netlist. With it, `signoff sim signoff/klostrip.toml vce --corner tt -j 2` gives 1.284 V at 3.6 V (low range, commit d4ccf47). Run `make probes` after a circuit or a `layout` key changes.
+Note that `benches/vce_probes.inc` names the nets of the extracted netlists (`xdut.xpreamp.xstage_coll`), so the vce bench needs them. Run `make probes` after a circuit or a `layout` key changes.
 
 ## Running it
 
 You need ngspice, KLayout with Python, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with its `venv` module, and `signoff`, the project's sign-off tool. `signoff` is installed on the design machines; it is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
-On a fresh clone `make demo` and then `make test` are all the set-up you need. Every target that runs Python first builds `build/venv` from `requirements.txt` and puts it first on `PATH`, so the sign-off's post scripts and the model bench run in it too, and every target that simulates the channel first draws and extracts the preamplifier.
+On a fresh clone `make demo` and then `make test` are all the set-up you need. Every target that runs Python first builds `build/venv` from `requirements.txt` and puts it first on `PATH`, so the sign-off's post scripts and the model bench run in it too, and every target that simulates the channel first draws and extracts every block.
 
 ```
 make demo          # the channel bench at typical, and build/demo/channel_tt.png of shp and out
 make demo_plot     # the same, and its copy in doc/channel_tt.png for the documents
 make test          # the GDS, signoff run on every configuration in signoff/, the pending list, and the pytest tests
-make crossings     # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst (outside CI)
-make long_runs     # range change, overload recovery and a 1 ms track, into doc/long_runs.rst (outside CI)
-make enc_sweep     # ENC at 0 to 200 pF at three corners, into doc/enc_sweep.rst (outside CI)
-make tail_setting  # tail residual over vtail at three corners, into doc/tail_setting.rst (outside CI)
-make pulse_shapes  # shp for a delta charge and the chamber current at tt, into doc/pulse_shapes.rst (outside CI)
-make model_records # the model bench at every corner, the model's linearity sweep and pile-up, into doc/model.rst (outside CI)
-make trim_search   # the pulse bench at every trim code at 27 C and 3.3 V, into records/trim_codes.csv and doc/trim_search.rst (outside CI; TRIM_OPTIONS="--corners tt" for fewer)
+make crossings     # each block's shortest bench at the crossings of the ranges, into the tables of doc/crossings.rst (outside CI)
+make long_runs     # range change, overload recovery and a 1 ms track, into the tables and plots of doc/long_runs.rst (outside CI)
+make enc_sweep     # ENC at 0 to 200 pF at three corners, into the tables and plot of doc/enc_sweep.rst (outside CI)
+make tail_setting  # tail residual over vtail at three corners, into the tables and plot of doc/tail_setting.rst (outside CI)
+make pulse_shapes  # shp for a delta charge and the chamber current at tt, into the tables and plot of doc/pulse_shapes.rst (outside CI)
+make model_records # the model bench at every corner, the model's linearity sweep and pile-up, into the tables and plot of doc/model.rst (outside CI)
+make trim_search   # the pulse bench at every trim code at 27 C and 3.3 V, into records/trim_codes.csv and the tables of doc/trim_search.rst (outside CI; TRIM_OPTIONS="--corners tt" for fewer)
 make probes        # regenerate benches/vce_probes.inc after a circuit or a layout key changes
 ```
+
+The record targets write only their tables and plots. Each table file under `doc/tables/` names the script that generated it and the runs it read, and the page that includes it is written by hand and gives the method and the reading. The record runs' configurations are in `records/`.
 
 `.ci/run` installs the system packages that the checks need (`make`, Python's `venv`, Debian's `iverilog`), checks the tools, and calls `make test`. Where the machine has a newer Icarus Verilog earlier on `PATH` (version 13 on the design machines), that one runs the model.
 
@@ -173,9 +190,10 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and t
 
 | Fault | Configuration | Slip | Caught by |
 | --- | --- | --- | --- |
-| `tests/faults/hold_capacitor_decimal.patch` | `signoff/klostrip.toml` | hold capacitor drawn at a tenth of its side | `spec:function_tt` (held step 1114 mV) |
-| `tests/faults/feedback_capacitor_size.patch` | `signoff/klostrip.toml` | high-range feedback capacitor sized with the low range's side, in schematic and layout, so LVS matches | `spec:function_tt` (held step 286 mV); it moves the model's decay from 101 to 155 ns and its peak by 24 % |
+| `tests/faults/hold_capacitor_decimal.patch` | `signoff/klostrip.toml` | hold capacitor drawn at a tenth of its side, in schematic and layout | `spec:function_tt` (held step 1550 mV) |
+| `tests/faults/feedback_capacitor_size.patch` | `signoff/klostrip.toml` | high-range feedback capacitor sized with the low range's side, in schematic and layout, so LVS matches | `spec:function_tt` (held step 285 mV) |
 | `tests/faults/floating_emitter.patch` | `signoff/preamp.toml` | an input finger's emitter left off its net in the layout | `lvs` |
+| `tests/faults/floating_tail_resistor.patch` | `signoff/tailcancel.toml` | the tail end of pair A's emitter resistor on the `pref` side left off its net in the layout | `lvs` |
 
 ## Repository
 
@@ -186,7 +204,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and t
 | `model/` | Real-number SystemVerilog model of the channel, one module a block, and its testbench |
 | `scripts/` | Python figures that ngspice cannot compute (linearity fit, tail residual, noise shares), the model's parameter extraction and the records |
 | `tests/` | pytest tests of the scripts, and of the kit's resistor noise |
-| `layout/` | KLayout scripts of the drawn preamplifier and its picture |
-| `crossings/`, `long_runs/`, `records/` | Configurations of the runs that stay outside CI, and their analysis |
+| `layout/` | KLayout scripts of the drawn blocks, their shared helpers and the picture script |
+| `records/` | Configurations of the runs that stay outside CI, and the trim codes |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
-| `doc/` | Datasheet, design review table, design notes, the records of the runs outside CI, and plots |
+| `doc/` | Datasheet, design review table, design notes, the pages of the runs outside CI with their generated tables under `doc/tables/`, and plots |
