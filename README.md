@@ -54,7 +54,7 @@ The baseline rows bound the spread of the `shp` baseline by the headroom that th
 | fast_hot, high | 0.580 to 1.275 V | 0.731 V | 92 mV | 151 mV (low edge) |
 | fast_hot, low | 0.570 to 1.225 V | 0.732 V | 93 mV | 162 mV (low edge) |
 
-CI took 19.1 minutes on an 8-core machine and 131.8 CPU-minutes (user plus sys of `time .ci/run`, clean clone, commit dafe328): the spec check of `signoff/klostrip.toml` and its two faults about 18 minutes, and the five block configurations, the build, the Python environment and pytest the rest. That meets the budget of 30 minutes and 150 CPU-minutes, which keeps CI within its two-hour limit on a 2-core machine. The margin is 18.2 CPU-minutes, and unchanged benches took up to 30 percent more CPU time from one run to the next under load (design notes, The cost of CI). The benches whose subject is not the power-up start from the operating point (design notes, Benches that waited for the power-up), and `channel`, `vce` and `power` keep the supply ramp.
+CI took 19.1 minutes on an 8-core machine and 131.8 CPU-minutes (user plus sys of `time .ci/run`, clean clone, commit dafe328): the spec check of `signoff/klostrip.toml` took 16.1 minutes and its two faults 1.1, and the five block configurations, the build, the Python environment and pytest the rest. That meets the budget of 30 minutes and 150 CPU-minutes, which keeps CI within its two-hour limit on a 2-core machine. The margin is 18.2 CPU-minutes, and unchanged benches took up to 30 percent more CPU time from one run to the next under load (design notes, The cost of CI). The benches whose subject is not the power-up start from the operating point (design notes, Benches that waited for the power-up), and `channel`, `vce` and `power` keep the supply ramp.
 
 ## Pins
 
