@@ -111,12 +111,13 @@ class Block:
     def device(self, name):
         return Device(self, name)
 
-    def mos(self, name, kind, w, l, ng, drain, gate, source):
+    def mos(self, name, kind, w, l, ng, drain, gate, source, well=None):
         """nmosHV or pmosHV: sources strapped below, drains above, gates joined by poly and contacted on the left.
 
         Taps run in a row below the device, and above it too where its fingers are long, so that every
         part of the active area lies within the latch-up distance of a tie. A PMOS's well is tied to its
-        source, as the schematics ask; an NMOS's taps go to vss.
+        source, as most schematics ask, or leaves on the net well where that is given; an NMOS's taps go
+        to vss.
         """
         device = Device(self, name)
         cell = device.cell
@@ -166,9 +167,12 @@ class Block:
             for _, bar in levels:
                 rect(cell, "Via1", -3.095, bar - 0.095, -2.905, bar + 0.095)
         if kind == "pmosHV":
-            rect(cell, "Metal1", -3.2, -3.75, -2.7, -reach)
+            if well is None:
+                rect(cell, "Metal1", -3.2, -3.75, -2.7, -reach)
             high = levels[-1][0] + 1.0 if len(levels) > 1 else width
             rect(cell, "NWell", -1.3, -4.3, max(right, (count - 1) * step + 1.0) + 1.3, high + 1.3)
+            if well is not None:
+                device.exit(well, -3.0, -3.5)
         else:
             device.exit("vss", -3.0, -3.5)
         return device

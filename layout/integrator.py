@@ -9,21 +9,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Block  # noqa: E402
 
 
-def pmos_on_well(block, name, w, l, drain, gate, source, well):
-    """pmosHV whose well leaves on its own net instead of its source."""
-    device = block.mos(name, "pmosHV", w, l, 1, drain, gate, source)
-
-    # Cut the source-to-tap link that mos() draws, and bring the tap row out
-    index = block.layer("Metal1")
-    link = pya.DBox(-3.2, -3.75, -2.7, -0.9).to_itype(block.layout.dbu)
-    shapes = device.cell.shapes(index)
-    for shape in list(shapes.each()):
-        if shape.is_box() and shape.box == link:
-            shapes.erase(shape)
-    device.exit(well, -3.0, -3.5)
-    return device
-
-
 def straight_rppd(block, name, width, length, plus, minus):
     """Unbent rppd; the lower head's tab turns left, because both heads share one x."""
     device = block.device(name)
@@ -55,7 +40,7 @@ def input_pair(block, drain_p, drain_n, source_resistor):
         drain = drain_p if side == "p" else drain_n
         source = "sp" if side == "p" else "sn"
         gate = "inp" if side == "p" else "inn"
-        return pmos_on_well(block, f"m_in_{side}{number}", "20u", "1u", drain, gate, source, "vdd")
+        return block.mos(f"m_in_{side}{number}", "pmosHV", "20u", "1u", 1, drain, gate, source, well="vdd")
 
     return [
         dummy(block, "m_in_dummy0", "pmosHV", "20u", "1u"),

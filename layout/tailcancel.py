@@ -3,8 +3,6 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Block  # noqa: E402
 
@@ -39,20 +37,6 @@ def npn(name, collector, base, emitter):
 
 def dummy(name):
     return npn(name, "vss", "vss", "vss")
-
-
-def pmos_on_vdd(name, w, l, ng, drain, gate, source):
-    """pmosHV whose well goes to vdd rather than to its source."""
-    device = block.mos(name, "pmosHV", w, l, ng, drain, gate, source)
-
-    # Cut the link from the tap bar to the source strap, then bring the taps out on their own
-    metal1 = block.layer("Metal1")
-    link = pya.DBox(-3.2, -3.75, -2.7, -0.9)
-    for shape in list(device.cell.shapes(metal1).each()):
-        if shape.dbox == link:
-            device.cell.shapes(metal1).erase(shape)
-    device.exit("vdd", -3.0, -3.5)
-    return device
 
 
 def interleave(order, make, prefix, middle=None):
@@ -133,11 +117,11 @@ ROWS = [
         block.substrate_tap("tap_fold"),
     ],
     [
-        pmos_on_vdd("m_srca_p", "30u", "2u", 2, "xa_p", "vga", "sa_p"),
-        pmos_on_vdd("m_srca_n", "30u", "2u", 2, "xa_n", "vga", "sa_n"),
-        pmos_on_vdd("m_srcb_n", "10.4u", "2u", 1, "xb_n", "vga", "sb_n"),
-        pmos_on_vdd("m_srcb_p", "10.4u", "2u", 1, "xb_p", "vga", "sb_p"),
-        pmos_on_vdd("m_rep", "4u", "2u", 1, "vga", "vga", "rep"),
+        block.mos("m_srca_p", "pmosHV", "30u", "2u", 2, "xa_p", "vga", "sa_p", well="vdd"),
+        block.mos("m_srca_n", "pmosHV", "30u", "2u", 2, "xa_n", "vga", "sa_n", well="vdd"),
+        block.mos("m_srcb_n", "pmosHV", "10.4u", "2u", 1, "xb_n", "vga", "sb_n", well="vdd"),
+        block.mos("m_srcb_p", "pmosHV", "10.4u", "2u", 1, "xb_p", "vga", "sb_p", well="vdd"),
+        block.mos("m_rep", "pmosHV", "4u", "2u", 1, "vga", "vga", "rep", well="vdd"),
         block.mos("m_rep_cap", "pmosHV", "24u", "12u", 2, "vdd", "vga", "vdd"),
         block.mos("m_sts_p", "pmosHV", "2.4u", "2u", 1, "st_p", "vbp", "vdd"),
         block.mos("m_sts_n", "pmosHV", "2.4u", "2u", 1, "st_n", "vbp", "vdd"),

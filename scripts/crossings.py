@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from scripts.records import list_table, read_stamp, run_all, run_table, write_tables
+from scripts.records import list_table, run_all, run_table, write_tables
 from scripts.trim_search import CODES, UNIT_CODE, code_figures, corner_code, read_printed, scale
 
 CONFIG = "records/klostrip_crossings.toml"

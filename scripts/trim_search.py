@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from scripts.figures import NUMBER, BadInput
-from scripts.records import TABLES, commit, list_table
+from scripts.records import commit, list_table, write_tables
 from scripts.vce_probes import netlist_words
 
 TABLE = Path("records/trim_codes.csv")
@@ -264,9 +264,7 @@ def write_doc(results, rows):
         return "not run" if number is None else f"{number:.2f}"
 
     words = {corner: described for corner, _, described in CORNERS}
-    text = [WRITER.replace("# ", ".. ", 1).replace("Do not edit.", "Do not edit; the page that includes it is "
-                                                   "written by hand."), ""]
-    text += list_table(["Corner", "Process and passives", "Code", "Scale", "Peaking, high (ns)", "Peaking, low (ns)",
+    text = list_table(["Corner", "Process and passives", "Code", "Scale", "Peaking, high (ns)", "Peaking, low (ns)",
                         "Commit"],
                        [[row["corner"], words[row["corner"]], str(row["code"]), f"{scale(row['code']):.2f}",
                          peaking(row["tpeak_high_ns"]), peaking(row["tpeak_low_ns"]), row["commit"]] for row in rows],
@@ -294,10 +292,7 @@ def write_doc(results, rows):
                          netlists("--schematic" in stamp["command"], config).removeprefix("on "),
                          f"``{stamp['invocation']}`` ran ``{stamp['command']}``"]
                         for corner, config, stamp in stamped], "Runs")
-    TABLES.mkdir(parents=True, exist_ok=True)
-    path = TABLES / "trim_search.rst"
-    path.write_text("\n".join(text))
-    print(f"wrote {path}")
+    write_tables("trim_search", "scripts/trim_search.py", OUT, [text])
 
 
 def write_records():
