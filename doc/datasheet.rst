@@ -68,7 +68,7 @@ The top subcircuit is ``channel`` in ``circuits/channel.spice``, with the ports 
 Operation
 ---------
 
-Set ``vtail`` to 0.45 times vdd for the specified chamber, or by the procedure below for another one. After power-up the baseline settles within 0.1 percent of full scale in about 72 us at slow_cold, so wait 80 us before the first measurement, and discard the first strobe after power-up, whose pedestal differs from later ones. After a change of ``range_hi``, wait 30 us. Take the pedestal of ``out`` from a strobe on the quiet baseline and subtract it from each held sample. Keep at least 150 ns from the end of a hold to the peak of the next hit, because the track-start kick on ``shp`` takes that long to settle.
+Set ``vtail`` to 0.45 times vdd for the specified chamber, or by the procedure below for another one. After power-up the baseline settles within 0.1 percent of full scale in about 72 us at slow_cold, so wait 80 us before the first measurement. Give one strobe after power-up and discard it before you use ``shp`` or ``out``. After some supply ramps the sampling switch stays unboosted until that strobe, with the hold capacitor off ``shp``, so ``shp`` reads too much gain and peaks early until then (design notes, Benches that waited for the power-up). After a change of ``range_hi``, wait 30 us. Take the pedestal of ``out`` from a strobe on the quiet baseline and subtract it from each held sample. The track-start kick on ``shp`` grows with the held sample. A hit whose peak comes 150 ns after the end of the hold of a full-scale sample still reads more than 1 percent of full scale high, so keep a hit's peak further from the end of a hold (design notes, Strobe kicks on the shaper).
 
 Results
 -------

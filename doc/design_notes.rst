@@ -332,7 +332,7 @@ Gates at the supply's top
    The channel bench holds 377.8 mV at tt (``signoff sim signoff/klostrip.toml channel --corner tt --samples 0 -j 2``), and its early strobe still finds the switch conducting from power-up. The two dividers add about 40 uW, and the power at tt is 7.14 mW in the high range and 7.07 mW in the low range (``power`` bench, same command). With the range switches driven to 0.91 of vdd, the ``loop`` bench gives 82.3 and 75.7 deg of phase margin at slow_cold (high and low range, same command), within the spread of the other corners.
 
 Strobe kicks on the shaper
-   Each strobe edge kicks ``shp`` through the sampling switch and the boost path. In the ``channel`` bench at tt (``signoff sim signoff/klostrip.toml channel --corner tt -j 2``, schematic, measured on its ``shp`` record against the mean of the 60 ns before each edge) the rising edge (hold start) pulls ``shp`` down by 88 mV for about 30 ns, and the falling edge (track start) by 133 mV, back within 1 mV of the baseline after about 150 ns. Before the fix above the two kicks were 95 and 148 mV. The part of the hold-start kick that comes before the switch has opened is sampled, but it does not depend on the signal, so it is part of the pedestal and drops out of the held step (the ``hold`` row's figures above include it). The track-start kick comes while the switch reconnects the hold capacitor, and a hit whose peak falls within about 150 ns of a track start reads low by up to the kick. In one channel this only sets the shortest time from a track start to the next usable strobe, which you must keep above 150 ns. In a sixteen-channel array with a shared strobe, every channel is kicked at the same instant, so sixteen times the charge flows through the ground and supply returns at each edge (about 0.3 pC a channel at track start, 133 mV on about 2.3 pF at ``shp``), and the multiplexer and any shared reference must be quiet again before the next conversion. The kick was not mended further, because the charge that lifts the bottom plate to ``shp`` at track start is the bootstrap's own and a cut would need a second boost path.
+   Each strobe edge kicks ``shp`` through the sampling switch and the boost path. In the ``channel`` bench at tt (``signoff sim signoff/klostrip.toml channel --corner tt -j 2``, schematic, measured on its ``shp`` record against the mean of the 60 ns before each edge) the rising edge (hold start) pulls ``shp`` down by 88 mV for about 30 ns, and the falling edge (track start) by 133 mV, back within 1 mV of the baseline after about 150 ns. Before the fix above the two kicks were 95 and 148 mV. The part of the hold-start kick that comes before the switch has opened is sampled, but it does not depend on the signal, so it is part of the pedestal and drops out of the held step (the ``hold`` row's figures above include it). The track-start kick comes while the switch reconnects the hold capacitor, which still carries the held sample, and the 133 mV above are the kick after a sample of the baseline. The track-start kick on ``shp`` grows with the held sample. A hit whose peak comes 150 ns after the end of the hold of a full-scale sample still reads more than 1 percent of full scale high, so keep a hit's peak further from the end of a hold. At tt two channels started from the operating point like ``hold``, one holding a full-scale sample for 10 us at its peak and one not, took the same full-scale hit peaking 151 ns after the end of that hold. The held channel read 1.79 percent of full scale high at ``shp`` and 1.71 percent in its held sample in the high range, and 1.87 and 1.74 percent in the low range. In the high range its ``shp`` stood 514 mV above the other channel's 10 ns after the edge, 14 mV at 150 ns and less than 1 mV from 200 ns on. (A scratch deck of the two channels, not kept, run by ``signoff sim`` at tt in both ranges with every block extracted, commit d8e34bf, 2026-12-25; the other corners were not run.) In a sixteen-channel array with a shared strobe, every channel is kicked at the same instant, so sixteen times the charge flows through the ground and supply returns at each edge (about 0.3 pC a channel at track start after a sample of the baseline, 133 mV on about 2.3 pF at ``shp``, and more after a larger sample), and the multiplexer and any shared reference must be quiet again before the next conversion. The kick was not mended further, because the charge that lifts the bottom plate to ``shp`` at track start is the bootstrap's own and a cut would need a second boost path.
 
 Bench checks
 ------------
@@ -345,7 +345,7 @@ Benches that waited for the power-up
 
    The operating point failed at fast_hot in the low range, first at the nominal point and, with gmin raised to 1e-11 as in the loop bench, still in 3 of 10 mismatch samples, where the npn13G2's self-heating nodes went to NaN. Source stepping, more gmin steps, hints on the bias lines and the preamplifier, and ngspice's transient operating point with a supply ramp (which left ``shp`` drifting by 110 mV) did not help. In the high range the operating point converged in every sample, so the range pin now starts high and switches to the low range within 100 ns, and the low range's signal comes 35 us later, after the replica filter has settled (5 us in the high range). A range change is a normal operation of the channel, and the datasheet's wait after one is 30 us.
 
-   The operating point also finds the boost capacitor at its DC level, which leaves the sampling switch 2.29 V of gate drive at tt in place of 2.86 V, so each bench gives one strobe first, as the first strobe after power-up does. ``benches/steady_check.inc`` then voids the run when ``shp`` moves by more than 0.5 mV over the 2.5 us before the signal, or when the switch has less than 0.75 of vdd as gate drive (0.84 to 0.88 with its boost, 0.69 without). The window starts after the first strobe, because the operating point leaves the boost path's floating nodes and the track-and-hold's divided logic rail at DC levels that the real circuit never holds: at slow_cold in the low range they put ``shp`` 14.7 mV above its settled level until the first strobe, and that strobe's pedestal 21 mV off the next one. ``preamp_step`` needs the loop bench's hints too, and its drift bound is 0.1 mV at ``pout``.
+   The operating point also finds the boost capacitor at its DC level, which leaves the sampling switch 2.29 V of gate drive at tt in place of 2.86 V, so each bench gives one strobe first, as the first strobe after power-up does. ``benches/steady_check.inc`` then voids the run when ``shp`` moves by more than 0.5 mV over the 2.5 us before the signal, or when the switch has less than 0.75 of vdd as gate drive (0.84 to 0.88 with its boost, 0.69 without). The window starts after the first strobe, because the operating point leaves the boost path's floating nodes and the track-and-hold's divided logic rail at DC levels: at slow_cold in the low range they put ``shp`` 14.7 mV above its settled level until the first strobe, and that strobe's pedestal 21 mV off the next one. A power-up can leave the boost path in such a state until the first strobe. With ``strobe`` low from power-up nothing holds the boost capacitor's bottom plate, so ``xm_pgt`` can keep ``pass_g`` at the top plate and ``xm_pass`` off. After a 100 us supply ramp at tt in the high range the switch then had 0.51 V of gate drive over ``shp``, the bottom plate sat at 2.56 V and the hold capacitor 32 mV off ``shp``, and a 75 fC hit 40 us after the ramp read 6.47 mV/fC and peaked at 66 ns. After one strobe the drive was 2.74 V and the same hit read 5.05 mV/fC and peaked at 100.2 ns. (A scratch deck, not kept, of the channel powered as in ``channel`` but over 100 us, run by ``signoff sim`` at tt with every block extracted, commit d8e34bf, 2026-12-25; other ramps and corners were not run.) The circuit was not changed, because the first strobe restores the boost and the boost then holds; the datasheet has the user give one strobe after power-up and discard it. ``preamp_step`` needs the loop bench's hints too, and its drift bound is 0.1 mV at ``pout``.
 
    The benches let their steps grow to 20 ns with ``trtol=0.3`` while the low range settles or the channel holds. At tt in the high range the hold bench gave 0.0849 percent of full scale with fixed 0.5 ns steps, 0.0858 with fixed 2 ns and 0.0836 with the grown steps, in a third of the time of fixed 2 ns steps, and the linearity bench gave 0.574 and 0.580 percent of full scale at fast_hot in the low range with fixed and grown steps. The grown steps moved the peak time taken at the largest sample by up to 1.7 ns, so ``pulse`` and the first pass of ``hold`` take it where the slope of ``shp`` crosses zero, interpolated between the steps. In the low range that gave 99.13, 114.91 and 85.70 ns at tt, slow_cold and fast_hot with the grown steps against 98.91, 114.58 and 85.54 ns with fixed 2 ns steps, and the gain agreed within 0.1 percent. The largest sample of the fixed 2 ns steps had read 97.96, 114.55 and 86.45 ns. (``signoff sim`` of copies of the benches, extracted preamplifier with the other blocks as schematics, 2026-12-24.) ``hold`` and ``linearity`` have since let the step grow to 50 ns, and ``channel`` to 20 ns (The cost of CI).
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was drawn. Reviewers who had no part in the plan worked concrete cases through it (headroom, range, stability and start-up at the worst corner with real loads, the strobe sequence, and the budgets) and reported only faults that they could show with a failing case. The plan was then fixed. A second reading of the revised plan gave R10 to R13, a later reading of the plan against the requirements gave R14, a reading of the first whole channel from its netlists, benches and the waveforms of a CI run gave R15 to R20, a reading of the drawn preamplifier and the model with a CI run on a clean clone gave R21 to R25 and R30, a reading of the plan beyond the specification gave R26 to R29, and a reading of the channel after its margins and of the time-constant trim, with the channel run on a clean clone and at two crossings, gave R31 to R37.
+The plan of the channel was reviewed before any circuit was drawn. Reviewers who had no part in the plan worked concrete cases through it (headroom, range, stability and start-up at the worst corner with real loads, the strobe sequence, and the budgets) and reported only faults that they could show with a failing case. The plan was then fixed. A second reading of the revised plan gave R10 to R13, a later reading of the plan against the requirements gave R14, a reading of the first whole channel from its netlists, benches and the waveforms of a CI run gave R15 to R20, a reading of the drawn preamplifier and the model with a CI run on a clean clone gave R21 to R25 and R30, a reading of the plan beyond the specification gave R26 to R29, a reading of the channel after its margins and of the time-constant trim, with the channel run on a clean clone and at two crossings, gave R31 to R37, and a reading of the channel's use before its first strobe and after a hold gave R38.
 
 Each row names the failing case, its severity, the fix that the circuits carry (or the reason for none), and the bench or test that covers it. The figures in the failing cases are hand and numpy estimates from the kit's model cards, not simulations.
 
@@ -47,7 +47,7 @@ Each row names the failing case, its severity, the fix that the circuits carry (
    * - R7
      - medium
      - A plain bootstrapped switch charges its boost capacitor only in hold, so after the supply ramp it stays off and the first pedestal strobe holds 0 V.
-     - The boost capacitor is also charged in track, so the switch conducts from power-up and after any length of track.
+     - The boost capacitor is also charged in track, so the switch conducts after the first strobe and after any length of track. After some supply ramps it stays off until that strobe, which the datasheet has the user discard.
      - ``channel`` with an early strobe straight after the ramp
    * - R8
      - medium
@@ -102,7 +102,7 @@ Each row names the failing case, its severity, the fix that the circuits carry (
    * - R18
      - medium
      - Each strobe edge kicks ``shp`` by about 0.1 V, which a sixteen-channel array with a shared strobe would add up in its returns.
-     - Measured at tt: 88 mV at hold start and 133 mV at track start, settled within 1 mV after 150 ns. The hold-start kick is signal-independent and drops out with the pedestal, and a hit must peak at least 150 ns after a track start. The array must allow for about 0.3 pC a channel at each track start. The kick was not cut further, because the charge is the bootstrap's own.
+     - Measured at tt: 88 mV at hold start and 133 mV at track start, settled within 1 mV after 150 ns. The hold-start kick is signal-independent and drops out with the pedestal. The track-start kick grows with the held sample, so a hit must peak further than 150 ns from the end of a hold (R38). The array must allow for about 0.3 pC a channel at each track start after a sample of the baseline, and more after a larger one. The kick was not cut further, because the charge is the bootstrap's own.
      - ``channel`` (pedestal-subtracted held step), and the design note on strobe kicks
    * - R19
      - medium
@@ -199,3 +199,8 @@ Each row names the failing case, its severity, the fix that the circuits carry (
      - Code table: five codes in 8 percent steps span 1.36, and binary segments with the unit code on the grid cap the top at 1.18.
      - Eight codes, scale 0.76 + 0.06 times the code, unit code 4, equal to the untrimmed channel in every existing bench.
      - Every bench at the unit code; the code table at tt in the page "Trim search": peaking 75.2 to 116.4 ns (high range) over the codes, gain within 1 percent of the unit code's (commit 90f6a6f, extracted preamplifier)
+   * - R38
+     - medium
+     - Before the first strobe after some supply ramps ``shp`` reads too much gain and peaks early, and a hit 150 ns after a full-scale hold reads over 1 percent high.
+     - Datasheet only (R7, R18).
+     - Not by a bench

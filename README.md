@@ -74,7 +74,7 @@ The top subcircuit is `channel` in `circuits/channel.spice`, with the ports `in 
 
 ## Operation
 
-Set `vtail` to 0.45 times vdd. That setting was chosen at typical on the schematics as the smallest worst tail residual with the shaping scaled by 0.8, 1.0 and 1.2, and it is held at every corner; on the drawn channel the sweep's best step is 0.475, which lowers the worst residual by 0.15 percent of the peak only (page "Setting the tail pin"). After power-up the baseline settles within 0.1 percent of full scale in about 72 us at slow_cold, so wait 80 us before the first measurement, and discard the first strobe after power-up, whose pedestal differs from later ones. After a change of `range_hi` the baseline is back within 0.1 percent of full scale by 26 us at slow_cold, so wait 30 us before the next measurement. After an overload of 1.5 pC the baseline is 50 mV (tt) to 73 mV (slow_cold) low 2 us later and within 0.2 percent of full scale by 5 us. These figures come from the long runs (`make long_runs` started 2026-12-25 01:06 UTC at commit 4814d6d, every block extracted, page "Long runs"), except the 72 us of settling after power-up, which was measured before the other blocks were drawn and was not run again. Keep at least 150 ns from the end of a hold (the falling edge of `strobe`) to the peak of the next hit, because the track-start kick on `shp` takes that long to settle.
+Set `vtail` to 0.45 times vdd. That setting was chosen at typical on the schematics as the smallest worst tail residual with the shaping scaled by 0.8, 1.0 and 1.2, and it is held at every corner; on the drawn channel the sweep's best step is 0.475, which lowers the worst residual by 0.15 percent of the peak only (page "Setting the tail pin"). After power-up the baseline settles within 0.1 percent of full scale in about 72 us at slow_cold, so wait 80 us before the first measurement. Give one strobe after power-up and discard it before you use `shp` or `out`. After some supply ramps the sampling switch stays unboosted until that strobe, with the hold capacitor off `shp`, so `shp` reads too much gain and peaks early until then (design notes, Benches that waited for the power-up). After a change of `range_hi` the baseline is back within 0.1 percent of full scale by 26 us at slow_cold, so wait 30 us before the next measurement. After an overload of 1.5 pC the baseline is 50 mV (tt) to 73 mV (slow_cold) low 2 us later and within 0.2 percent of full scale by 5 us. These figures come from the long runs (`make long_runs` started 2026-12-25 01:06 UTC at commit 4814d6d, every block extracted, page "Long runs"), except the 72 us of settling after power-up, which was measured before the other blocks were drawn and was not run again. The track-start kick on `shp` grows with the held sample. A hit whose peak comes 150 ns after the end of the hold (the falling edge of `strobe`) of a full-scale sample still reads more than 1 percent of full scale high, so keep a hit's peak further from the end of a hold (design notes, Strobe kicks on the shaper).
 
 ## Time-constant trim
 
