@@ -332,7 +332,7 @@ Gates at the supply's top
    The channel bench holds 377.8 mV at tt (``signoff sim signoff/klostrip.toml channel --corner tt --samples 0 -j 2``), and its early strobe still finds the switch conducting from power-up. The two dividers add about 40 uW, and the power at tt is 7.14 mW in the high range and 7.07 mW in the low range (``power`` bench, same command). With the range switches driven to 0.91 of vdd, the ``loop`` bench gives 82.3 and 75.7 deg of phase margin at slow_cold (high and low range, same command), within the spread of the other corners.
 
 Strobe kicks on the shaper
-   Each strobe edge kicks ``shp`` through the sampling switch and the boost path. In the ``channel`` bench at tt (``signoff sim signoff/klostrip.toml channel --corner tt -j 2``, schematic, measured on its ``shp`` record against the mean of the 60 ns before each edge) the rising edge (hold start) pulls ``shp`` down by 88 mV for about 30 ns, and the falling edge (track start) by 133 mV, back within 1 mV of the baseline after about 150 ns. Before the fix above the two kicks were 95 and 148 mV. The part of the hold-start kick that comes before the switch has opened is sampled, but it does not depend on the signal, so it is part of the pedestal and drops out of the held step (the ``hold`` row's figures above include it). The track-start kick comes while the switch reconnects the hold capacitor, which still carries the held sample, and the 133 mV above are the kick after a sample of the baseline. The track-start kick on ``shp`` grows with the held sample. A hit whose peak comes 150 ns after the end of the hold of a full-scale sample still reads more than 1 percent of full scale high, so keep a hit's peak further from the end of a hold. At tt two channels started from the operating point like ``hold``, one holding a full-scale sample for 10 us at its peak and one not, took the same full-scale hit peaking 151 ns after the end of that hold. The held channel read 1.79 percent of full scale high at ``shp`` and 1.71 percent in its held sample in the high range, and 1.87 and 1.74 percent in the low range. In the high range its ``shp`` stood 514 mV above the other channel's 10 ns after the edge, 14 mV at 150 ns and less than 1 mV from 200 ns on. (A scratch deck of the two channels, not kept, run by ``signoff sim`` at tt in both ranges with every block extracted, commit d8e34bf, 2026-12-25; the other corners were not run.) In a sixteen-channel array with a shared strobe, every channel is kicked at the same instant, so sixteen times the charge flows through the ground and supply returns at each edge (about 0.3 pC a channel at track start after a sample of the baseline, 133 mV on about 2.3 pF at ``shp``, and more after a larger sample), and the multiplexer and any shared reference must be quiet again before the next conversion. The kick was not mended further, because the charge that lifts the bottom plate to ``shp`` at track start is the bootstrap's own and a cut would need a second boost path.
+   Each strobe edge kicks ``shp`` through the sampling switch and the boost path. In the ``channel`` bench at tt (``signoff sim signoff/klostrip.toml channel --corner tt -j 2``, schematic, measured on its ``shp`` record against the mean of the 60 ns before each edge) the rising edge (hold start) pulls ``shp`` down by 88 mV for about 30 ns, and the falling edge (track start) by 133 mV, back within 1 mV of the baseline after about 150 ns. Before the fix above the two kicks were 95 and 148 mV. The part of the hold-start kick that comes before the switch has opened is sampled, but it does not depend on the signal, so it is part of the pedestal and drops out of the held step (the ``hold`` row's figures above include it). The track-start kick comes while the switch reconnects the hold capacitor, which still carries the held sample, so it grows with the held sample; the 133 mV above are the kick after a sample of the baseline. A hit whose peak comes 150 ns after the end of the hold of a full-scale sample still reads more than 1 percent of full scale high, so keep a hit's peak further from the end of a hold. At tt two channels started from the operating point like ``hold``, one holding a full-scale sample for 10 us at its peak and one not, took the same full-scale hit peaking 151 ns after the end of that hold. The held channel read 1.79 percent of full scale high at ``shp`` and 1.71 percent in its held sample in the high range, and 1.87 and 1.74 percent in the low range. In the high range its ``shp`` stood 514 mV above the other channel's 10 ns after the edge, 14 mV at 150 ns and less than 1 mV from 200 ns on. (A scratch deck of the two channels, not kept, run by ``signoff sim`` at tt in both ranges with every block extracted, commit d8e34bf, 2026-12-25; the other corners were not run.) In a sixteen-channel array with a shared strobe, every channel is kicked at the same instant, so sixteen times the charge flows through the ground and supply returns at each edge (about 0.3 pC a channel at track start after a sample of the baseline, 133 mV on about 2.3 pF at ``shp``, and more after a larger sample), and the multiplexer and any shared reference must be quiet again before the next conversion. The kick was not mended further, because the charge that lifts the bottom plate to ``shp`` at track start is the bootstrap's own and a cut would need a second boost path.
 
 Bench checks
 ------------

@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was reviewed before any circuit was drawn. Reviewers who had no part in the plan worked concrete cases through it (headroom, range, stability and start-up at the worst corner with real loads, the strobe sequence, and the budgets) and reported only faults that they could show with a failing case. The plan was then fixed. A second reading of the revised plan gave R10 to R13, a later reading of the plan against the requirements gave R14, a reading of the first whole channel from its netlists, benches and the waveforms of a CI run gave R15 to R20, a reading of the drawn preamplifier and the model with a CI run on a clean clone gave R21 to R25 and R30, a reading of the plan beyond the specification gave R26 to R29, a reading of the channel after its margins and of the time-constant trim, with the channel run on a clean clone and at two crossings, gave R31 to R37, and a reading of the channel's use before its first strobe and after a hold gave R38.
 
-Each row names the failing case, its severity, the fix that the circuits carry (or the reason for none), and the bench or test that covers it. The figures in the failing cases are hand and numpy estimates from the kit's model cards, not simulations.
+Each row names the failing case, its severity, the fix that the circuits carry (or the reason for none), and the bench or test that covers it. The figures in the failing cases of R1 to R9, from the review before any circuit was drawn, are hand and numpy estimates from the kit's model cards, not simulations; later rows also give figures from simulations of the circuits.
 
 .. list-table::
    :header-rows: 1
