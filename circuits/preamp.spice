@@ -41,7 +41,7 @@ xq_in8 coll in vss vss npn13G2 Nx=10
 
 * Hold the collectors
 xm_cas hz vcas coll vss sg13_hv_nmos w=384u l=1u ng=16     ; Vce 0.83 to 0.97 V, l=1u for output resistance
-xc_vcas vss vcas vss vss sg13_hv_nmos w=160u l=8.2u ng=4  ; 5.4 pF at slow_cold, the cascode's Cgd would otherwise kick the shared rail by 5 percent of hz
+xc_vcas vss vcas vss vss sg13_hv_nmos w=160u l=8.2u ng=5  ; 5.4 pF at slow_cold, the cascode's Cgd would otherwise kick the shared rail by 5 percent of hz, in 32 um fingers for LU.b
 
 * Load
 xr_load vdd load_src vss rppd w=8u l=5u                    ; 0.17 V degeneration at 1 mA
@@ -127,7 +127,7 @@ xr_follower_sink pfb vss vss rppd w=1u l=15.39u b=7 ps=0.18u
 * Compensate the loop, which has no detector
 * The input sits one Vbe up, too low to invert an NMOS, so its capacitor is a PMOS to vdd
 xc_in vdd in vdd vdd sg13_hv_pmos w=238u l=4.55u ng=7     ; 4.6 to 4.9 pF, feedback factor 1/23
-xc_hz vss hz vss vss sg13_hv_nmos w=80u l=4.8u ng=2        ; 1.6 to 1.7 pF
+xc_hz vss hz vss vss sg13_hv_nmos w=80u l=4.8u ng=4        ; 1.6 to 1.7 pF (20 um fingers for LU.b)
 
 .ends preamp_replica_stage
 
@@ -180,7 +180,7 @@ xm_source gclamp vbp vdd vdd sg13_hv_pmos w=4u l=2u
 xm_diode gclamp gclamp clamp_src vss sg13_hv_nmos w=24u l=1u  ; one clamp finger at 10 uA, in weak inversion
 xr_drop replica_pfb clamp_src vss rppd w=1u l=23.05u b=3 ps=0.18u ; 25 k, 0.25 V at 10 uA
 xm_sink clamp_src vbn vss vss sg13_hv_nmos w=4u l=2u ng=2
-xc_gclamp vss gclamp vss vss sg13_hv_nmos w=80u l=10.5u ng=2 ; 3.5 pF, holds the gate against the clamp's Cgs
+xc_gclamp vss gclamp vss vss sg13_hv_nmos w=80u l=10.5u ng=4 ; 3.5 pF, holds the gate against the clamp's Cgs (20 um fingers for LU.b)
 .ends preamp_clamp_bias
 
 

@@ -35,6 +35,7 @@ Folded resistors
 
 Latch-up distance of the wide devices
    The first layout tied each n-well with one ntap1 at the device's left end and put ptap1 cells only at the row ends, so LU.a and LU.b failed on the 95 um load PMOS and on the wide NMOS. Every MOS now has a row of taps below it, and one above it where its fingers are longer than 8 um.
+   The 20 um reach that the kit's deck grows around the two rows covers every part of fingers up to 34 um. The deck flags under LU.b only an N+ area that no tie's 20 um reach touches, so it passed three NMOS capacitors (``xc_vcas``, ``xc_gclamp`` and the replica's ``xc_hz``) whose 40 um fingers put their middles beyond the reach. They now have 32, 20 and 20 um fingers, and two capacitors moved down a row to keep the block's width.
 
 Buried layer slivers at the n-well ties
    An ntap1 close to the edge of the drawn n-well left nBuLay slivers under 1 um (NBL.a), where its own nBuLay met the one that the deck derives from the well. The ties now sit 1.3 um inside the well.

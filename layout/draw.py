@@ -114,10 +114,10 @@ class Block:
     def mos(self, name, kind, w, l, ng, drain, gate, source, well=None):
         """nmosHV or pmosHV: sources strapped below, drains above, gates joined by poly and contacted on the left.
 
-        Taps run in a row below the device, and above it too where its fingers are long, so that every
-        part of the active area lies within the latch-up distance of a tie. A PMOS's well is tied to its
-        source, as most schematics ask, or leaves on the net well where that is given; an NMOS's taps go
-        to vss.
+        Taps run in a row below the device, and above it too where its fingers are longer than 8 um. The
+        two rows keep fingers of up to 34 um inside the 20 um reach that the kit's deck grows around a
+        tie. A PMOS's well is tied to its source, as most schematics ask, or leaves on the net well where
+        that is given; an NMOS's taps go to vss.
         """
         device = Device(self, name)
         cell = device.cell

@@ -90,6 +90,7 @@ ROWS = [
         block.mos("m_clamp_source", "pmosHV", "4u", "2u", 1, "gclamp", "vbp", "vdd"),
         block.mos("m_cascode_diode", "pmosHV", "4u", "1u", 1, "pcas", "pcas", "cas_src"),
         block.capacitor("c_hz", "20u", "hz", "vss"),
+        block.mos("c_replica_hz", "nmosHV", "80u", "4.8u", 4, "vss", "replica_hz", "vss"),
         block.substrate_tap("tap_nmos"),
     ],
     [
@@ -144,17 +145,16 @@ ROWS = [
         block.res("r_replica_vcas", "rppd", 0.5, 40, 20, "vcas", "replica_vcas_filtered"),
         block.res("r_cascode_drop", "rppd", 1, 37.49, 6, "vdd", "cas_src"),
         block.substrate_tap("tap_resistors"),
+        block.mos("c_replica_cas_gate", "pmosHV", "68u", "5.3u", 2, "vdd", "replica_cas_gate", "vdd"),
     ],
-    # The PMOS capacitors keep their fingers under 36 um, so that every part of the well lies
-    # within 20 um of a tap row (LU.a)
+    # The capacitors keep their fingers at 34 um or under, so that every part of their active
+    # areas lies inside the 20 um reach that the kit's deck grows around the tap rows (LU.a, LU.b)
     [
-        block.mos("c_vcas", "nmosHV", "160u", "8.2u", 4, "vss", "vcas", "vss"),
-        block.mos("c_gclamp", "nmosHV", "80u", "10.5u", 2, "vss", "gclamp", "vss"),
-        block.mos("c_replica_hz", "nmosHV", "80u", "4.8u", 2, "vss", "replica_hz", "vss"),
+        block.mos("c_vcas", "nmosHV", "160u", "8.2u", 5, "vss", "vcas", "vss"),
+        block.mos("c_gclamp", "nmosHV", "80u", "10.5u", 4, "vss", "gclamp", "vss"),
         block.mos("c_replica_in", "pmosHV", "238u", "4.55u", 7, "vdd", "replica_in", "vdd"),
         block.mos("c_filter", "pmosHV", "170u", "7.72u", 5, "vdd", "replica_filtered", "vdd"),
         block.mos("c_pcas", "pmosHV", "68u", "12u", 2, "vdd", "pcas", "vdd"),
-        block.mos("c_replica_cas_gate", "pmosHV", "68u", "5.3u", 2, "vdd", "replica_cas_gate", "vdd"),
     ],
 ]
 
@@ -176,9 +176,9 @@ TRACKS = [
      "clamp_src": 12, "trim1": 13, "trim1_in": 14},
     {"replica_pfb": 0, "replica_fb_a": 1, "replica_fb_c": 1, "replica_in": 1, "vss": 2, "trim0_b": 3,
      "replica_fb_b": 4, "replica_fb_low": 4, "replica_fbl_a": 4, "replica_fbl_c": 4, "vcas": 4, "trim1_b": 5,
-     "trim2_b": 6, "range_lo": 7, "replica_fbl_b": 7, "replica_vcas_filtered": 8, "vdd": 9, "cas_src": 10},
-    {"vss": 0, "vcas": 1, "gclamp": 2, "replica_hz": 3, "vdd": 4, "replica_in": 5, "replica_filtered": 6,
-     "pcas": 7, "replica_cas_gate": 8},
+     "trim2_b": 6, "range_lo": 7, "replica_fbl_b": 7, "replica_vcas_filtered": 8, "vdd": 9, "cas_src": 10,
+     "replica_cas_gate": 11},
+    {"vss": 0, "vcas": 1, "gclamp": 2, "vdd": 3, "replica_in": 4, "replica_filtered": 5, "pcas": 6},
 ]
 
 
