@@ -164,8 +164,8 @@ Every row holds at tt (3.3 V, 27 C), slow_cold (ss, wcs passives and bipolars, 3
      - extracted blocks, ``make enc_sweep``
    * - Preamplifier area
      - at most 40000 um2 (stretch)
-     - 83310 um2, missed
-     - layout
+     - 81839 um2, missed
+     - layout, commit 7605807
 
 Time-constant trim
 ------------------
@@ -252,8 +252,8 @@ Every block is placed from the kit's PCells by a short KLayout script in ``layou
      - Size
      - Area
    * - ``preamp``
-     - 258.2 x 322.7 um
-     - 83310 um2
+     - 258.2 x 317.0 um
+     - 81839 um2
    * - ``bias``
      - 230.9 x 92.2 um
      - 21284 um2

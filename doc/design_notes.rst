@@ -83,7 +83,7 @@ Decay constant at the process corners
    The committed circuit stays as it is, and the row stays listed. Attempt 3 with the resistor to ground is the one to take further, but it moves other rows. With it, the whole channel on the schematic gave 4.83 and 1.99 mV/fC and 102.1 and 98.9 ns of peaking at tt (``signoff sim signoff/klostrip.toml pulse --corner tt --schematic --samples 0 -j 2``, against 5.10 and 2.04 mV/fC and 99.0 and 98.0 ns from the same kind of run in the note "Collectors lifted at power-up"). At fast_hot the tail stage's zero, still rppd and cap_cmim, no longer tracks the longer decay, so the chamber pulse's peak fell from 189.9 to 169.7 mV in the high range and from 203.3 to 193.7 mV in the low range, while the undershoot fell from 1.08 and 0.86 to 0.57 and 0.65 percent and the residual stayed at 0.40 and 0.33 percent (``tail`` bench, same command at fast_hot, committed circuit and attempt 3). Cf must therefore be re-centred for the gain, the tail stage's zero may need the same loop share, and the gain, peaking, ENC, linearity, tail and loop rows must be run again at every corner with mismatch, before the layout takes the two resistors (19.4 k on the main stage, 155 k on the replica) and LVS is run. None of that was run.
 
 Area
-   The stretch of 40000 um2 is missed. The first layout took 120261 um2 with rows of uneven width, balancing the rows brought it to 93341 um2, the empty track and lane kept beside ``in`` made it 94482 um2, the range inverter's two dividers made it 95027 um2, and the trim network 96997 um2. The rows were then packed at the closest spacing that the kit's deck takes (0.8 um between devices, a 0.8 um track pitch, 1.0 um between a row and its channel and a 1.0 um lane pitch), which gives 258.2 um by 322.7 um, 83310 um2, with zero DRC errors and LVS matched. The extracted ENC and peaking times moved by less than 0.3 percent (2288.9 e, 100.49 and 99.41 ns against 2289 e, 100.2 and 99.3 ns, ``signoff sim signoff/klostrip.toml enc pulse --corner tt --samples 0 -j 2``, extracted preamplifier with the other blocks as schematics). The devices' own boxes add up to 34243 um2, and the routing channels and lanes take about 40 percent of the block, so the stretch would need routing over the devices.
+   The stretch of 40000 um2 is missed. The first layout took 120261 um2 with rows of uneven width, balancing the rows brought it to 93341 um2, the empty track and lane kept beside ``in`` made it 94482 um2, the range inverter's two dividers made it 95027 um2, and the trim network 96997 um2. The rows were then packed at the closest spacing that the kit's deck takes (0.8 um between devices, a 0.8 um track pitch, 1.0 um between a row and its channel and a 1.0 um lane pitch), which gives 258.2 um by 322.7 um, 83310 um2, with zero DRC errors and LVS matched. The extracted ENC and peaking times moved by less than 0.3 percent (2288.9 e, 100.49 and 99.41 ns against 2289 e, 100.2 and 99.3 ns, ``signoff sim signoff/klostrip.toml enc pulse --corner tt --samples 0 -j 2``, extracted preamplifier with the other blocks as schematics). The capacitors' shorter fingers for LU.b, with two capacitors a row lower, then gave 258.2 um by 317.0 um, 81839 um2 (``signoff run signoff/preamp.toml --only drc,lvs,pex``, commit 7605807). The devices' own boxes add up to 34365 um2, and the routing channels and lanes take about 40 percent of the block, so the stretch would need routing over the devices.
 
 Drawn channel
 -------------

@@ -39,7 +39,7 @@ The figures below come from one run of `.ci/run` on a clean clone on 2026-12-25 
 | `shp` baseline, mean and 3 sigma of 10 samples (own rows) | a window for each corner and range | 0.664 to 0.964 V | fast_hot, low edge | met |
 | Model against transistors, half-scale pulse peak (model) | at most 3 % | 0.02 to 0.51 % | slow_cold, high range | met |
 | Baseline shift at 100 kHz, full-scale hits outside pile-up (model, stretch) | at most 1 % FS | 0.0008 to 0.038 % FS | slow_cold | met |
-| Preamplifier area (layout, stretch) | at most 40000 um2 | 83310 um2 | | missed, listed |
+| Preamplifier area (layout of commit 7605807, stretch) | at most 40000 um2 | 81839 um2 | | missed, listed |
 
 The model rows come from the sign-off's `model` bench in the same run. The model matches the transistors' half-scale peak within 0.51 percent at every corner and range. The pile-up row is the size of the mean level that the hits with no other hit in the 2 us before them find. The mean level over all hits, 1.32 to 1.89 % FS, is the rate times the area of one hit's response and is kept as a record on the model page (`doc/model.rst`, `make model_records` at commit 4814d6d, every block extracted).
 
@@ -108,7 +108,7 @@ Every block is drawn from the kit's PCells by a short KLayout script in `layout/
 
 | Block | Script | Size | Area | Matching and placement |
 | --- | --- | --- | --- | --- |
-| `preamp` | `layout/preamp.py` | 258.2 x 322.7 um | 83310 um2 | eight input fingers and the replica finger in one row, the feedback of both ranges directly above, an empty track and lane beside `in` |
+| `preamp` | `layout/preamp.py` | 258.2 x 317.0 um | 81839 um2 | eight input fingers and the replica finger in one row, the feedback of both ranges directly above, an empty track and lane beside `in` |
 | `bias` | `layout/bias.py` | 230.9 x 92.2 um | 21284 um2 | NMOS reference and its mirror in 2 um units ref pn pn ref with a dummy at each end, the PMOS reference split about the cascode rail's source, each MOS capacitor beside the line it holds |
 | `tailcancel` | `layout/tailcancel.py` | 252.3 x 401.2 um | 101240 um2 | each side of pair A and of pair B ABBA BAAB in its own row, the weight diodes and weight devices in common centroid about one axis with end dummies, the emitter, degeneration and load resistors interleaved, the zero's and the filter's capacitors with their trim segments side by side, outputs and weight bases on quiet lanes |
 | `integrator` | `layout/integrator.py` | 149.1 x 114.7 um | 17101 um2 | input pair p n n p, source resistor, p n n p, sources and loads ABBA, each trim capacitor beside its switch, a free track between the outputs |
@@ -140,7 +140,7 @@ Each block's own configuration judges it alone, on its extracted netlist, with a
 
 The decay row is listed in `signoff/pending`. Its band equals the joint spread of Rf and Cf over the corners, and the design notes record the analysis and three attempts (Decay constant at the process corners). The packed layout moved slow_cold's high-range decay from 119.7 to 120.4 ns. Each configuration's reasons for its band stand beside its row. The tail stage's configuration also plants a layout fault, an emitter resistor's head left off its net (`tests/faults/floating_tail_resistor.patch`), which LVS catches.
 
-The preamplifier's rows are packed at the closest spacing that the kit's deck takes, which brought it from 96997 um2 to 83310 um2 against the 40000 um2 stretch row. Its routing channels and lanes take about 40 percent of the block (design notes, Area).
+The preamplifier's rows are packed at the closest spacing that the kit's deck takes, and it takes 81839 um2 against the 40000 um2 stretch row. Its routing channels and lanes take about 40 percent of the block (design notes, Area).
 
 The channel's figures at tt at the unit trim code, with every block extracted and on the schematics, come from `signoff sim signoff/klostrip.toml enc pulse tail hold trim channel --corner tt -j 2` and the same with `--schematic`, on 2026-12-25 at commit 4814d6d. The tail row carries its 10 mismatch samples, the others none.
 
