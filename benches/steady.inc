@@ -19,3 +19,8 @@ xdut     in shp out range_hi trim0 trim1 trim2 vtail strobe ibias vdd 0 channel
 * With every block extracted, gmin also shrinks by 3 and not by 10 at a time, because the
 * coarser steps found no operating point with ff devices at 85 C and 3.0 V.
 .options gmin=1e-11 gminfactor=3
+
+* Shunt every node by 10 pS, ten times the configuration's shunt, because some mismatch
+* samples at fast_hot otherwise meet a singular matrix at an internal base of the tail
+* stage's bipolars in every step towards the operating point.
+.options rshunt=1e11
