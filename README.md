@@ -138,7 +138,7 @@ Each block's own configuration judges it alone, on its extracted netlist, with a
 | `signoff/integrator.toml` | Second integrator's `shp` baseline | 0.58 to 1.06 V | 0.806 | 0.873 | 0.740 |
 | `signoff/trackhold.toml` | Pedestal change from baseline to full scale | -0.3 to 0.3 % FS | 0.175 | 0.159 | 0.142 |
 
-The decay row is listed in `signoff/pending`. Its band equals the joint spread of Rf and Cf over the corners, and the design notes record the analysis and three attempts (Decay constant at the process corners). The packed layout moved slow_cold's high-range decay from 119.7 to 120.4 ns. Each configuration's reasons for its band stand beside its row. The tail stage's configuration also plants a layout fault, an emitter resistor's head left off its net (`tests/faults/floating_tail_resistor.patch`), which LVS catches.
+The decay row is listed in `signoff/pending`. In the clean-clone run of commit 41ca38f, with the capacitors redrawn for LU.b, the decay figures agree with the table, but the low-range run at fast_hot finds no operating point, and `signoff/pending` gives the figure that a 10 pS shunt in the bench gave there. Its band equals the joint spread of Rf and Cf over the corners, and the design notes record the analysis and three attempts (Decay constant at the process corners). The packed layout moved slow_cold's high-range decay from 119.7 to 120.4 ns. Each configuration's reasons for its band stand beside its row. The tail stage's configuration also plants a layout fault, an emitter resistor's head left off its net (`tests/faults/floating_tail_resistor.patch`), which LVS catches.
 
 The preamplifier's rows are packed at the closest spacing that the kit's deck takes, and it takes 81839 um2 against the 40000 um2 stretch row. Its routing channels and lanes take about 40 percent of the block (design notes, Area).
 
