@@ -355,6 +355,8 @@ Benches that waited for the power-up
 Singular operating points at fast_hot
    With gmin stepped down by 3 and the configuration's shunt of 1 pS at every node, the operating point of the pulse deck at fast_hot failed for 6 of 40 mismatch seeds (10, 11, 23, 28, 33 and 40). Each time the npn13G2's self-heating network received NaN and the matrix went singular at an internal base or emitter of a tail-stage bipolar, in dynamic gmin stepping, in true gmin stepping and in source stepping, and the transient operating point stopped with a time step too small. Stepping gmin by 2 or by 10 failed for two other seeds each, stepping by 5 failed for one of the ten that failed somewhere, and more iterations a gmin step, spice3 source stepping and hints on the nets between the blocks did not help. A shunt of 10 pS at every node (``rshunt=1e11`` in ``benches/steady.inc``) gave the operating point for all 40 seeds at fast_hot, 30 at slow_cold, 20 at tt, 16 with ff devices, wcs passives, 85 C and 3.0 V, and the 33 decks of the high range of a sign-off run. (Copies of the sign-off's pulse decks cut to the operating point, with the seed set in the deck, one ngspice thread each, every block extracted, commit 20b5258, 2026-12-26; not kept.) Sample 10 passed before the preamplifier's capacitors were redrawn (commit 7605807) and failed at fast_hot in both ranges of every bench after it, so the failures move between samples when the extracted netlists change. The shunt also drains the hold capacitor and the boost path. At tt the hold row's figure rose from 0.0830 and 0.0788 to 0.1015 and 0.0988 percent of full scale (high and low range), while the gain moved from 5.0497 to 5.0503 mV/fC and the peaking time from 99.968 to 99.962 ns (``signoff sim signoff/klostrip.toml hold pulse --corner tt --samples 0``, every block extracted).
 
+   The preamplifier's own bench, which simulates Magic's netlist without mismatch and keeps the 1 pS shunt, finds no operating point at fast_hot in the low range on the redrawn layout, in the same way, where it gave 78.1 ns before. A copy with the 10 pS shunt gave 78.125 ns there, and at tt 98.738 and 97.295 ns against 98.688 and 97.236 ns (``signoff sim signoff/preamp.toml preamp --corner CORNER``, commit 41ca38f). The bench keeps the 1 pS shunt until a clean-clone run of the change has been made, and ``signoff/pending`` records the missing figure.
+
 The cost of CI
    ``.ci/run`` on a clean clone of commit 69a1209 took 23.8 minutes and 164.6 CPU-minutes on 8 cores, against the budget of 150 CPU-minutes that keeps it within two hours on a 2-core machine. The run folders' file times of that clone give each bench's share of the spec check, about 156 CPU-minutes: ``hold`` 60 (66 runs), ``model`` 31 (9 runs, of which the Icarus pile-up record takes 5 to 6 minutes at each of the three corners), ``linearity`` 19, ``tail`` 12, ``pulse`` 12, ``channel`` 8 (3 runs, and the two planted faults rerun it at tt), ``vce`` 7, ``loop`` 5 and the rest 3. Three attempts, each timed with ``signoff sim signoff/klostrip.toml BENCH --corner C --samples 0 -j 1`` on one otherwise idle core (extracted preamplifier, other blocks schematic, 2026-12-24):
 
