@@ -353,7 +353,7 @@ Benches that waited for the power-up
    The hold bench's first strobe now comes before its first pass, so that its pedestal is still the first after the operating point (3.6 mV from the pedestal at tt, R11). At slow_cold in the low range, before the integrators' wells were moved, the hold error rose from 0.097 to 0.155 percent of full scale against the power-up bench, and it stayed at 0.158 with fixed 2 ns steps and with the old 16 us from the first pass to the pedestal. After the ramp the two pedestals 12 us apart differed by 0.355 mV, against 0.006 mV from the operating point, so the old figure carried the baseline's settling.
 
 Singular operating points at fast_hot
-   With gmin stepped down by 3 and the configuration's shunt of 1 pS at every node, the operating point of the pulse deck at fast_hot failed for 6 of 40 mismatch seeds (10, 11, 23, 28, 33 and 40). Each time the npn13G2's self-heating network received NaN and the matrix went singular at an internal base or emitter of a tail-stage bipolar, in dynamic gmin stepping, in true gmin stepping and in source stepping, and the transient operating point stopped with a time step too small. Stepping gmin by 2 or by 10 failed for two other seeds each, stepping by 5 failed for one of the ten that failed somewhere, and more iterations a gmin step, spice3 source stepping and hints on the nets between the blocks did not help. A shunt of 10 pS at every node (``rshunt=1e11`` in ``benches/steady.inc``) gave the operating point for all 40 seeds at fast_hot, 30 at slow_cold, 20 at tt, 16 with ff devices, wcs passives, 85 C and 3.0 V, and the 33 decks of the high range of a sign-off run. (Copies of the sign-off's pulse decks cut to the operating point, with the seed set in the deck, one ngspice thread each, every block extracted, commit 20b5258, 2026-12-26; not kept.) Sample 10 passed before the preamplifier's capacitors were redrawn (commit 7605807) and failed at fast_hot in both ranges of every bench after it, so the failures move between samples when the extracted netlists change. The shunt also drains the hold capacitor and the boost path. At tt the hold row's figure rose from 0.0830 and 0.0788 to 0.1015 and 0.0988 percent of full scale (high and low range), while the gain moved from 5.0497 to 5.0503 mV/fC and the peaking time from 99.968 to 99.962 ns (``signoff sim signoff/klostrip.toml hold pulse --corner tt --samples 0``, every block extracted).
+   With gmin stepped down by 3 and the configuration's shunt of 1 pS at every node, the operating point of the pulse deck at fast_hot failed for 6 of 40 mismatch seeds (10, 11, 23, 28, 33 and 40). Each time ngspice reported NaN in its temperature limiting function and the matrix went singular at an internal base or emitter of a tail-stage bipolar, in dynamic gmin stepping, in true gmin stepping and in source stepping, and the transient operating point stopped with a time step too small. Stepping gmin by 2 or by 10 failed for two other seeds each, stepping by 5 failed for one of the ten that failed somewhere, and more iterations a gmin step, spice3 source stepping and hints on the nets between the blocks did not help. A shunt of 10 pS at every node (``rshunt=1e11`` in ``benches/steady.inc``) gave the operating point for all 40 seeds at fast_hot, 30 at slow_cold, 20 at tt, 16 with ff devices, wcs passives, 85 C and 3.0 V, and the 33 decks of the high range of a sign-off run. (Copies of the sign-off's pulse decks cut to the operating point, with the seed set in the deck, one ngspice thread each, every block extracted, commit 20b5258, 2026-12-26; not kept.) Sample 10 passed before the preamplifier's capacitors were redrawn (commit 7605807) and failed at fast_hot in both ranges of every bench after it, so the failures move between samples when the extracted netlists change. The shunt also drains the hold capacitor and the boost path. At tt the hold row's figure rose from 0.0830 and 0.0788 to 0.1015 and 0.0988 percent of full scale (high and low range), while the gain moved from 5.0497 to 5.0503 mV/fC and the peaking time from 99.968 to 99.962 ns (``signoff sim signoff/klostrip.toml hold pulse --corner tt --samples 0``, every block extracted).
 
    The preamplifier's own bench, which simulates Magic's netlist without mismatch and keeps the 1 pS shunt, finds no operating point at fast_hot in the low range on the redrawn layout, in the same way, where it gave 78.1 ns before. A copy with the 10 pS shunt gave 78.125 ns there, and at tt 98.738 and 97.295 ns against 98.688 and 97.236 ns (``signoff sim signoff/preamp.toml preamp --corner CORNER``, commit 41ca38f). The bench keeps the 1 pS shunt until a clean-clone run of the change has been made, and ``signoff/pending`` records the missing figure.
 
